@@ -1,0 +1,3 @@
+.subckt fouref_switches vdd vss
+R1 vdd vss 1meg
+.ends
