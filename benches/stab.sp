@@ -1,0 +1,78 @@
+* stab: loop gain of the reference loop (op-amp, mirror and core) at `gate`, by a Tian-style probe that
+* breaks nothing at DC: the bench wraps fouref_open with a 0 V source from the op-amp's output oa to the
+* mirror's gate node g (vprb, ac injection) and a current source into g (iprb). Two .ac runs, the voltage
+* injection (vi = 1, ii = 0) and the current injection (vi = 0, ii = 1), give the loop's two-port at the
+* break (docs/measurements.md, "stab"): with B = v(g) and A = the current from oa into g in the first run,
+* D = v(g) and C = that current in the second,
+*   T = (2 (B C - A D) + B - C) / (2 (A D - B C) + 1 + C - B),
+* the return ratio (y12 + y21) / (y11 + y22) of the break, positive at low frequency for negative feedback.
+* pm_deg = 180 + phase(T) at |T| = 1 (phase unwrapped from the lowest frequency), gm_db = -|T| in dB where
+* the phase reaches -180 (absent: the phase never gets there below 100 MHz), fu_khz = the unity-gain
+* frequency. Figures only when the operating point is alive (VREF 450..550 mV, supply >= 3 uA).
+.include ../spice/fouref.spice
+.include ../benches/fixture.inc
+.param vi = 1
+.param ii = 0
+.subckt fouref_probed vdd vss vref ibias pd dis por fast
+XO vdd vss vref ibias pd dis por fast oa g fouref_open
+vprb g oa dc 0 ac {vi}
+iprb vss g dc 0 ac {ii}
+.ends fouref_probed
+xf vdd 0 vref ibias pd dis por fast fouref_probed
+.control
+set num_threads=1
+op
+let vr = v(vref)
+let idd = -i(vsup)
+let vr_mv = vr * 1000
+let idd_ua = idd * 1e6
+echo "op_vref_mv = $&vr_mv"
+echo "op_idd_ua = $&idd_ua"
+let alive = (vr gt 0.45) and (vr lt 0.55) and (idd gt 3e-6)
+set live = 0
+if alive
+  set live = 1
+end
+alterparam vi = 1
+alterparam ii = 0
+reset
+ac dec 40 10 100meg
+let bv = v(xf.g)
+let av = -i(v.xf.vprb)
+alterparam vi = 0
+alterparam ii = 1
+reset
+ac dec 40 10 100meg
+let dv = v(xf.g)
+let cv = -i(v.xf.vprb)
+let bb = ac1.bv
+let aa = ac1.av
+let tl = (2 * (bb * cv - aa * dv) + bb - cv) / (2 * (aa * dv - bb * cv) + 1 + cv - bb)
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+meas ac fu when tdb=0 fall=1
+meas ac ph_u find tph at=fu
+let pm = 180 + ph_u
+let fu_k = fu / 1000
+meas ac dc_gain find tdb at=10
+let f180 = -1
+let g180 = 1
+meas ac f180 when tph=-180 cross=1
+if f180 gt 0
+  meas ac g180 find tdb at=f180
+end
+let gm = -g180
+if $live = 1
+  echo "pm_deg = $&pm"
+  echo "fu_khz = $&fu_k"
+  if f180 gt 0
+    echo "gm_db = $&gm"
+  else
+    echo "gm: the phase stays above -180 deg up to 100 MHz (no gain margin figure)"
+  end
+  echo "dc_loop_gain_db = $&dc_gain"
+else
+  echo "stab: not alive at the operating point (see op_vref_mv, op_idd_ua): no figure"
+end
+.endc
+.end

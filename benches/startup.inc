@@ -1,0 +1,26 @@
+* startup.inc: the whole circuit as it starts on the chip, shared by the op and startup benches.
+* - The rail: 0 V until 1 us, then a ramp to {vdd} over {tramp}, through 10 ohm (the source impedance),
+*   with a square-wave ripple like clocked logic's from {trip} on: {ripple} peak to peak, 1 MHz, 1 ns edges
+*   (the bench sets tramp, ripple and trip before including this file).
+* - en: the chip's power-good, a 20 ns edge through 1 kohm when the rail passes 1.0 V.
+* - clk: 1 MHz, 5 ns edges, through 1 kohm (the sequencer's clock; 0.8 to 1.2 MHz allowed).
+* - The sequencer (rtl/fouref_seq.sv in Verilator through d_cosim, kit buffers on its outputs) drives pd,
+*   dis, por and fast of fouref; ready is loaded like the other outputs.
+* - The loads: the next stage of each output (benches/loads.inc), 20 fF on ready.
+* - The start-up capacitor CS of fouref_bias starts charged to the final rail (.ic), as after a short
+*   supply dip: the sequence must discharge it (dis) for its kick to act.
+.include ../spice/fouref.spice
+.include ../spice/fouref_seq_cosim.spice
+.include ../benches/loads.inc
+vsup vs0 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
+vrip vs vs0 pulse(0 {ripple} {trip} 1n 1n 0.499u 1u)
+rsup vs vdd 10
+ven en_s 0 pulse(0 {vdd} {1u + tramp * 1.0 / vdd} 20n 20n 1 2)
+ren en_s en 1k
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+xseq vdd 0 en clk pd dis por fast ready fouref_seq_cosim
+xf vdd 0 vref ibias pd dis por fast fouref
+xload vdd vref ibias ldo_load
+xlready ready 0 cparasitic c=20f
+.ic v(xf.xo.xb.k)={vdd}

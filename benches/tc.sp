@@ -1,0 +1,47 @@
+* tc: box-method temperature coefficient of VREF over 0 to 100 C (whole analog circuit, static controls)
+* Fixture (benches/fixture.inc): the corner's rail through 10 ohm, controls at their running state, the
+* next stage of each output as load, a .nodeset of the live state. The sweeps start from the live state at
+* 25 C and walk up to 100 C and down to 0 C in 5 C steps (a sweep that starts cold does not find the live
+* state). tc_ppm = (max - min) / (mean x 100 C) x 1e6, the mean over both sweeps (25 C counted twice),
+* printed only if every point is alive: VREF within 450..550 mV and the supply current at least 3 uA.
+.include ../spice/fouref.spice
+.include ../benches/fixture.inc
+xf vdd 0 vref ibias pd dis por fast fouref
+.control
+set num_threads=1
+dc temp 25 100 5
+let vhot = v(vref)
+let ihot = -i(vsup)
+dc temp 25 0 -5
+let vcold = v(vref)
+let icold = -i(vsup)
+* the two sweeps are the plots dc1 (up) and dc2 (down)
+let vhot = dc1.vhot
+let ihot = dc1.ihot
+let hmax = vecmax(vhot)
+let cmax = vecmax(vcold)
+let hmin = vecmin(vhot)
+let cmin = vecmin(vcold)
+let vmax = (hmax ge cmax) * hmax + (hmax lt cmax) * cmax
+let vmin = (hmin le cmin) * hmin + (hmin gt cmin) * cmin
+let nh = length(vhot)
+let nc = length(vcold)
+let vmean = (mean(vhot) * nh + mean(vcold) * nc) / (nh + nc)
+let ihmin = vecmin(ihot)
+let icmin = vecmin(icold)
+let imin = (ihmin le icmin) * ihmin + (ihmin gt icmin) * icmin
+let alive = (vmin gt 0.45) and (vmax lt 0.55) and (imin gt 3e-6)
+let tc = (vmax - vmin) / (vmean * 100) * 1e6
+let vmin_mv = vmin * 1000
+let vmax_mv = vmax * 1000
+let imin_ua = imin * 1e6
+echo "vref_min_mv = $&vmin_mv"
+echo "vref_max_mv = $&vmax_mv"
+echo "idd_min_ua = $&imin_ua"
+if alive
+  echo "tc_ppm = $&tc"
+else
+  echo "tc: not alive (VREF $&vmin_mv .. $&vmax_mv mV, supply current down to $&imin_ua uA): no figure"
+end
+.endc
+.end

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Start-up settling time of a signal, read from an ngspice wrdata file.
+
+Input format (the only one read): the file that ngspice writes with
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata FILE v(vref) v(vdd) v(ready)
+
+that is, a first line of whitespace-separated vector names whose first name is "time" (one time
+column, shared by all vectors), then one line of numbers per time point, as many as there are
+names. Anything else fails: no header, more than one "time" column (wr_singlescale not set), a
+blank line (a file of several plots or sweeps), a short or long line, a field that is not a finite
+number, a time column that goes backwards. Vector names are matched without regard to case, as
+ngspice treats them.
+
+Definitions (docs/measurements.md, section "settle.py"):
+  final window   the last --final-window seconds of the record (50 us by default);
+  final value    the time-weighted mean over the final window (trapezoids, linear between points);
+  t_sup          the time from which the supply stays within 0.5% of its final value for good
+                 (it first reaches 99.5% and stays within 0.5% thereafter);
+  settle_us      the last time the signal is outside final*(1 +- band) after t_sup, minus t_sup;
+                 0 if it is never outside the band after t_sup;
+  ready_us       the time ready first rises through half of the supply's final value, minus t_sup;
+  ready_early    1 if ready rose before t_sup + settle, else 0.
+Crossing times are interpolated linearly between points.
+
+It fails (exit 1, one line on stderr, no figure on stdout) if the signal moves by more than band/4
+of its final value (peak to peak) within the final window, or if anything cannot be measured.
+
+A relative FILE is read from $SIGNOFF_DIR when that is set (a bench's post step starts in the
+project's root, and the deck writes into its run folder), else from the current folder.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+SUPPLY_TOL = 0.005  # the supply is final once within 0.5% of its final value for good
+
+
+class MeasureError(Exception):
+    """A reason why no figure can be given."""
+
+
+def read_wrdata(path):
+    """Return (names, columns) of a wr_singlescale + wr_vecnames wrdata file.
+
+    names are lower-case; columns is a 2-D float array, one column per name."""
+    try:
+        with open(path, "r", encoding="ascii") as fh:
+            text = fh.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot be read ({exc.__class__.__name__})")
+    lines = text.splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = [n.lower() for n in lines[0].split()]
+    if not names:
+        raise MeasureError(f"{path}: line 1: empty header")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: line 1: the first name is {names[0]!r}, not 'time' "
+                           "(wrdata without wr_vecnames, or not a transient)")
+    if names.count("time") > 1:
+        raise MeasureError(f"{path}: line 1: several 'time' columns (wrdata without wr_singlescale)")
+    rows = []
+    for num, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise MeasureError(f"{path}: line {num}: blank line (several plots or sweeps in one file)")
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {num}: {len(fields)} fields for {len(names)} names")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {num}: not a number")
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}: line {num}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows, dtype=float)
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0)) + 3
+        raise MeasureError(f"{path}: line {bad}: time goes backwards")
+    if data[-1, 0] <= data[0, 0]:
+        raise MeasureError(f"{path}: the time column does not advance")
+    return names, data
+
+
+def column(names, data, name, path):
+    key = name.lower()
+    count = names.count(key)
+    if count == 0:
+        raise MeasureError(f"{path}: no column {name!r} in the header")
+    if count > 1:
+        raise MeasureError(f"{path}: column {name!r} appears {count} times")
+    return data[:, names.index(key)]
+
+
+def value_at(t, x, when):
+    """x at time `when`, linear between points; `when` must lie within the record."""
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:g} s is outside the record ({t[0]:g} to {t[-1]:g} s)")
+    i = int(np.searchsorted(t, when, side="right")) - 1
+    if i >= len(t) - 1:
+        return float(x[-1])
+    # t[i] <= when < t[i+1], so t[i+1] > t[i]
+    return float(x[i] + (x[i + 1] - x[i]) * (when - t[i]) / (t[i + 1] - t[i]))
+
+
+def from_time(t, x, start):
+    """The record from `start` on, with the value at `start` as its first point."""
+    keep = t > start
+    return (np.concatenate(([start], t[keep])),
+            np.concatenate(([value_at(t, x, start)], x[keep])))
+
+
+def window_stats(t, x, start):
+    """(time-weighted mean, peak-to-peak) of x from `start` to the record's end."""
+    tw, xw = from_time(t, x, start)
+    span = tw[-1] - tw[0]
+    mean = float(np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / span)
+    return mean, float(np.max(xw) - np.min(xw))
+
+
+def enters_for_good(t, x, centre, half, start):
+    """The time from which |x - centre| <= half holds to the record's end, searched from `start`.
+
+    Returns `start` if x is never outside after it; None if x is outside at the record's end."""
+    tw, xw = from_time(t, x, start)
+    outside = np.abs(xw - centre) > half
+    if not np.any(outside):
+        return float(start)
+    i = int(np.nonzero(outside)[0][-1])
+    if i == len(xw) - 1:
+        return None
+    # xw[i] is outside, xw[i+1] inside: the segment crosses the edge on xw[i]'s side
+    edge = centre + math.copysign(half, xw[i] - centre)
+    frac = (edge - xw[i]) / (xw[i + 1] - xw[i])
+    return float(tw[i] + frac * (tw[i + 1] - tw[i]))
+
+
+def first_rise(t, x, level):
+    """The first time x rises through `level`; the record's start if x begins at or above it."""
+    above = x >= level
+    if above[0]:
+        return float(t[0])
+    if not np.any(above):
+        return None
+    i = int(np.argmax(above)) - 1  # x[i] < level <= x[i+1]
+    frac = (level - x[i]) / (x[i + 1] - x[i])
+    return float(t[i] + frac * (t[i + 1] - t[i]))
+
+
+def measure(path, signal, supply, ready, band, final_window, at_time=None):
+    """Return the figures as a list of (name, value); raise MeasureError if there are none."""
+    if not (0.0 < band < 1.0):
+        raise MeasureError(f"--band {band:g}: must lie between 0 and 1 (a fraction, 0.01 for 1%)")
+    if not final_window > 0.0:
+        raise MeasureError(f"--final-window {final_window:g}: must be positive")
+    names, data = read_wrdata(path)
+    t = data[:, 0]
+    sig = column(names, data, signal, path)
+    sup = column(names, data, supply, path)
+    rdy = column(names, data, ready, path)
+
+    win_start = t[-1] - final_window
+    if win_start < t[0]:
+        raise MeasureError(f"{path}: the record ({t[-1] - t[0]:g} s) is shorter than "
+                           f"the final window ({final_window:g} s)")
+
+    sup_final, _ = window_stats(t, sup, win_start)
+    if not sup_final > 0.0:
+        raise MeasureError(f"{supply}: final value {sup_final:g} V is not positive")
+    t_sup = enters_for_good(t, sup, sup_final, SUPPLY_TOL * sup_final, t[0])
+    if t_sup is None or t_sup >= win_start:
+        raise MeasureError(f"{supply}: does not settle within 0.5% before the final window")
+
+    sig_final, sig_pp = window_stats(t, sig, win_start)
+    if sig_final == 0.0:
+        raise MeasureError(f"{signal}: final value is 0, so a relative band has no width")
+    if sig_pp > 0.25 * band * abs(sig_final):
+        raise MeasureError(f"{signal}: moves by {100 * sig_pp / abs(sig_final):.3g}% of its final "
+                           f"value in the final window (more than band/4 = {25 * band:.3g}%): "
+                           "not settled, the record is too short")
+    t_in = enters_for_good(t, sig, sig_final, band * abs(sig_final), t_sup)
+    if t_in is None:  # cannot happen after the window test; kept so that it never passes silently
+        raise MeasureError(f"{signal}: outside the band at the end of the record")
+    settle = t_in - t_sup
+
+    t_ready = first_rise(t, rdy, 0.5 * sup_final)
+    if t_ready is None:
+        raise MeasureError(f"{ready}: never rises through half of the supply's final value")
+
+    figures = [
+        ("settle_us", settle * 1e6),
+        ("vref_final_mv", sig_final * 1e3),
+        ("ready_us", (t_ready - t_sup) * 1e6),
+        ("ready_early", 1 if t_ready < t_in else 0),
+    ]
+    if at_time is not None:
+        figures.append(("v_at_mv", value_at(t, sig, at_time) * 1e3))
+    return figures
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(
+        description="Start-up settling time from an ngspice wrdata file "
+                    "(set wr_singlescale; set wr_vecnames; first column time).")
+    ap.add_argument("file", help="wrdata file; a relative path is read from $SIGNOFF_DIR if set")
+    ap.add_argument("--signal", required=True, help="vector to measure, e.g. v(vref)")
+    ap.add_argument("--supply", required=True, help="supply vector, e.g. v(vdd)")
+    ap.add_argument("--ready", required=True, help="ready flag vector, e.g. v(ready)")
+    ap.add_argument("--band", required=True, type=float, help="relative band, 0.01 for 1%%")
+    ap.add_argument("--final-window", type=float, default=50e-6,
+                    help="seconds at the record's end that give the final values (default 50e-6)")
+    ap.add_argument("--at-time", type=float, default=None,
+                    help="also print v_at_mv, the signal at this time in seconds")
+    args = ap.parse_args(argv)
+
+    path = args.file
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        figures = measure(path, args.signal, args.supply, args.ready, args.band,
+                          args.final_window, args.at_time)
+    except MeasureError as exc:
+        print(f"settle.py: error: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
