@@ -1,20 +1,37 @@
-# Fouref build rules.
-#   make cosim   the sequencer as a d_cosim library for ngspice: build/cosim/fouref_seq_cosim.so
-#   make clean   removes what these rules built
+# Fouref build and test rules.
+#   make            everything built from source: the generated netlists and the sequencer's cosim library
+#   make netlists   spice/fouref_bgcore.spice and spice/fouref_mirror.spice from scripts/gen_core.py
+#   make cosim      the sequencer as a d_cosim library for ngspice: build/cosim/fouref_seq_cosim.so
+#   make op         the main job: the op bench at tt (VREF, ibias and supply current), through signoff sim
+#   make test-unit  the project's own tests (measurement script, sequencer cosimulation bench)
+#   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
+#   make test       all of it: build, unit tests, signoff (the README's test command)
+#   make clean      removes what these rules built
 
 NGSPICE := ngspice
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+PYTHON  ?= python3
 
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/fouref_seq_cosim.so
 COSIM_SRC := rtl/fouref_seq_cosim.sv rtl/fouref_seq.sv
+GENERATED := spice/fouref_bgcore.spice spice/fouref_mirror.spice
+CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 # Passed to Verilator through vlnggen. --x-initial-edge: the async reset of a flop fires on its
 # first evaluation when en starts low, so the outputs are the reset ones (pd = 1) from t = 0 and
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: cosim clean
+.PHONY: all netlists cosim op test-unit signoff test clean
+
+all: netlists cosim
+
+# The generated netlists are committed beside their generator; this rule rewrites them and fails if
+# the committed copies differ from what the generator types out now.
+netlists:
+	$(PYTHON) scripts/gen_core.py
+	git diff --exit-code -- $(GENERATED) || { echo "generated netlists differ from the committed ones"; exit 1; }
 
 cosim: $(COSIM_SO)
 
@@ -29,5 +46,18 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 		</dev/null >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
+op: all
+	signoff sim signoff/fouref.toml op --corner tt --samples 0
+
+test-unit: all
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration whole; the make fails if any verdict is FAIL or ERROR (signoff's exit code).
+signoff: all
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+test: test-unit signoff
+
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf build
