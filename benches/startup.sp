@@ -1,13 +1,15 @@
 * startup: VREF's start-up from 0 V (whole circuit, sequencer cosimulated), ramps {tramp} of 10 us and 1 ms
-* The circuit and its surroundings: benches/startup.inc. The run lasts until 1.2 ms after the rail is
-* final, so that VREF's final value is known (the output filter's time constant is ~0.5 ms).
+* The circuit and its surroundings: benches/startup.inc. The run lasts until 400 us after the rail is
+* final; scripts/settle.py takes VREF's final value as its mean over the last 50 us and refuses a record
+* that still moves by more than 0.25% there. At tt the value at 400 us lies within 0.4 mV of the value at
+* 1.2 ms (a longer run of this bench, tsettle = 1.2m).
 * Figures: settle_us, ready_us, ready_early, vref_final_mv from scripts/settle.py (the post step, reading
 * startup.dat; docs/measurements.md): the time after the rail is final at which VREF enters 1% of its final
 * value for good, when ready rose, and 1 if ready rose before VREF was within 1%. The deck itself prints
 * vref_release_mv, VREF 0.2 us before fast falls (the pre-charge's own error, design review finding 1),
 * and t_release_us, when fast fell.
 .param tramp = 10u
-.param tsettle = 1.2m
+.param tsettle = 400u
 .param ripple = 0
 .param trip = 1
 .include ../benches/startup.inc

@@ -1,0 +1,36 @@
+* fake_op.spice: stand-ins for fouref and the sequencer whose averages are known, for the tests of
+* benches/op.sp (tests/test_bench_measures.py). Not circuits of the product. Ramps that are linear over the
+* bench's window 180..240 us and different before it, so the window's mean is the midpoint value:
+*   VREF:    0 V at 0, 300 mV at 100 us, 480 mV at 180 us, 540 mV at 240 us  (mean 510 mV in the window)
+*   supply:  op_i0 at 180 us to 2 op_i0 at 240 us from vdd                    (mean 1.5 op_i0)
+*   ibias:   100 nA at 180 us to 300 nA at 240 us from vdd into ibias        (mean 200 nA)
+*   ready:   follows vdd from op_tready on (the test defines op_i0 and op_tready)
+.subckt fouref vdd vss vref ibias pd dis por fast
+XO vdd vss vref ibias pd dis por fast fake_op_open
+.ends fouref
+.subckt fake_op_open vdd vss vref ibias pd dis por fast
+Vref vref vss pwl(0 0 100u 0.3 180u 0.48 240u 0.54)
+Idd vdd vss pwl(0 0 100u 0 180u {op_i0} 240u {2*op_i0})
+Iib vdd ibias pwl(0 0 100u 0 180u 100n 240u 300n)
+* the start-up capacitor's node that startup.inc's .ic names (xf.xo.xb.k)
+XB vss fake_op_cs
+* the controls: a DC path only
+Rpd pd vss 1g
+Rdis dis vss 1g
+Rpor por vss 1g
+Rfast fast vss 1g
+.ends fake_op_open
+.subckt fake_op_cs vss
+Ck k vss 1p
+Rk k vss 1g
+.ends fake_op_cs
+.subckt fouref_seq_cosim vdd vss en clk pd dis por fast ready
+* the controls at their running state from the start; ready follows vdd from op_tready on
+Vpd pd vss 0
+Vdis dis vss 0
+Vpor por vss 0
+Vfast fast vss 0
+Bready ready vss V = time > op_tready ? v(vdd, vss) : 0
+Ren en vss 1g
+Rclk clk vss 1g
+.ends fouref_seq_cosim

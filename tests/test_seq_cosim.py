@@ -1,0 +1,15 @@
+"""Runs tests/seq_cosim/test_bench.sh (the sequencer cosimulation bench's measures, in plain ngspice)
+under pytest, so that one runner reports every project test. It needs `make cosim` first (make test-unit
+builds it)."""
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_seq_cosim_bench_measures():
+    run = subprocess.run(["bash", "tests/seq_cosim/test_bench.sh"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=900)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "FAIL" not in run.stdout

@@ -81,3 +81,30 @@ Wrong arguments exit 2 (argparse).
 
 The tests were run with ngspice-45 and pytest 9.2.0 on Python 3.11.7, where all of them passed. pytest was installed
 with pip; CI must install it too.
+
+## Bench measurement lines (tc, psrr, stab, op)
+
+The figures of `benches/tc.sp`, `psrr.sp`, `stab.sp` and `op.sp` come from ngspice's own `.meas` and control
+lines. `tests/test_bench_measures.py` runs each deck unchanged except for its include of the circuit. That
+include is swapped for a fake in `tests/cases/` whose answer is known, and the figures are compared with that
+answer. The kit's typical-corner model lines, `.param vdd=1.2` and the fake's parameters go in a header in front
+of the deck. `fixture.inc` and `loads.inc` are used as they are. For `op.sp`, the copy of `startup.inc` takes
+`fake_op.spice` in place of both the circuit and the sequencer, so no cosimulation library is needed.
+- tc (`fake_tc.spice`, VREF a line or a parabola in temperature): tc_ppm within 1e-4 of the box TC computed from
+  the same 22 points (25 C counted twice). The cases cover the max and the min each in the hot sweep and in the
+  cold sweep, at a sweep's end and inside it. The supply current's least value is checked in both sweeps.
+- psrr (`fake_psrr.spice`, VREF = 0.5 V + H(s)(vdd - 1.2 V) from RC and RLC networks): psrr_db within 0.1 dB,
+  with the worst at 10 Hz, at 10 MHz, at a band-pass peak, and at a peak above a flat floor. The figures at
+  1 kHz, 100 kHz and 5 MHz are checked too.
+- stab (`fake_stab.spice`, T = A0 / ((1 + s/p1)(1 + s/p2)(1 + s/p3)) from gate to oa): pm_deg within 1 deg,
+  fu_khz within 2 %, gm_db within 0.2 dB and the loop gain at 10 Hz within 0.1 dB. The expected T is
+  (y12 + y21) / (y11 + y22) of the fake's two-port at the break. The cases are two poles (no gain-margin
+  figure), three poles, and a bilateral case with 50 kohm across the break and 500 pF on gate, which moves
+  the DC loop gain from 60 to 46 dB and pm from 51.9 to 57.6 deg.
+- op (`fake_op.spice`, ramps that are linear over 180..240 us): the mean VREF, supply current and ibias, and
+  ready_ok = 0 when ready rises only at 200 us.
+- The guard: VREF at 0.3 V or a supply current of 1.2 uA must print no figure and must print the bench's
+  "not alive" line. For tc the guard is also tested with VREF or the current out of bounds only at 0 C or
+  only at 100 C.
+
+These tests were run with ngspice-45 and pytest 9.2.0, and all of them passed. The whole file runs in about 5 s.
