@@ -23,6 +23,9 @@ end
 alter vsup acmag = 1
 ac dec 20 10 10meg
 let rej = -db(v(vref) / v(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rej
 meas ac psrr_min min rej from=10 to=10meg
 meas ac psrr_at_1k find rej at=1k
 meas ac psrr_at_100k find rej at=100k

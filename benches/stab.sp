@@ -50,6 +50,9 @@ let aa = ac1.av
 let tl = (2 * (bb * cv - aa * dv) + bb - cv) / (2 * (aa * dv - bb * cv) + 1 + cv - bb)
 let tdb = db(tl)
 let tph = 180 / pi * cph(tl)
+set wr_singlescale
+set wr_vecnames
+wrdata stab.dat tdb tph
 meas ac fu when tdb=0 fall=1
 meas ac ph_u find tph at=fu
 let pm = 180 + ph_u

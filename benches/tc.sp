@@ -15,6 +15,12 @@ let ihot = -i(vsup)
 dc temp 25 0 -5
 let vcold = v(vref)
 let icold = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata tc_cold.dat v(vref)
+setplot dc1
+wrdata tc_hot.dat v(vref)
+setplot dc2
 * the two sweeps are the plots dc1 (up) and dc2 (down)
 let vhot = dc1.vhot
 let ihot = dc1.ihot

@@ -22,7 +22,8 @@ Definitions (docs/measurements.md, section "settle.py"):
   settle_us      the last time the signal is outside final*(1 +- band) after t_sup, minus t_sup;
                  0 if it is never outside the band after t_sup;
   ready_us       the time ready first rises through half of the supply's final value, minus t_sup;
-  ready_early    1 if ready rose before t_sup + settle, else 0.
+  ready_early    1 if ready rose before the signal entered its band for good (the last time it was
+                 outside the band, over the whole record, which can lie before t_sup), else 0.
 Crossing times are interpolated linearly between points.
 
 It fails (exit 1, one line on stderr, no figure on stdout) if the signal moves by more than band/4
@@ -194,6 +195,10 @@ def measure(path, signal, supply, ready, band, final_window, at_time=None):
     if t_in is None:  # cannot happen after the window test; kept so that it never passes silently
         raise MeasureError(f"{signal}: outside the band at the end of the record")
     settle = t_in - t_sup
+    # when the signal entered its band for good, searched over the whole record: with a slow supply
+    # ramp the signal can settle before the supply does (settle_us = 0), and ready may then rise
+    # before t_sup without being early
+    t_good = enters_for_good(t, sig, sig_final, band * abs(sig_final), t[0])
 
     t_ready = first_rise(t, rdy, 0.5 * sup_final)
     if t_ready is None:
@@ -203,7 +208,7 @@ def measure(path, signal, supply, ready, band, final_window, at_time=None):
         ("settle_us", settle * 1e6),
         ("vref_final_mv", sig_final * 1e3),
         ("ready_us", (t_ready - t_sup) * 1e6),
-        ("ready_early", 1 if t_ready < t_in else 0),
+        ("ready_early", 1 if t_ready < t_good else 0),
     ]
     if at_time is not None:
         figures.append(("v_at_mv", value_at(t, sig, at_time) * 1e3))

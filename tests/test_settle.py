@@ -218,10 +218,24 @@ def test_ready_before_and_after_settling(tmp_path, rise_us, early):
 def test_ready_before_supply_final_is_negative(tmp_path):
     # ready follows the supply ramp (10 us) and crosses 0.6 V at 5 us: 4.95 us before t_sup
     t = time_axis()
+    # vref is at its final value from the record's start, so ready is not early, though it rises
+    # before the supply is final
     f = figures(run(record(tmp_path, np.full_like(t, F), ready=supply(t)), 0.01))
     assert f["ready_us"] == pytest.approx(5.0 - 9.95, abs=0.01)
     assert f["settle_us"] == 0.0
-    assert f["ready_early"] == 1
+    assert f["ready_early"] == 0
+
+
+@pytest.mark.parametrize("rise_us, early", [(2.0, 1), (6.0, 0)])
+def test_ready_before_supply_final_against_a_signal_settled_earlier(tmp_path, rise_us, early):
+    # a slow supply (final at 9.95 us): vref steps from 0 into its band at 4 us, before the supply
+    # is final (settle_us = 0); ready crossing VDD/2 at rise_us + 1 us is early only before 4 us
+    t = time_axis()
+    sig = np.where(t < 4 * US, 0.0, F)
+    rdy = ramp(t, rise_us * US, (rise_us + 2) * US, 0.0, VDD)
+    f = figures(run(record(tmp_path, sig, ready=rdy), 0.01))
+    assert f["settle_us"] == 0.0
+    assert f["ready_early"] == early
 
 
 def test_ready_glitch_counts_as_first_rise(tmp_path):

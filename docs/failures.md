@@ -30,3 +30,73 @@
   expected, and the loop current came out about twice too high.
 - Cause: W=8u against W=1u carries the width shift of the threshold, so K was not 8.
 - Fix: MB2 is eight separate instances of MB1's size.
+
+## fouref_opamp: single fingers wider than ~20 um carry too little current
+- Seen: op-amp first cut, plain ngspice, tt. The second stage's W=40u L=10u current source carried 0.6 uA
+  where 2 uA were meant; a W=60u L=10u device carried less than a W=20u one at the same bias.
+- Cause: the kit's PSP card gives wrong currents for one finger much wider than 10 um.
+- Fix: every device has fingers of at most 10 um (ng), and the copies of the pbias unit have 2 um fingers
+  like the unit, so the narrow-width shift of the threshold cancels.
+
+## fouref_opamp: skewed second stage starved the first stage's gain
+- Seen: core with an ideal bias, plain ngspice, tc sweep at tt: VREF rose 33 mV from 27 to 100 C; the
+  op-amp's input offset grew to 1.7 mV at 100 C.
+- Cause: M6 made twice too wide (a skew meant to start the core) pulled x1 50 to 70 mV below d1, so the
+  load M4 left saturation and the first stage's gain fell to ~40 at 100 C.
+- Fix: M6 sized for x1 = d1; the core's start-up moved to a sensor on node b (below).
+
+## fouref: the bleed current cannot start the core
+- Seen: whole circuit, signoff sim tc at tt, no nodeset: the DC solution sat at VREF = 8 mV with node a at
+  9.8 mV, node b at 0.06 mV, gate at 1.11 V.
+- Cause: the 10 nA bleed into node a flows through R1 (~1 Mohm), so a rises only ~10 mV, far below the
+  diode's knee; the op-amp's pair, both inputs near 0 V, is out of saturation and has no gain to act on the
+  5 mV difference at its taps.
+- Fix: a start-up sensor in fouref_switches: MSU1 senses b; with b at 0 V a weak pull-up lifts sx and MSU2
+  pulls `gate` down through 99 kohm until the mirror conducts. It acts whenever the core is off (not only at
+  power-up) and is disabled in power-down. The linear benches now find the live state without a nodeset.
+
+## fouref_mirror: the idle pre-charge copies leaked into vref at 100 C
+- Seen: tc at tt, schematic: vref - vraw rose from -0.03 mV at 25 C to +2.3 mV at 100 C, a box TC of
+  99 ppm/C; removing the two copies removed it.
+- Cause: a copy's drain junction to its n-well at vdd leaks ~110 pA into vref at 100 C (its channel leaks
+  ~50 pA the other way); through Rf's 20 Mohm that is mV.
+- Fix: an idle copy's source and n-well are driven to vraw (~ vref), so all its terminals sit near 0.5 V.
+  vref - vraw is now -0.03 to -0.06 mV over 0..100 C at tt; TC 7.4 ppm/C at tt.
+
+## fouref_mirror: the pre-charge release put +3 mV on vref
+- Seen: startup at tt, 10 us ramp: VREF was 503.0 mV just before fast fell and 506.0 mV just after; the
+  error then decays with the filter's 0.5 ms.
+- Cause: at release the copies' sources fall to vraw, about the drain's voltage, so half of their channel
+  charge (~75 fC) leaves through the drain onto Cf. A faster pull (W=4u source switch) did not change it.
+- Fix: R3/N is 0.74% short of R3/2 (22.33 units for 22.5), so the copies pre-charge ~3.7 mV low and the
+  release step makes it up: 499.4 mV before release, 502.7 mV after, 502.3 mV final (tt, startup).
+  The step scales with the copies' gate charge, so it varies over corners; the startup row shows each.
+
+## A light load on vref moved it by millivolts
+- Seen: tc at tt with an LDO input gate of thin-oxide sg13_lv_nmos (W=10u L=2u) on vref: vref sat 2.3 mV
+  below vraw.
+- Cause: a thin-oxide gate at 0.5 V leaks ~5 pA/um2 (kit card, 27 C); Rf is 20 Mohm.
+- Fix: the datasheet limits the DC load on vref to 25 pA; the benches load vref with a thick-oxide PMOS
+  gate (an LDO's input pair), which draws none in the kit's card.
+
+## Benches: the stability bench's operating point failed at ss
+- Seen: signoff sim stab at ss: gmin and source stepping failed, then the transient operating point
+  ("timestep too small"), after 5 minutes; psrr, tc and noise converged on the same circuit.
+- Cause: nodes that only off devices reach (R3/N's foot behind the open T-switch) made the matrix
+  singular along the solver's path.
+- Fix: `.option rshunt=1e12` in the linear benches' fixture (0.5 pA into vref at most, ~10 uV).
+
+## ngspice: the itemised noise of the kit's OSDI devices does not add up
+- Seen: noise at tt: onoise_total = 56 uV, while one rhigh unit alone itemises 0.9 mV in the noise2 plot.
+- Cause: not found; the itemised values of OSDI devices in this ngspice are not the contributions.
+- Consequence: the noise bench prints the total only; the resistors' share is not printed (listed).
+- Follow-up: with rshunt = 1e12 ohm VREF read 1.35 mV lower at tt (psrr's operating point: 500.22 against
+  501.57 mV with none); with 1e15 ohm it reads 501.57 mV and the ss operating point still converges. The
+  node that 1 pA disturbs so much was not found; the benches use 1e15 ohm.
+
+## Benches: the start-up with the 1 ms ramp stopped at ff
+- Seen: signoff run, startup at ff with tramp = 1m: "Timestep too small; time = 0.000765505 ... trouble
+  with ... xq2_128 npn13g2_nx_vbic", when pd falls with the rail at 1.01 V. The same run with rshunt and
+  with itl4 = 100 stopped at the same time.
+- Cause: not found beyond the kit note that the npn13G2's self-heating network can stall near zero current.
+- Fix: the start-up benches integrate with method=trap (benches/startup.inc); that run then completed.
