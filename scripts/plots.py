@@ -2,8 +2,8 @@
 """Draws the datasheet's main curves (docs/*.png) from the files that the benches write in their run
 folders under build/signoff/ (wrdata format with wr_singlescale and wr_vecnames).
 
-Run after `signoff sim signoff/fouref.toml BENCH --corner tt --samples 0` for startup (tramp = 10u), tc,
-psrr and stab: `python3 scripts/plots.py`. Each figure says its run, corner and netlist (schematic).
+Run after `signoff run signoff/fouref.toml` (it reads build/signoff/fouref/spec/BENCH/tt*/): `python3
+scripts/plots.py`. Each figure says its run, corner and netlist (schematic).
 """
 import pathlib
 import sys
@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SIM = ROOT / "build" / "signoff"
+SIM = ROOT / "build" / "signoff" / "fouref" / "spec"
 
 
 def read(path):
@@ -35,34 +35,34 @@ def one(pattern):
 def main():
     out = ROOT / "docs"
     # start-up
-    _, d = read(one("fouref.sim.startup/spec/startup/tt*/startup.dat"))
+    _, d = read(one("startup/tt_tramp_10u/startup.dat"))
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     ax.plot(d[:, 0] * 1e6, d[:, 2], label="vdd", lw=0.8)
     ax.plot(d[:, 0] * 1e6, d[:, 3], label="ready", lw=0.8)
     ax.plot(d[:, 0] * 1e6, d[:, 1], label="vref", lw=1.2)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("Start-up, tt, 10 us ramp (signoff sim startup, schematic)", fontsize=9)
+    ax.set_title("Start-up, tt, 10 us ramp (signoff run, startup, schematic)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "startup_tt.png")
     # tc
-    _, hot = read(one("fouref.sim.tc/spec/tc/tt/tc_hot.dat"))
-    _, cold = read(one("fouref.sim.tc/spec/tc/tt/tc_cold.dat"))
+    _, hot = read(one("tc/tt/tc_hot.dat"))
+    _, cold = read(one("tc/tt/tc_cold.dat"))
     t = np.concatenate((cold[::-1, 0], hot[1:, 0]))
     v = np.concatenate((cold[::-1, 1], hot[1:, 1]))
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     ax.plot(t, v * 1e3, marker=".")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF against temperature, tt, 1.2 V (signoff sim tc, schematic)", fontsize=9)
+    ax.set_title("VREF against temperature, tt, 1.2 V (signoff run, tc, schematic)", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "tc_tt.png")
     # psrr and loop gain
-    _, p = read(one("fouref.sim.psrr/spec/psrr/tt/psrr.dat"))
-    _, s = read(one("fouref.sim.stab/spec/stab/tt/stab.dat"))
+    _, p = read(one("psrr/tt/psrr.dat"))
+    _, s = read(one("stab/tt/stab.dat"))
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.semilogx(s[:, 0], s[:, 1], label="|T| (dB)")
     a1b = a1.twinx()
@@ -70,7 +70,7 @@ def main():
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("loop gain (dB)")
     a1b.set_ylabel("phase (deg)", color="tab:red")
-    a1.set_title("Loop gain at gate and supply rejection, tt (signoff sim stab, psrr; schematic)",
+    a1.set_title("Loop gain at gate and supply rejection, tt (signoff run: stab, psrr; schematic)",
                  fontsize=9)
     a1.grid(alpha=0.3)
     a2.semilogx(p[:, 0], p[:, 1])

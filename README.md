@@ -38,7 +38,31 @@ and plain ngspice benches. This is a first cut, simulated on the schematic only:
 
 ## Results
 
-RESULTS_TABLE
+All figures: `signoff run signoff/fouref.toml` (verdict SIGNOFF OPEN), schematic netlists with the kit's
+models (no layout is drawn: the rows that ask for the extracted core are judged on the schematic), corners
+tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V, 100 C, bcs). "Worst" is the corner named.
+
+| row | limit | worst | where | range over the corners | state |
+|---|---|---|---|---|---|
+| vref_typ: VREF, typical (op) | 495..505 mV | 502.63 mV | tt | - | met, schematic |
+| vref: VREF with rail ripple (op) | 485..515 mV | 504.97 mV | ss | 502.63..504.97 | met, schematic |
+| ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..285.1 | met, schematic |
+| idd: supply current (op) | <= 8 uA | 6.41 uA | tt | - | met, schematic |
+| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 5.21 mV | tt | - | met, schematic |
+| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps) | <= 200 us | 70.7 us | tt, 10 us | 0..70.7 | met, schematic |
+| bias_startup: PTAT generator within 5% | <= 50 us | 8.2 us | ff | 2.3..8.2 | met, schematic |
+| tc: box TC 0..100 C | <= 60 ppm/C | 30.9 ppm/C | ff | 6.5..30.9 | met on the schematic; extracted core pending |
+| tc_stretch | <= 35 ppm/C | 30.9 ppm/C | ff | | met (stretch, schematic) |
+| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 33.2 dB | ff | 33.2..39.6 | met on the schematic; extracted core pending |
+| psrr_stretch | >= 40 dB | 33.2 dB | ff | | missed (stretch, schematic) |
+| noise: 1 Hz..100 kHz rms (.noise) | <= 400 uV | 56.1 uV | tt | - | met, schematic |
+| pm: phase margin at `gate` | >= 45 deg | 49.6 deg | ff | 49.6..53.3 (fu 61..75 kHz) | met, schematic |
+| start_nopor (project row): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met, schematic |
+| model, seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | not built | | | pending (signoff/pending) |
+
+Plots of the signoff run at tt (schematic): docs/startup_tt.png (start-up, 10 us ramp), docs/tc_tt.png
+(VREF against temperature), docs/loop_psrr_tt.png (loop gain at `gate` and supply rejection). The
+datasheet is docs/datasheet.md; the review of the plan and its state, docs/design-review.md.
 
 ## Tools and how to run
 The project needs the sign-off command `signoff` (installed on the project's machines; read
