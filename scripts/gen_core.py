@@ -68,7 +68,7 @@ def bgcore():
 
 # ---- the output mirror, R3, the filter and the pre-charge ------------------------------------------
 N_R3 = 45            # R3 = 45 units ~ 445 kohm: VREF = I R3 = 500 mV at I ~ 1.12 uA
-N_COPY = 2           # pre-charge copies of M10; R3 / N_COPY = 24 units, so the copies force I R3 exactly;
+N_COPY = 2           # pre-charge copies of M10 into R3 / N_COPY (less R3F_UNITS' correction, below);
                      # two keep the gate node light (each copy adds ~1.3 pF to the second stage's load)
 RF_W, RF_L, N_RF = 0.5, 250.0, 29   # rhigh units, ~0.68 Mohm each: Rf ~ 19.8 Mohm at 1360 ohm/sq
 CF_W = CF_L = 64.5   # 4 cap_cmim units of ~6.2 pF: Cf ~ 25 pF; (Rf + R3) Cf ~ 0.5 ms at tt (pole ~ 310 Hz)

@@ -18,9 +18,8 @@
 * Diffusions: as = ad = W*0.34u, ps = pd = 2*(W+0.34u) for every MOS. Figures in the comments are from
 * schematic runs listed in docs/bias.md (plain ngspice and signoff sim bias_start).
 *
-* The power-down inverter is written out with the kit sg13g2_inv_1's two transistors: including the
-* stdcell netlist in a listed cell made the whole-circuit benches lose their own lines under signoff
-* (docs/failures.md).
+* The power-down inverter is written out with the kit sg13g2_inv_1's two transistors, so that the block's
+* netlist needs no standard-cell library beside it.
 
 .subckt fouref_bias vdd vss pd dis pbias ibias bleed
 

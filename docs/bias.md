@@ -19,9 +19,10 @@ its run.
 - Kick: when pd falls, MS1 joins pbias through RS (rppd W=0.5u L=100u) to CS (cap_cmim 30u x 30u),
   which MS2 discharged while dis = 1. Its charge pulls pbias from vdd to about 0.6 x vdd.
 - Power-down (pd = 1): S5 pulls pbias to vdd, S6 pulls nb to vss, S7, S8, S9 open; pdn comes from
-  the kit's sg13g2_inv_1. The stdcell netlist is included by absolute path through `$PDK_ROOT`;
-  `signoff sim` resolves it and copies sg13g2_inv_1 into the run's cells file (checked in the
-  bias_start runs below), so the inverter was not rewritten in own transistors.
+  an inverter of two transistors with the kit sg13g2_inv_1's sizes. (The figures below were run with
+  the kit's sg13g2_inv_1 itself, included from the stdcell netlist; the block now writes its two
+  transistors out, so that it needs no standard-cell library beside it. The bias_start figures of the
+  signoff run in the README are with the written-out inverter.)
 
 ## Operating point (plain ngspice, schematic, a deck in build/ that is not committed)
 
