@@ -6,6 +6,7 @@
 #   make test-unit  the project's own tests (measurement script, sequencer cosimulation bench)
 #   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
 #   make test       all of it: build, unit tests, signoff (the README's test command)
+#   make droop      outside CI: design review finding 5, forced op-amp offset and a rail droop, tt ss ff
 #   make clean      removes what these rules built
 
 NGSPICE := ngspice
@@ -23,7 +24,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim op test-unit signoff test clean
+.PHONY: all netlists cosim op droop test-unit signoff test clean
 
 all: netlists cosim
 
@@ -48,6 +49,10 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 
 op: all
 	signoff sim signoff/fouref.toml op --corner tt --samples 0
+
+# the recorded run of finding 5 (results in docs/design-review.md); no row uses the bench, so CI skips it
+droop: all
+	@for c in tt ss ff; do signoff sim signoff/fouref.toml droop --corner $$c --samples 0 | grep '^droop' || exit 1; done
 
 test-unit: all
 	$(PYTHON) -m pytest -q tests

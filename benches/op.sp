@@ -10,6 +10,8 @@
 * and ready_ok = 1 if ready is high at 180 us. A run at the zero-current state prints VREF near 0 and fails.
 .param tramp = 10u
 .param ripple = 30m
+.param droop = 0
+.param tdroop = 1
 .param trip = 120u
 .include ../benches/startup.inc
 .tran 20n 240u 0 0.5u uic

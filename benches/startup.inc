@@ -1,7 +1,8 @@
 * startup.inc: the whole circuit as it starts on the chip, shared by the op and startup benches.
 * - The rail: 0 V until 1 us, then a ramp to {vdd} over {tramp}, through 10 ohm (the source impedance),
 *   with a square-wave ripple like clocked logic's from {trip} on: {ripple} peak to peak, 1 MHz, 1 ns edges
-*   (the bench sets tramp, ripple and trip before including this file).
+*   and a droop of {droop} for 20 us (1 us edges) from {tdroop} on
+*   (the bench sets tramp, ripple, trip, droop and tdroop before including this file).
 * - en: the chip's power-good, a 20 ns edge through 1 kohm when the rail passes 1.0 V.
 * - clk: 1 MHz, 5 ns edges, through 1 kohm (the sequencer's clock; 0.8 to 1.2 MHz allowed).
 * - The sequencer (rtl/fouref_seq.sv in Verilator through d_cosim, kit buffers on its outputs) drives pd,
@@ -13,7 +14,8 @@
 .include ../spice/fouref_seq_cosim.spice
 .include ../benches/loads.inc
 vsup vs0 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
-vrip vs vs0 pulse(0 {ripple} {trip} 1n 1n 0.499u 1u)
+vrip vs1 vs0 pulse(0 {ripple} {trip} 1n 1n 0.499u 1u)
+vdrp vs vs1 pulse(0 {-droop} {tdroop} 1u 1u 18u 1)
 rsup vs vdd 10
 ven en_s 0 pulse(0 {vdd} {1u + tramp * 1.0 / vdd} 20n 20n 1 2)
 ren en_s en 1k

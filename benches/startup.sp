@@ -11,6 +11,8 @@
 .param tramp = 10u
 .param tsettle = 400u
 .param ripple = 0
+.param droop = 0
+.param tdroop = 1
 .param trip = 1
 .include ../benches/startup.inc
 .tran 20n {1u + tramp + tsettle} 0 0.5u uic

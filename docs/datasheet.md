@@ -70,5 +70,5 @@ and bleed. Noise 1 Hz to 100 kHz: 56 uV rms at tt (sim noise tt). See the README
 
 ## Not yet done (signoff/pending lists each)
 Layout and extraction of the core; the real-number model and its agreement row; the sequencer's
-self-checking bench, reset test and OpenROAD flow; the recorded run with a forced op-amp offset and a rail
-droop after ready; the resistors' share of the noise; trim of R3 (later work).
+self-checking bench, reset test and OpenROAD flow; the VREF disturbance that a 100 mV rail droop leaves at ss (make droop: +8.5 to +13 mV, the core itself
+recovers); the resistors' share of the noise; trim of R3 (later work).

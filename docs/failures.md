@@ -100,3 +100,11 @@
   with itl4 = 100 stopped at the same time.
 - Cause: not found beyond the kit note that the npn13G2's self-heating network can stall near zero current.
 - Fix: the start-up benches integrate with method=trap (benches/startup.inc); that run then completed.
+
+## fouref: a rail droop at ss moves VREF by over 1% (open)
+- Seen: make droop (bench droop, signoff sim at ss, schematic): a 100 mV, 20 us droop of the 1.08 V rail
+  after ready; vraw returns within 0.3 mV, but VREF is 8.5 mV (+1 mV forced offset) and 13.3 mV (-1 mV)
+  above its value before the droop 130 us later; at tt and ff the change is at most 1.2 mV.
+- Cause: not confirmed. Suspected: during the droop the loop pulls `gate` down, the idle pre-charge
+  copies (source and well at vraw, drain at vref) turn on and join vraw to vref past Rf.
+- Fix: none yet (signoff/pending: droop_vref_ss).
