@@ -105,6 +105,8 @@
 - Seen: make droop (bench droop, signoff sim at ss, schematic): a 100 mV, 20 us droop of the 1.08 V rail
   after ready; vraw returns within 0.3 mV, but VREF is 8.5 mV (+1 mV forced offset) and 13.3 mV (-1 mV)
   above its value before the droop 130 us later; at tt and ff the change is at most 1.2 mV.
-- Cause: not confirmed. Suspected: during the droop the loop pulls `gate` down, the idle pre-charge
-  copies (source and well at vraw, drain at vref) turn on and join vraw to vref past Rf.
-- Fix: none yet (signoff/pending: droop_vref_ss).
+- Cause: during the droop the loop pulls `gate` down to 0.18 V and vraw overshoots to 0.62 V; the idle
+  pre-charge copies (source and well at vraw, drain at vref, gate on `gate`) turn on and carry up to 39 nA
+  each from vraw into vref past Rf (a debug copy of bench droop at ss, +1 mV offset, saving the copy's ids).
+- Fix: none yet (signoff/pending: droop_vref_ss). A way: hold an idle copy's gate at its own source
+  (a switch on each copy's gate, to `gate` while fast, to s_k otherwise).
