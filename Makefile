@@ -12,7 +12,6 @@
 #                   to +1 mV and -1 mV, tt ss ff
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 #   make clock-ends outside CI: start-up and ready_early with the clock at 0.8 and 1.2 MHz, tt ss ff
-#   make nopor-samples  outside CI: the start without POR, 10 mismatch samples at ss and at ff
 #   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
 #   make clean      removes what these rules built
 
@@ -33,7 +32,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules droop crossings clock-ends nopor-samples sigma-parts test-unit signoff test clean
+.PHONY: all netlists cosim layout op rules droop crossings clock-ends sigma-parts test-unit signoff test clean
 
 all: netlists cosim layout
 
@@ -96,10 +95,6 @@ clock-ends: all
 	@mkdir -p $(RUNS)
 	@for f in 0.8meg 1.2meg; do \
 		$(SIM) startup --corner tt,ss,ff --at fclk=$$f -j 2 --out $(RUNS)/clock_$$f | tee $(RUNS)/clock_$$f.log; done
-
-nopor-samples: all
-	@mkdir -p $(RUNS)
-	$(SIM) coldstart --corner ss,ff --samples 10 -j 2 --out $(RUNS)/nopor | tee $(RUNS)/nopor.log
 
 sigma-parts: all
 	@mkdir -p $(RUNS)

@@ -23,12 +23,14 @@ xf vdd 0 vref ibias pd dis por fast fouref
 xload vdd vref ibias ldo_load
 .ic v(xf.xo.xb.k)={vdd}
 
-* lower the pivot threshold for the extracted core's floating poly bodies and solve with KLU, as in
-* startup.inc, and integrate with trap damped by xmu = 0.3 as in reenable.sp: with the configuration's
-* gear, mismatch sample 2 at tt stopped with "timestep too small" in an npn13G2 unit at 17.7 us
-* (doc/failures.md)
-.option rshunt=1e15 pivtol=1e-18 klu method=trap xmu=0.3
-.tran 20n 150u 0 0.5u uic
+* set the solver as for the other whole-circuit transients, damp trap and take steps of at most 0.1 us
+* The kick of the start-up sensor drives the core hard for 10 to 20 us. In it, ngspice stopped with
+* "timestep too small" in an npn13G2 unit in about 1 run in 50 with steps of up to 0.2 or 0.5 us, also
+* with gear, with Sparse and with other tolerances. With xmu = 0.3 and 0.1 us all 95 runs of a test set
+* finished (30 samples at tt, ss and ff, and five corners; doc/failures.md).
+.include ../benches/transient.inc
+.option xmu=0.3
+.tran 20n 150u 0 0.1u uic
 .control
 set num_threads=1
 run

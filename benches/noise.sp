@@ -26,13 +26,13 @@ if alive
 end
 
 * integrate from 1 Hz to 100 kHz
-* Only the total is printed, because the itemised noise of the kit's OSDI devices does not add up to it
-* in this ngspice (doc/failures.md).
 noise v(vref) vsup dec 10 1 100k 1
 setplot noise2
 let vn = onoise_total * 1e6
 if $live = 1
   echo "vn_uv = $&vn"
+  * itemise it for scripts/noise_share.py, which splits the total by kit cell
+  print all > noise_items.txt
 else
   echo "noise: not alive at the operating point (see op_vref_mv, op_idd_ua): no figure"
 end

@@ -17,7 +17,11 @@ set num_threads=1
 run
 
 * average over 180 to 240 us, well after ready
-meas tran vref_avg avg v(vref) from=180u to=240u
+* VREF's DC value is read at vraw, the output filter's input: the filter (Rf Cf, about 1 ms) still
+* carries the start's last millivolt at 240 us, and no DC current flows in Rf but the leakage into
+* vref (vraw is 0.06 / 0.02 / 0.22 mV above vref at tt / ss / ff in an .op, doc/measurements.md).
+meas tran vref_avg avg v(xf.xo.vraw) from=180u to=240u
+meas tran vpin_avg avg v(vref) from=180u to=240u
 meas tran idd_avg avg i(vsup) from=180u to=240u
 meas tran ibias_avg avg i(v.xload.vli) from=180u to=240u
 
@@ -25,10 +29,12 @@ meas tran ibias_avg avg i(v.xload.vli) from=180u to=240u
 meas tran ready_v find v(ready) at=180u
 let vdd_final = vecmax(v(vdd))
 let vref_mv = vref_avg * 1000
+let vref_pin_mv = vpin_avg * 1000
 let idd_ua = -idd_avg * 1e6
 let ibias_na = ibias_avg * 1e9
 let ready_ok = ready_v gt 0.5 * vdd_final
 echo "vref_mv = $&vref_mv"
+echo "vref_pin_mv = $&vref_pin_mv"
 echo "idd_ua = $&idd_ua"
 echo "ibias_na = $&ibias_na"
 echo "ready_ok = $&ready_ok"

@@ -14,10 +14,9 @@
 
 * damp the trapezoidal rule
 * With startup.inc's options alone the run stopped with "timestep too small" in an npn13G2 unit 4 ns
-* after the clock edge at which pd and dis fall again (206.5 us), with nodes a and b near -0.3 mV after
-* 100 us of power-down. Tighter tolerances passed at tt but not at ff; gear, gmin = 1e-11 and trtol = 1
-* did not help (doc/failures.md). xmu = 0.3 mixes backward Euler into trap and damps its ringing; the
-* tolerances stay those of the configuration.
+* after the clock edge at which pd and dis fall again (206.5 us). Tighter tolerances passed at tt but not
+* at ff; gear, gmin = 1e-11 and trtol = 1 did not help (doc/failures.md). xmu = 0.3 mixes backward Euler
+* into trap and damps its ringing.
 .option xmu=0.3
 .tran 20n {enon + 250u} 0 0.5u uic
 .control
@@ -27,6 +26,6 @@ run
 * record for scripts/settle.py, which measures from en's last rise
 set wr_singlescale
 set wr_vecnames
-wrdata reenable.dat v(vref) v(vdd) v(ready) v(en)
+wrdata reenable.dat v(vref) v(vdd) v(ready) v(en) v(xf.xo.vraw)
 .endc
 .end

@@ -31,9 +31,5 @@ xlready ready 0 cparasitic c=20f
 * start with CS charged, so that the sequence must discharge it for the kick to act
 .ic v(xf.xo.xb.k)={vdd}
 
-* integrate with trap, shunt every node and lower the pivot threshold
-* With the configuration's gear, the run at ff with the 1 ms ramp stopped with "timestep too small" in a
-* Q2 unit as pd fell (doc/failures.md). rshunt alone and itl4 = 100 did not help. pivtol is lowered for
-* the extracted core's floating poly bodies, as in fixture.inc. KLU solves the extracted core's matrix
-* 1.5 times faster than Sparse 1.3 (op at tt: 7.7 against 11.4 min, the same VREF to 1 uV).
-.option rshunt=1e15 pivtol=1e-18 method=trap klu
+* set the solver for the whole-circuit transients
+.include ../benches/transient.inc

@@ -30,6 +30,6 @@ echo "t_release_us = $&t_release_us"
 * record for scripts/settle.py
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vref) v(vdd) v(ready)
+wrdata startup.dat v(vref) v(vdd) v(ready) v(xf.xo.vraw)
 .endc
 .end

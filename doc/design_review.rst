@@ -19,8 +19,8 @@ low
 The plan's failing cases were worked out by hand from "Fouref — architecture and budgets", so their
 figures are estimates. The first cut's failing cases come from schematic runs of the project's own
 benches, at the locked corners and at crossings inside the specification's ranges ("Design review of
-the plan", section "Review of the first cut"). In the tables, ``make droop``, ``make crossings``,
-``make clock-ends`` and ``make nopor-samples`` are recorded runs outside CI. The other names in the
+the plan", section "Review of the first cut"). In the tables, ``make droop``, ``make crossings``
+and ``make clock-ends`` are recorded runs outside CI. The other names in the
 last columns are rows and benches of signoff/fouref.toml, which you can run alone with
 ``signoff sim signoff/fouref.toml BENCH --corner C --samples 0``.
 
@@ -72,10 +72,10 @@ Review of the plan
      - Below about 30% of the branch current the taps differ by less than the op-amp's offset. An
        overshoot at POR release, or a 50 to 100 mV rail droop, can leave gate at vdd with ready high.
      - high
-     - A sensor on node b pulls ``gate`` down whenever the core carries no current, in every phase
-       but power-down. The 10 nA bleed into node a holds the taps' sign above the sensor's threshold.
-     - start_nopor, start_nopor_corners, ``make droop`` (offset forced to ±1 mV), ``make
-       nopor-samples``
+     - A sensor on node b pulls the op-amp's node x1 up, and so ``gate`` down through M6, whenever
+       the core carries no current, in every phase but power-down (finding 18). The 10 nA bleed into
+       node a holds the taps' sign above the sensor's threshold.
+     - start_nopor, start_nopor_corners, start_nopor_ends, ``make droop`` (offset forced to ±1 mV)
      - fixed
    * - 6
      - POR fires 0 to 8 us after the kick, while the PTAT generator can take up to 50 us, and a
@@ -209,10 +209,11 @@ Review of the first cut
      - medium
      - The gate switches leave no release step, so R3/N is exactly R3/2. Cd cancels most of the
        error that a moving rail put on vraw. With the 1 ms ramp VREF is still about 3 mV above its final
-       value at the release at tt (startup --at tramp=1m, schematic), inside the band, and the record
-       ends before VREF is final.
+       value at the release at tt (startup --at tramp=1m, schematic), inside the band. The record ends
+       before the output filter has carried that away, so settle.py takes VREF's final value from vraw,
+       the filter's input, and checks that vraw has settled (finding 19).
      - ready_early (both ramps, every corner), ``make clock-ends``
-     - open: ready_early_final
+     - fixed
    * - 15
      - The re-enable does not simulate at ff. The run stops with "timestep too small" in a Q2 unit as
        pd falls.
@@ -237,4 +238,38 @@ Review of the first cut
      - low
      - This file.
      - this file
+     - fixed
+   * - 18
+     - The start without POR relaxes. The sensor's pull on ``gate`` dragged x1 below vss through the
+       Miller capacitor, the core overshot, and the op-amp let it collapse to almost no current before
+       the sensor fired again: 2 / 3 / 1 collapses at tt / ss / ff before it locked (coldstart,
+       schematic). ngspice stopped in about one coldstart run in 50.
+     - medium
+     - The sensor lifts x1 through a follower instead, fed by a long device that limits the kick to a
+       few hundred nA, so M6 pulls ``gate`` down over 3 to 5 us and the first stage keeps control when
+       the sensor lets go: no collapse at tt, ss, ff, ss_bcs and ff_wcs (schematic). The coldstart
+       bench takes steps of at most 0.1 us with trap damped by xmu = 0.3, with which 95 of 95 runs
+       finished alive (30 samples at tt, ss and ff, and five corners, extracted; doc/failures.md).
+     - start_nopor (30 samples at tt), start_nopor_ends (10 samples at ss and at ff),
+       start_nopor_corners, ``make crossings``
+     - fixed
+   * - 19
+     - The benches read VREF before the output filter had settled. The op bench's window (180 to
+       240 us) and the startup record's last 50 us still held 1 to 2.4 mV of the pre-charge's error,
+       which the filter carries away with 0.55 to 1.3 ms, so vref_typ moved by 2.1 mV with a change
+       that moved the .op by 0.12 mV.
+     - medium
+     - VREF's DC value is read at vraw, which equals it at DC but for the leakage into vref times Rf
+       (0.22 mV at most, at ff, in an .op). The op bench prints vraw's mean as vref_mv; settle.py takes
+       the final value from vraw (--final-from) and checks with --tau that vraw has settled.
+     - vref_typ, vref, sigma, startup, ready_early, reenable, the tests of settle.py and of the op bench
+     - fixed
+   * - 20
+     - The noise bench printed the total only, so nothing showed that the poly resistors make noise.
+       ngspice's itemised noise seemed not to add up.
+     - low
+     - ngspice prints each device's own line as the plain sum of its sources' rms values; the
+       sources' squares add up to the total. scripts/noise_share.py splits the noise by kit cell from
+       them: 18.1 of 50.0 uV from the rppd and rhigh units at tt (noise, extracted core).
+     - noise_res, tests/test_noise_share.py
      - fixed

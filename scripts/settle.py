@@ -152,7 +152,24 @@ def end_slope(t, x, start):
     return float(np.polyfit(tw - tw[0], xw, 1)[0])
 
 
-def measure(path, signal, supply, ready, band, final_window, at_time=None, origin=None, tau=None):
+def tail_tau(t, x, window, tau_max):
+    """Time constant of the record's tail, at most tau_max.
+
+    From the slopes s1 and s2 of the two windows that end the record: a decay gives s2/s1 =
+    exp(-window/tau). Slopes of opposite signs, or one that does not shrink, give tau_max."""
+    end = t[-1]
+    if end - 2.0 * window < t[0]:
+        raise MeasureError(f"the record is shorter than two final windows ({2.0 * window:g} s)")
+    keep = t <= end - window
+    s1 = end_slope(t[keep], x[keep], end - 2.0 * window)
+    s2 = end_slope(t, x, end - window)
+    if s1 * s2 > 0.0 and abs(s2) < abs(s1):
+        return min(tau_max, window / math.log(s1 / s2))
+    return tau_max
+
+
+def measure(path, signal, supply, ready, band, final_window, at_time=None, origin=None, tau=None,
+            final_from=None):
     """Return the figures as a list of (name, value); raise MeasureError if there are none."""
     if not (0.0 < band < 1.0):
         raise MeasureError(f"--band {band:g}: must lie between 0 and 1 (a fraction, 0.01 for 1%)")
@@ -166,6 +183,9 @@ def measure(path, signal, supply, ready, band, final_window, at_time=None, origi
     sup = column(names, data, supply, path)
     rdy = column(names, data, ready, path)
     org = column(names, data, origin, path) if origin is not None else None
+    # the final value comes from the signal itself, or from a vector equal to it at DC
+    ref_name = signal if final_from is None else final_from
+    ref = sig if final_from is None else column(names, data, final_from, path)
 
     win_start = t[-1] - final_window
     if win_start < t[0]:
@@ -189,21 +209,26 @@ def measure(path, signal, supply, ready, band, final_window, at_time=None, origi
     progress(f"origin at {t_sup * 1e6:.3f} us ({'supply final' if org is None else origin + ' last rise'})")
 
     # settle against the final value
-    sig_final, sig_pp = window_stats(t, sig, win_start)
+    sig_final, sig_pp = window_stats(t, ref, win_start)
     if sig_final == 0.0:
-        raise MeasureError(f"{signal}: final value is 0, so a relative band has no width")
+        raise MeasureError(f"{ref_name}: final value is 0, so a relative band has no width")
     if sig_pp > 0.25 * band * abs(sig_final):
-        raise MeasureError(f"{signal}: moves by {100 * sig_pp / abs(sig_final):.3g}% of its final "
+        raise MeasureError(f"{ref_name}: moves by {100 * sig_pp / abs(sig_final):.3g}% of its final "
                            f"value in the final window (more than band/4 = {25 * band:.3g}%): "
                            "not settled, the record is too short")
     if tau is not None:
-        slope = end_slope(t, sig, win_start)
-        if abs(slope) * tau > 0.25 * band * abs(sig_final):
-            raise MeasureError(f"{signal}: still drifts by {slope:.3g} V/s at the end, which a decay "
-                               f"with tau = {tau:g} s carries {100 * abs(slope) * tau / abs(sig_final):.3g}% "
+        slope = end_slope(t, ref, win_start)
+        tau_end = tail_tau(t, ref, final_window, tau)
+        progress(f"{ref_name} drifts {slope:.3g} V/s at the end, tail tau {tau_end * 1e6:.4g} us")
+        if abs(slope) * tau_end > 0.25 * band * abs(sig_final):
+            raise MeasureError(f"{ref_name}: still drifts by {slope:.3g} V/s at the end, which a decay "
+                               f"with tau = {tau_end:g} s carries "
+                               f"{100 * abs(slope) * tau_end / abs(sig_final):.3g}% "
                                f"further (more than band/4 = {25 * band:.3g}%): not settled")
+    if final_from is not None:
+        progress(f"{signal} ends {1e3 * (sig[-1] - sig_final):.4g} mV from {final_from}'s final value")
     t_in = enters_for_good(t, sig, sig_final, band * abs(sig_final), t_sup)
-    if t_in is None:  # cannot happen after the window test; kept so that it never passes silently
+    if t_in is None:  # without --final-from it cannot happen after the window test
         raise MeasureError(f"{signal}: outside the band at the end of the record")
     settle = t_in - t_sup
     progress(f"{signal} final {sig_final * 1e3:.4g} mV, inside {band:g} for good from {t_in * 1e6:.3f} us")
@@ -246,8 +271,12 @@ def main(argv=None):
                     help="measure from this vector's last rise through half the supply, e.g. v(en)")
     ap.add_argument("--at-time", type=float, default=None,
                     help="also print v_at_mv, the signal at this time in seconds")
+    ap.add_argument("--final-from", default=None,
+                    help="take the signal's final value from this vector, equal to it at DC (a filter's "
+                         "input, e.g. v(xf.xo.vraw)); the window and --tau tests then apply to it")
     ap.add_argument("--tau", type=float, default=None,
-                    help="slowest time constant in seconds: fail if the end's drift times it exceeds band/4")
+                    help="slowest time constant in seconds: fail if the end's drift times the tail's own "
+                         "time constant (from its last two windows, at most this) exceeds band/4")
     args = ap.parse_args(argv)
     if args.tau is not None and not args.tau > 0.0:
         print(f"settle.py: error: --tau {args.tau:g}: must be positive", file=sys.stderr)
@@ -259,7 +288,7 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
         figures = measure(path, args.signal, args.supply, args.ready, args.band,
-                          args.final_window, args.at_time, args.origin, args.tau)
+                          args.final_window, args.at_time, args.origin, args.tau, args.final_from)
     except MeasureError as exc:
         print(f"settle.py: error: {exc}", file=sys.stderr)
         return 1

@@ -61,7 +61,7 @@ def run_bench(tmp_path, bench, fake, params, lines=()):
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(SPICEINIT)
-    for name in ("fixture.inc", "loads.inc"):
+    for name in ("fixture.inc", "loads.inc", "transient.inc"):
         shutil.copy(BENCHES / name, work / name)
 
     # drop the fixture's nodeset, which names the real circuit's inner nodes that a fake lacks
@@ -360,10 +360,12 @@ OP_BASE = dict(op_i0=4e-6, op_tready=100e-6)
 
 def test_op_means(tmp_path):
     """Ramps linear over the window: each mean is the window's midpoint value, and differs from the mean
-    over any other window (VREF 480 to 540 mV, supply 4 to 8 uA plus ibias, ibias 100 to 300 nA)."""
+    over any other window (VREF's pin 480 to 540 mV, vraw 490 to 510 mV, supply 4 to 8 uA plus ibias,
+    ibias 100 to 300 nA). vref_mv is VREF's DC value, read at vraw; vref_pin_mv is the pin's mean."""
     fig, text = run_bench(tmp_path, "op", "fake_op.spice", OP_BASE)
     assert "vref_mv" in fig, text[-2000:]
-    assert fig["vref_mv"] == pytest.approx(510.0, abs=0.1)
+    assert fig["vref_mv"] == pytest.approx(500.0, abs=0.1)
+    assert fig["vref_pin_mv"] == pytest.approx(510.0, abs=0.1)
     assert fig["ibias_na"] == pytest.approx(200.0, rel=1e-3)
     # the supply also charges the loads' gates through the rail's ripple: a mean of ~0 over whole periods
     assert fig["idd_ua"] == pytest.approx(1.5 * OP_BASE["op_i0"] * 1e6 + 0.2, rel=2e-3)

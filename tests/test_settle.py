@@ -576,3 +576,96 @@ def test_tau_not_positive_fails(tmp_path, tau):
     result = run(path, extra=(f"--tau={tau}",))
     assert result.returncode == 1
     assert "--tau" in result.stderr.splitlines()[-1]
+
+
+# ---- --tau: the tail's own time constant, from its last two windows ----
+
+def tail_record(tmp_path, left, tau):
+    """F with `left` (a fraction, signed) still to go at the record's end, decaying with tau."""
+    t = time_axis()
+    sig = F * (1.0 + left * np.exp(-(t - T_END) / tau))
+    sig[t < 100 * US] = F * (1.0 + left * math.exp(200 * US / tau))
+    return record(tmp_path, sig)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fast_tail_is_measured(tmp_path, sign):
+    # 0.18% left with tau = 100 us: the last window's slope x tau (0.23%, its slope being that of
+    # 25 us earlier) passes band/4 = 0.25%, where tau = 1 ms would give 2.3%; the tail's time
+    # constant comes out near 100 us, from above and from below
+    result = run(tail_record(tmp_path, sign * 0.0018, 100 * US), extra=("--tau", str(TAU_SLOW)))
+    figures(result)
+    line = [ln for ln in result.stderr.splitlines() if "tail tau" in ln][0]
+    assert float(line.split("tail tau ")[1].split()[0]) == pytest.approx(100.0, rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fast_tail_above_band_over_4_fails(tmp_path, sign):
+    # 0.3% left with tau = 100 us: more than band/4 still to go
+    result = run(tail_record(tmp_path, sign * 0.003, 100 * US), extra=("--tau", str(TAU_SLOW)))
+    assert_fails(result, "still drifts")
+
+
+def test_tail_tau_capped(tmp_path):
+    # 0.4% left with tau = 2 ms: capped at 0.1 ms the drift counts 0.02% and passes; with a cap of
+    # 10 ms the tail's own 2 ms counts, 0.4%, and fails
+    path = tail_record(tmp_path, 0.004, 2e-3)
+    figures(run(path, extra=("--tau", "1e-4")))
+    assert_fails(run(path, extra=("--tau", "1e-2")), "still drifts")
+
+
+def test_tau_record_shorter_than_two_windows_fails(tmp_path):
+    t = time_axis(t_end=80 * US)
+    sig = np.full_like(t, F)
+    path = record(tmp_path, sig, ready=ramp(t, 40 * US, 40.1 * US, 0.0, VDD), t=t)
+    assert_fails(run(path, extra=("--tau", str(TAU_SLOW))), "two final windows")
+
+
+# ---- --final-from: the final value from a vector equal to the signal at DC ----
+
+RAW = "v(vraw)"
+
+
+def filtered_record(tmp_path, lead, raw=None, ready_at=100 * US):
+    """vref reaches F*(1 + lead) at 20 us and decays to F with 1 ms; vraw is F from 20 us on."""
+    t = time_axis()
+    sig = np.where(t < 20 * US, 0.0, F * (1.0 + lead * np.exp(-(t - 20 * US) / TAU_SLOW)))
+    raw = np.where(t < 20 * US, 0.0, F) if raw is None else raw
+    ready = ramp(t, ready_at, ready_at + 0.1 * US, 0.0, VDD)
+    return write_wrdata(tmp_path / "f.txt", t, [sig, supply(t), ready, raw], names=NAMES + (RAW,))
+
+
+@pytest.mark.parametrize("lead", [0.012, -0.012])
+def test_final_from_known_answer(tmp_path, lead):
+    # 1.2% off at 20 us, decaying with 1 ms: inside 1% of F from 20 us + 1 ms x ln(1.2) = 202.3 us,
+    # 192.4 us after the supply is final; the signal's own end (0.9% off) would say 20 us
+    path = filtered_record(tmp_path, lead, ready_at=250 * US)
+    f = figures(run(path, extra=("--final-from", RAW)))
+    assert f["vref_final_mv"] == pytest.approx(500.0, abs=1e-6)
+    assert f["settle_us"] == pytest.approx(20.0 + 1e3 * math.log(1.2) - 9.95, abs=0.2)
+    assert f["ready_early"] == 0
+    own = figures(run(path))
+    assert own["settle_us"] < 15.0
+
+
+def test_final_from_catches_early_ready(tmp_path):
+    # ready at 100 us, where vref is 1.1% above F: early against F, not against the signal's own end
+    path = filtered_record(tmp_path, 0.012)
+    assert figures(run(path, extra=("--final-from", RAW)))["ready_early"] == 1
+    assert figures(run(path))["ready_early"] == 0
+
+
+def test_final_from_unsettled_fails(tmp_path):
+    # vraw itself still ramps by 1% over the final window
+    t = time_axis()
+    raw = F * (1.0 + 0.01 * np.clip((t - 250 * US) / (50 * US), 0.0, None))
+    assert_fails(run(filtered_record(tmp_path, 0.005, raw=raw), extra=("--final-from", RAW)), RAW)
+
+
+def test_final_from_signal_outside_at_the_end_fails(tmp_path):
+    # 2% off at 20 us is still 1.5% off at the end
+    assert_fails(run(filtered_record(tmp_path, 0.02), extra=("--final-from", RAW)), "outside the band")
+
+
+def test_final_from_missing_column_fails(tmp_path):
+    assert_fails(run(filtered_record(tmp_path, 0.005), extra=("--final-from", "v(nothing)")), "no column")

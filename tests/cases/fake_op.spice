@@ -2,6 +2,7 @@
 * benches/op.sp (tests/test_bench_measures.py). Not circuits of the product. Ramps that are linear over the
 * bench's window 180..240 us and different before it, so the window's mean is the midpoint value:
 *   VREF:    0 V at 0, 300 mV at 100 us, 480 mV at 180 us, 540 mV at 240 us  (mean 510 mV in the window)
+*   vraw:    0 V at 0, 520 mV at 100 us, 490 mV at 180 us, 510 mV at 240 us  (mean 500 mV in the window)
 *   supply:  op_i0 at 180 us to 2 op_i0 at 240 us from vdd                    (mean 1.5 op_i0)
 *   ibias:   100 nA at 180 us to 300 nA at 240 us from vdd into ibias        (mean 200 nA)
 *   ready:   follows vdd from op_tready on (the test defines op_i0 and op_tready)
@@ -10,6 +11,7 @@ XO vdd vss vref ibias pd dis por fast fake_op_open
 .ends fouref
 .subckt fake_op_open vdd vss vref ibias pd dis por fast
 Vref vref vss pwl(0 0 100u 0.3 180u 0.48 240u 0.54)
+Vraw vraw vss pwl(0 0 100u 0.52 180u 0.49 240u 0.51)
 Idd vdd vss pwl(0 0 100u 0 180u {op_i0} 240u {2*op_i0})
 Iib vdd ibias pwl(0 0 100u 0 180u 100n 240u 300n)
 * the start-up capacitor's node that startup.inc's .ic names (xf.xo.xb.k)

@@ -1,0 +1,5 @@
+* made-up deck for tests/test_noise_share.py: two project cells around kit cells
+.include cells.spice
+xf vdd 0 out top
+rsup vdd vs 10
+.end

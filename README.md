@@ -33,8 +33,9 @@ comes from the extracted core.
 | spice/fouref.spice | the analog top (fouref) and fouref_open for the loop probe (hand-written) |
 | rtl/fouref_seq.sv, rtl/fouref_seq_cosim.sv | start-up sequencer and its d_cosim wrapper |
 | spice/fouref_seq_cosim.spice | the sequencer in ngspice: bridges, d_cosim, the kit's sg13g2_buf_1 on its outputs |
-| benches/*.sp | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op), listed in the datasheet |
+| benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op) and their shared parts, listed in the datasheet |
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |
+| scripts/noise_share.py | the noise bench's split of VREF's noise by kit cell (tests in tests/test_noise_share.py) |
 | scripts/sigma_parts.py, scripts/sigma_table.py | VREF's sigma by source (`make sigma-parts`, benches/sigma_parts.toml) and its table (tests in tests/test_sigma_table.py) |
 | scripts/plots.py | the datasheet's plots, from the signoff run |
 | scripts/layout_core.py, scripts/layout_png.py | the core's layout (`make layout`, KLayout with the kit's PCells) and its picture |

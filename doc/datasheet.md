@@ -66,9 +66,9 @@ at every corner (doc/seq_cosim.md).
 At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.9 us after the rail is final, and
 ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
 
-The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
-carries no current, even with por held at 0 (row start_nopor), so a core that collapses after POR
-restarts.
+The core also starts by itself. A sensor on the core's node b lifts the op-amp's node x1, which turns the
+mirror on, whenever the core carries no current, even with por held at 0 (rows start_nopor and
+start_nopor_corners), so a core that collapses after POR restarts.
 
 A stopped clock holds the phase it stopped in:
 
@@ -103,21 +103,22 @@ doc/measurements.md defines each figure.
 
 | bench | what it runs | figures |
 |---|---|---|
-| op | whole circuit with the sequencer, 10 us ramp, 30 mV 1 MHz square ripple from 120 us, averages over 180 to 240 us | vref_mv, ibias_na, idd_ua, ready_ok |
-| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
+| op | whole circuit with the sequencer, 10 us ramp, 30 mV 1 MHz square ripple from 120 us, averages over 180 to 240 us (VREF's DC value at vraw, the filter's input) | vref_mv, vref_pin_mv, ibias_na, idd_ua, ready_ok |
+| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail; the final value from vraw | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
 | droop | a 100 mV, 20 us rail droop with 1 us edges at 95 us, after ready, and 300 us after it | droop_mv, droop_up_mv, droop_down_mv, vref_pre_mv, vraw_end_mv |
 | reenable | en low from 100 us to 200 us after the first start, and 250 us after it rises again | settle_us, ready_us, ready_early, vref_final_mv |
 | coldstart | whole analog circuit without the sequencer, por and fast held at 0, values at 150 us | alive, vraw_mv, vref_mv, idd_ua |
 | bias_start | fouref_bias alone, 10 us ramp, dis falls at 13 us and pd at 15 us through kit inverter pairs | settle_us, ibias_na, idd_ua, iown_na |
 | tc | .dc from the corner's temperature (on the 5 C grid) up to 100 C and down to 0 C in 5 C steps | tc_ppm, vref_min_mv, vref_max_mv, idd_min_ua |
 | psrr | .ac of 1 V on the rail's source, 10 Hz to 10 MHz | psrr_db, psrr_1k_db, psrr_100k_db, psrr_5meg_db |
-| noise | .noise of vref, 1 Hz to 100 kHz | vn_uv |
+| noise | .noise of vref, 1 Hz to 100 kHz, split by kit cell (scripts/noise_share.py) | vn_uv, vn_res_uv, vn_rppd_uv, vn_rhigh_uv, vn_nmos_uv, vn_pmos_uv, vn_npn_uv, vn_other_uv |
 | stab | loop gain at `gate` by a voltage and a current injection, 10 Hz to 100 MHz | pm_deg, fu_khz, gm_db, dc_loop_gain_db |
 | seq_cosim | the sequencer with its output buffers alone, 10 us ramp, 1 MHz clock | t_dis_us, t_pd_fall_us, t_por_us, t_fast_us, t_ready_us, order_ok |
 | core_op | .op of fouref with the configuration's fouref_core (extracted in signoff/fouref_core.toml) and the other blocks' schematics, on the linear benches' fixture | vref_mv, core_idd_ua |
 | sigma_parts | .op with the mismatch of one group of devices at a time (scripts/sigma_parts.py) | vref_GROUP_mv |
 
-The transient benches (op, startup, droop, reenable) include benches/startup.inc. It ramps the rail from
+The transient benches (op, startup, droop, reenable) include benches/startup.inc, and it and coldstart
+include benches/transient.inc, their shared solver settings. It ramps the rail from
 0 V at 1 us over tramp through 10 ohm and adds the ripple and the droop that the bench asks for. en (the
 chip's power-good) rises with a 20 ns edge through 1 kohm when the rail passes 1.0 V. clk runs at fclk
 (1 MHz unless a recorded run takes 0.8 or 1.2 MHz) with 5 ns edges through 1 kohm. Each output carries its
@@ -160,7 +161,7 @@ samples. Each sigma from 30 samples carries about 13% of its own uncertainty, so
 areas give half of the variance, because the kit's card gives every npn13G2 instance a 10% area sigma
 whatever its size, and only the number of units averages it.
 
-The sigma row itself is judged on the op bench, a start-up transient averaged from 180 to 240 us, with the
+The sigma row itself is judged on the op bench, a start-up transient whose vraw is averaged from 180 to 240 us, with the
 extracted core: 2.88 mV over the same 30 seeds in the CI run (commit 32d030a). That figure and the .op
 breakdown above are different benches and netlists; they are not meant to agree to the digit.
 
@@ -181,8 +182,9 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
 - An rhigh and cap_cmim output filter gives the supply rejection up to 10 MHz. A pre-charge path (two
   copies of the output device into R3/2, switched at their sources) keeps the filter from setting the
   start-up time.
-- A PTAT bias generator has its own start-up and a 10 nA bleed into node a; power-down and POR switches, and a start-up sensor on node b
-  lifts the core out of its zero-current state (doc/failures.md).
+- A PTAT bias generator has its own start-up and a 10 nA bleed into node a; power-down and POR switches,
+  and a start-up sensor on node b that lifts the op-amp's node x1 and so the core out of its
+  zero-current state (doc/failures.md).
 - A twin of the Miller capacitor (Cd) runs from vdd into the op-amp's load diode. The second stage's
   PMOS load hangs from vdd, so `gate` must follow the rail, and Cc's current would otherwise need an
   input error. Cd puts the same current into the load's diode, which the load mirror takes out of the
@@ -203,8 +205,6 @@ at tt (noise at tt in the CI run, extracted core). The README gives every row.
 ## Not yet done
 
 signoff/pending lists each of these items:
-- the settled final value behind ready_early on the 1 ms ramp (ready_early_final)
 - the real-number model and its agreement row
 - the sequencer's self-checking bench, reset test and OpenROAD flow
-- the resistors' share of the noise
 - the trim of R3, which is later work

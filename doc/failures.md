@@ -86,10 +86,15 @@
   singular along the solver's path.
 - Fix: `.option rshunt=1e12` in the linear benches' fixture (0.5 pA into vref at most, ~10 uV).
 
-## ngspice: the itemised noise of the kit's OSDI devices does not add up
+## ngspice: the itemised noise of the kit's OSDI devices did not seem to add up
 - Seen: noise at tt: onoise_total = 56 uV, while one rhigh unit alone itemises 0.9 mV in the noise2 plot.
-- Cause: not found; the itemised values of OSDI devices in this ngspice are not the contributions.
-- Consequence: the noise bench prints the total only; the resistors' share is not printed (listed).
+- Cause: ngspice prints a device's own line as the plain sum of its noise sources' rms values (for an
+  rppd divider of two 20 um units, plain ngspice: 3.92 uV = 2.17 + 1.46 + 2 x 0.12 uV, where the device's
+  share is 2.62 uV). The sources' own lines are right: their squares add up to the total, to the last
+  digit of the schematic's run at tt (50.0756 uV).
+- Fix: the noise bench writes the itemised plot, and scripts/noise_share.py adds the sources' squares
+  per kit cell and checks them against the total; the row noise_res holds the resistors' share (18.2 uV
+  at tt, schematic).
 - Follow-up: with rshunt = 1e12 ohm VREF read 1.35 mV lower at tt (psrr's operating point: 500.22 against
   501.57 mV with none); with 1e15 ohm it reads 501.57 mV and the ss operating point still converges. The
   cause, found later by comparing every node of the two operating points (plain ngspice, core_op at tt,
@@ -249,8 +254,64 @@
   the configuration's gear and stopped the same way in mismatch sample 2 at tt (17.7 us, CI on a clean
   clone), now integrates with trap and xmu = 0.3 too.
 - Still open: with that setting the coldstart bench stopped the same way at the crossing ss_bcs (18.0 us,
-  make crossings on commit 29242e6), where it had started before (signoff/pending: start_nopor_ss_bcs).
-  The damping moved the failure rather than removing it; its cause is not found.
+  make crossings on commit 29242e6), where it had started before. The damping moved the failure rather
+  than removing it. The start without POR that it stops in is followed up below.
+- Later: benches/transient.inc holds the solver settings that every whole-circuit transient shares
+  (trap, KLU, rshunt, pivtol). With xmu = 0.3 added there for every bench, the start-up at ff with the
+  1 ms ramp stopped again at 765.5 us, in a Q2 unit as pd fell (signoff sim startup --corner ff --at
+  tramp=1m, extracted), so reenable.sp and coldstart.sp damp trap themselves.
+
+## fouref: the start without POR relaxed through 1 to 3 collapses before it locked
+- Seen: the coldstart bench (por held at 0) stopped with "timestep too small" in an npn13G2 unit, 17.7
+  to 20.2 us into the run, in about one run in 50 with each setting tried, each time in another case:
+  ss_bcs with steps of up to 0.5 us (make crossings, commit 29242e6), mismatch sample 7 at ss with
+  0.2 us, sample 27 at tt with 0.2 us and trtol = 1, sample 28 at tt with Sparse in place of KLU
+  (copies of the coldstart deck with each setting, signoff sim on a scratch configuration, extracted).
+  Every run that finished ended alive.
+- Waveforms (a copy of the coldstart deck that writes a, b, gate, vraw, x1 and the sensor's sx,
+  schematic): the sensor pulled gate from vdd to 0.1 to 0.3 V within 0.5 us of pd's fall. Through the
+  Miller capacitor it dragged x1 to -0.25 to -0.29 V, where the drain junctions held it. The core
+  overshot (vraw 0.74 to 0.89 V), the sensor let go, and the op-amp, whose first stage had to bring x1
+  back from below ground, let gate rise past the operating point until the core carried almost no
+  current (vraw 7 to 100 mV). The sensor then fired again. At tt / ss / ff the core collapsed 2 / 3 / 1
+  times before it locked. The early stops fell in such collapses.
+- Tried (schematic, collapses at tt / ss / ff, then ss_bcs and ff_wcs): RU two times longer (2 / 3 / 1),
+  four times (0 / 1 / 0), six times (0 / 0 / 0, but 2 at ss_bcs, and at tt the core crept up with vraw
+  near 0.2 V for 15 us); a switch that held x1 at vss while the sensor fired (with RU as drawn 0 / 1 / 0
+  and 1 at ss_bcs; with RU four times longer the core did not start at any corner, and at ff the
+  switch's leakage moved vraw by 3 mV).
+- Fix: the sensor now pulls x1 up through a follower (MSU2, gate sx, source x1) instead of pulling gate
+  down through RU. x1 stays between 0 and 0.62 V, M6 pulls gate down, and when the sensor lets go the
+  first stage walks x1 back to its operating point with M6 in control: no collapse at tt, ss, ff, ss_bcs
+  and ff_wcs (schematic), locked within 25 to 35 us of pd's fall. At ff, 100 C the follower's leakage
+  moves VREF by -0.05 mV in an .op (-0.07 mV with a 4 um long follower, by its gate leakage).
+- With a minimum device (1u x 0.13u) as MSU3, the follower's feed, the kick took gate to near 0 V
+  within 0.5 us of pd's fall, and ngspice stopped right at pd's fall in the start-up at ff with the 1 ms
+  ramp (765.5 us) and in the re-enable at ss and ff (206.5 us), with and without xmu = 0.3 (extracted).
+  MSU3 is now 0.15u x 40u: the kick feeds a few hundred nA into x1 and gate comes down over 3 to 5 us.
+  Then the start-up at ff with the 1 ms ramp, the re-enable at tt, ss and ff, and the coldstart bench's
+  30 samples at tt, ss and ff and its three corners all finished (signoff sim, extracted).
+- Numerics: with the follower, the coldstart bench still stopped now and then, now with the core at full
+  current rather than near zero (tt sample 12 at 17.6 us, plain ngspice on signoff's deck: gate at
+  17 mV, x1 falling from 0.62 V). That run finished with trtol = 1000 (truncation control off) and with
+  chgtol = 1e-12, but not with itl4 = 50, so the step fails on its truncation estimate; its cause inside
+  the npn13G2 card is not found. Over 95 runs (30 mismatch samples at tt, ss and ff, then ss_bcs,
+  ff_wcs, tt, ss and ff) the stops were: xmu = 0.3 with 0.2 us steps, 2; gear with 0.2 us, 1;
+  chgtol = 1e-15, 3; chgtol = 1e-13 with 0.5 us, 14; xmu = 0.3 with 0.1 us, 0, all alive. The bench
+  takes the last.
+
+## Benches: the op bench read VREF before the output filter had settled
+- Seen: after MSU1 was made six times weaker, vref_typ moved by 2.09 mV (499.58 to 501.67 mV, CI, tt,
+  extracted), while the extracted core's .op moved by 0.12 mV. The startup records at the 10 us ramp
+  still fell by 0.6 to 2 V/s at their end, with a tail of 0.55 ms (ff) to 1.3 ms (tt) measured from the
+  records, and with the 1 ms ramp VREF was 2.4 mV above its final value at the record's end at tt.
+- Cause: the op bench averages VREF from 180 to 240 us and the startup bench judges against the mean of
+  its last 50 us, both long before the output filter (Rf Cf) has carried away what is left of the
+  pre-charge's error (1 to 2 mV).
+- Fix: VREF's DC value is read at vraw, the filter's input, which equals it at DC but for the leakage
+  into vref times Rf (0.06 / 0.02 / 0.22 mV at tt / ss / ff in an .op on the schematic). The op bench
+  prints vraw's mean as vref_mv and the pin's as vref_pin_mv; settle.py takes the final value from vraw
+  (--final-from) and checks that vraw has settled (--tau, with the tail's own time constant).
 
 ## fouref: the extracted core starts into a false state at ff, 1.08 V, 100 C
 - Seen: make crossings, op at ff --at vdd=1.08 on the extracted core: VREF 114 mV with 4.6 uA of supply

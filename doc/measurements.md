@@ -1,8 +1,8 @@
 # Measurements
 
 Each bench prints its figures as `name = number` lines, from ngspice's own `.meas` and control lines. Two
-benches add figures from `scripts/settle.py`, which their `post =` step runs after ngspice (read `signoff
-help spec`, "Scripts"). This page defines every figure, so that you can read a run's log and check a
+benches add figures from `scripts/settle.py`, and the noise bench from `scripts/noise_share.py`, which
+their `post =` step runs after ngspice (read `signoff help spec`, "Scripts"). This page defines every figure, so that you can read a run's log and check a
 result by hand. The datasheet lists what each bench runs.
 
 ## Bench figures
@@ -13,7 +13,8 @@ op_idd_ua, the operating point that the guard judged.
 
 | figure | bench | definition |
 |---|---|---|
-| `vref_mv` | op | mean of v(vref) over 180 to 240 us |
+| `vref_mv` | op | VREF's DC value: the mean of vraw, the output filter's input, over 180 to 240 us |
+| `vref_pin_mv` | op | the mean of v(vref), the pin, over the same window |
 | `ibias_na` | op | mean current into the ibias load over the same window |
 | `idd_ua` | op | mean supply current of everything on the rail (the IP, the sequencer's buffers and the loads' gates) |
 | `ready_ok` | op | 1 if ready is high at 180 us, else 0 |
@@ -33,6 +34,8 @@ op_idd_ua, the operating point that the guard judged.
 | `psrr_db` | psrr | the least rejection -20 log10 \|v(vref) / v(vdd)\| from 10 Hz to 10 MHz, against the IP's own supply pin |
 | `psrr_1k_db`, `psrr_100k_db`, `psrr_5meg_db` | psrr | the rejection at 1 kHz, 100 kHz and 5 MHz |
 | `vn_uv` | noise | ngspice's integrated output noise of vref from 1 Hz to 100 kHz, rms |
+| `vn_total_uv`, `vn_rppd_uv`, `vn_rhigh_uv`, `vn_nmos_uv`, `vn_pmos_uv`, `vn_npn_uv`, `vn_other_uv` | noise | from scripts/noise_share.py: the total again, and the share of each kind of kit cell, rms (below) |
+| `vn_res_uv` | noise | the rppd and rhigh units' share together, rms |
 | `pm_deg` | stab | 180 deg + phase(T) where \|T\| = 1, the phase unwrapped from the lowest frequency |
 | `fu_khz` | stab | the frequency where \|T\| falls through 1 |
 | `gm_db` | stab | -\|T\| in dB where the phase reaches -180 deg, absent if it never does below 100 MHz |
@@ -42,13 +45,15 @@ op_idd_ua, the operating point that the guard judged.
 | `vref_GROUP_mv` | sigma_parts | VREF at the operating point with the mismatch of one group of devices (all, npn, pair, load, ...) |
 
 Note these points when you read the figures:
-- The op bench ends long before the output filter (about 1.1 ms at tt) has settled, so `vref_mv` still
-  holds what is left of the pre-charge's error.
-- The startup run ends 300 us after the rail is final. With the 1 ms ramp VREF is then still falling
-  with the output filter's time constant, about 2 mV above its final value at tt (signoff/pending:
-  ready_early_final), so `vref_final_mv` reads high there. `--tau` (below) refuses such a record; the
-  benches do not pass it yet, because a record long enough for it costs about 1.5 ms more of the
-  whole circuit's transient at every corner.
+- The op bench ends long before the output filter (Rf Cf, 0.55 to 1.3 ms, measured on the startup
+  records' tails) has settled: at 240 us the pin still holds up to about 1 mV of the pre-charge's error.
+  `vref_mv` therefore reads vraw, the filter's input, which equals VREF at DC but for the leakage into
+  vref times Rf. An .op of the noise bench's fixture on the schematic put vraw 0.06 / 0.02 / 0.22 mV
+  above vref at tt / ss / ff, so `vref_mv` reads high by that much. `vref_pin_mv` is the pin's mean.
+- The startup and reenable records end 300 and 250 us after their origins, with VREF still falling
+  with the output filter by up to 2.4 mV at tt with the 1 ms ramp. Their `post` steps take the final
+  value from vraw (`--final-from`, below) and check that vraw has settled (`--tau 1.6e-3`, the output
+  filter's time constant at its slowest, wcs rhigh and cmim at 0 C, as the cap).
 - In bias_start, final values are means over the last 10 us. No `settle_us` is printed when there is no
   final current, when the error over the last 20 us is not under 1%, or when the last 5% crossing comes
   before pd's fall. The few ns of the two inverters fall inside the figure. With `dis_on = 0`, dis never
@@ -57,8 +62,8 @@ Note these points when you read the figures:
   end. Its parameter `offset` shifts the threshold of the op-amp's inp-side input device, and `make droop`
   takes +1 mV and -1 mV.
 - coldstart judges vraw rather than vref, because without the pre-charge vref follows the output filter.
-- The noise bench prints the total only. The itemised noise of the kit's OSDI devices does not add up to
-  the total in this ngspice (doc/failures.md).
+- The noise bench writes ngspice's itemised integrated noise (`print all` of the noise2 plot) to
+  noise_items.txt for scripts/noise_share.py (below).
 - The psrr source sits behind the 10 ohm source impedance, so the rejection is taken against v(vdd), the
   IP's own pin.
 
@@ -81,7 +86,8 @@ feedback.
 final no later than 200 us after the supply is final, with supply ramps of 10 us and 1 ms).
 
     python3 scripts/settle.py start.txt --signal 'v(vref)' --supply 'v(vdd)' --ready 'v(ready)' \
-        --band 0.01 [--final-window 50e-6] [--at-time T] [--origin 'v(en)']
+        --band 0.01 [--final-window 50e-6] [--at-time T] [--origin 'v(en)'] \
+        [--final-from 'v(xf.xo.vraw)'] [--tau 1.6e-3]
 
 Quote the vector names in a shell, because of their parentheses. A relative file name is read from
 `$SIGNOFF_DIR` when that variable is set, else from the current folder.
@@ -120,16 +126,25 @@ there. `ready_early` compares that rise with the signal's entry into its band, s
 on. The supply need not settle within 0.5% in this mode. The script fails if VECTOR never rises, or if it
 last rises inside the final window.
 
+**The final value from another vector (`--final-from`).** A signal behind a slow filter can take
+milliseconds to reach its final value while the filter's input is final within microseconds. With
+`--final-from VECTOR` the final value is VECTOR's mean over the final window, and the window and `--tau`
+tests below apply to VECTOR rather than to the signal. The signal must still end inside its band around
+that value. The benches give vraw, the output filter's input, which equals VREF at DC but for the
+leakage into vref times Rf (0.22 mV at most, at ff).
+
 **Progress and failures.** The script reports each step on stderr (the record read, the origin, the
 signal's entry into its band and ready's rise), one line each, and prints the figures on stdout. In each of
 the cases below it exits 1, prints its reason as a last stderr line `settle.py: error: ...` and prints no
 figure on stdout:
 - the signal moves by more than band/4 of its final value, peak to peak, within the final window. Then it
   has not settled, and the record is too short to know the final value;
-- with `--tau TAU`, the signal still drifts at the end of the record by so much that a decay with that time
-  constant would carry it further than band/4: |slope| x TAU, with the slope of a straight line fitted to
-  the final window. A slow exponential can move by less than band/4 within a 50 us window and still be far
-  from its final value, so the benches give the output filter's slowest time constant here;
+- with `--tau TAU`, the signal (or `--final-from`'s vector) still drifts at the end of the record by so
+  much that a decay would carry it further than band/4: |slope| x tau, with the slope of a straight line
+  fitted to the final window. tau is the tail's own time constant, window / ln(s1 / s2) from the slopes
+  s1 and s2 of the two windows that end the record, and at most TAU; slopes of opposite signs or a slope
+  that does not shrink give TAU. A slow exponential can move by less than band/4 within a 50 us window and
+  still be far from its final value. It also fails when the record is shorter than two windows;
 - the supply's final value is not positive, or the supply is not within 0.5% for good before the final window
   starts (it never settles);
 - the signal's final value is 0, so a relative band has no width;
@@ -164,6 +179,13 @@ Wrong arguments exit 2 (argparse).
 - with `--origin`: a return of known time after a power-down, two rises of en (the later one counts, in
   both orders of size), ready from the first start ignored, ready held high (early), and an origin that
   never rises, that rises inside the final window or whose column is missing, which must fail;
+- with `--tau`: a slow decay that fails, a fast tail of 100 us whose time constant is measured (from above
+  and from below) and passes at 0.18% left and fails at 0.3%, the cap on the measured time constant, and
+  a record shorter than two windows;
+- with `--final-from`: a filtered signal 1.2% off and decaying with 1 ms whose settling time and final
+  value come from the other vector (from above and from below), a ready that is early only against the
+  true final value, and an unsettled vector, a signal outside its band at the end and a missing column,
+  which must fail;
 - inputs that must fail: a signal still moving, and the missing or garbled inputs listed above, each with
   exactly one error line, the last on stderr;
 - one run of ngspice on `tests/cases/rc_settle.sp`, a 10 us supply ramp and an RC with tau = 10 us. Its known
@@ -172,6 +194,34 @@ Wrong arguments exit 2 (argparse).
 
 The tests were run with ngspice-45 and pytest 9.2.0 on Python 3.11.7, where all of them passed. pytest was installed
 with pip; CI must install it too.
+
+## noise_share.py
+
+`scripts/noise_share.py` splits VREF's integrated output noise by the kind of kit cell that makes it, so
+that you can see that the poly resistors make noise (the row noise_res) and which devices dominate.
+
+    python3 scripts/noise_share.py noise_items.txt --netlist run.sp
+
+It reads ngspice's `print all` of the integrated noise plot (noise2): `onoise_total` and one
+`onoise_total_DEVICE` line per device, followed by one `onoise_total_DEVICE_LABEL` line per noise source
+of that device (for an rppd unit: body thermal, body 1/f, the two ends' thermal and shot noise). ngspice
+prints a device's own line as the plain sum of its sources' rms values, which is not its share; the
+sources are uncorrelated, so the script adds their squares. A device with no sources of its own (a plain
+resistor element) gives its own line. It then walks each device's instance path (`n.xf.xo.xc.xmr.xrf_64.nr1`)
+through the subcircuits of the deck as run, with its `.include`s, to the kit cell that holds it: rppd,
+rhigh, sg13_lv_nmos (nmos), sg13_lv_pmos (pmos), npn13G2 (npn), anything else (other).
+
+It exits 1 with one `noise_share.py: error:` line, and prints no figure, when the file is missing or has
+a line that is not `name = number` or holds a negative or non-finite value, when there is no total or no
+itemised line, when an instance on a device's path is not in the netlist, and when the shares' root sum
+of squares differs from the total by more than 0.1%. `tests/test_noise_share.py` runs it on a made-up
+case (tests/cases/noise_share/) whose shares are 3, 2, 4, 5 and 3 plus 1 uV (total 8 uV), with the two
+resistor cells swapped, with a wrong device line (which must change nothing), and on each failing input.
+
+At tt with the extracted core (signoff sim signoff/fouref.toml noise --corner tt) the total of 50.00 uV
+splits into 45.8 uV from the PMOS (the op-amp's input pair and the mirror), 8.4 uV from the NMOS,
+13.1 uV from the rppd and 12.6 uV from the rhigh units (18.1 uV together) and 1.9 uV from the npn
+units. The schematic gives the same to 0.1 uV (50.08 uV in all).
 
 ## Tests of the bench measurement lines (tc, psrr, stab, op, droop)
 
