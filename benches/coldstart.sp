@@ -24,10 +24,10 @@ xload vdd vref ibias ldo_load
 .ic v(xf.xo.xb.k)={vdd}
 
 * set the solver as for the other whole-circuit transients, damp trap and take steps of at most 0.1 us
-* The kick of the start-up sensor drives the core hard for 10 to 20 us. In it, ngspice stopped with
+* The sensor's kicks drive the core through 1 to 3 collapses before it locks. There ngspice stopped with
 * "timestep too small" in an npn13G2 unit in about 1 run in 50 with steps of up to 0.2 or 0.5 us, also
-* with gear, with Sparse and with other tolerances. With xmu = 0.3 and 0.1 us all 95 runs of a test set
-* finished (30 samples at tt, ss and ff, and five corners; doc/failures.md).
+* with gear, with Sparse and with other tolerances. With xmu = 0.3 and 0.1 us, 95 runs of a test set
+* finished alive (30 samples at tt, ss and ff, and five corners; doc/failures.md).
 .include ../benches/transient.inc
 .option xmu=0.3
 .tran 20n 150u 0 0.1u uic

@@ -72,9 +72,9 @@ Review of the plan
      - Below about 30% of the branch current the taps differ by less than the op-amp's offset. An
        overshoot at POR release, or a 50 to 100 mV rail droop, can leave gate at vdd with ready high.
      - high
-     - A sensor on node b pulls the op-amp's node x1 up, and so ``gate`` down through M6, whenever
-       the core carries no current, in every phase but power-down (finding 18). The 10 nA bleed into
-       node a holds the taps' sign above the sensor's threshold.
+     - A sensor on node b pulls ``gate`` down whenever the core carries no current, in every phase
+       but power-down. The 10 nA bleed into node a holds the taps' sign above the sensor's threshold.
+       Without POR the start relaxes before it locks (finding 18).
      - start_nopor, start_nopor_corners, start_nopor_ends, ``make droop`` (offset forced to ±1 mV)
      - fixed
    * - 6
@@ -240,19 +240,19 @@ Review of the first cut
      - this file
      - fixed
    * - 18
-     - The start without POR relaxes. The sensor's pull on ``gate`` dragged x1 below vss through the
-       Miller capacitor, the core overshot, and the op-amp let it collapse to almost no current before
-       the sensor fired again: 2 / 3 / 1 collapses at tt / ss / ff before it locked (coldstart,
-       schematic). ngspice stopped in about one coldstart run in 50.
+     - The start without POR relaxes. The sensor's pull on ``gate`` drags x1 below vss through the
+       Miller capacitor, the core overshoots, and the op-amp lets it collapse to almost no current
+       before the sensor fires again: 2 / 3 / 1 collapses at tt / ss / ff before it locks within 25 us
+       (coldstart, schematic). ngspice stopped in about one coldstart run in 50.
      - medium
-     - The sensor lifts x1 through a follower instead, fed by a long device that limits the kick to a
-       few hundred nA, so M6 pulls ``gate`` down over 3 to 5 us and the first stage keeps control when
-       the sensor lets go: no collapse at tt, ss, ff, ss_bcs and ff_wcs (schematic). The coldstart
-       bench takes steps of at most 0.1 us with trap damped by xmu = 0.3, with which 95 of 95 runs
-       finished alive (30 samples at tt, ss and ff, and five corners, extracted; doc/failures.md).
+     - No circuit fix kept. Longer RU, a clamp on x1 and a follower that lifts x1 were tried
+       (doc/failures.md); the follower removed the collapses, but the linear benches' operating point
+       at ss, 1.32 V, 100 C no longer converged (CI on commit 431df64), and it was taken back. The
+       coldstart bench takes steps of at most 0.1 us with trap damped by xmu = 0.3, with which 95 of
+       95 runs finished alive (30 samples at tt, ss and ff, and five corners, extracted).
      - start_nopor (30 samples at tt), start_nopor_ends (10 samples at ss and at ff),
        start_nopor_corners, ``make crossings``
-     - fixed
+     - open: start_nopor_relaxation
    * - 19
      - The benches read VREF before the output filter had settled. The op bench's window (180 to
        240 us) and the startup record's last 50 us still held 1 to 2.4 mV of the pre-charge's error,

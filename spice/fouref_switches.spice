@@ -30,11 +30,9 @@ XRP10 rp9 pr vss rppd w=0.5u l=19u b=0
 XMP pr por vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * restart a core that carries no current
-* With no current node b sits at 0 V, MSU1 is off, MSUP lifts sx, and the follower MSU2 pulls the
-* op-amp's first-stage node x1 up, so that M6 pulls gate low. The op-amp alone cannot do it, because its
-* pair leaves saturation with both inputs near 0 V. The kick goes into x1 rather than gate: a pull on gate
-* dragged x1 below vss through the Miller capacitor, and the core then collapsed 1 to 3 times before it
-* locked (doc/failures.md). MSU3 disables the sensor in power-down.
+* With no current node b sits at 0 V, MSU1 is off, MSUP lifts sx and MSU2 pulls gate low through RU. The
+* op-amp alone cannot do it, because its pair leaves saturation with both inputs near 0 V. MSU3 disables
+* the sensor in power-down.
 * MSUP: two 0.15u x 100u PMOS in series, ~10 to 30 nA.
 * MSU1: W/L = 0.3/60. It must stay below the pull-up in the false state at ff, 1.08 V, 100 C (b near
 * 0.14 V, the op-amp's inputs near 70 mV, where its first stage cannot pull `gate`; doc/failures.md) and
@@ -45,15 +43,20 @@ XMP pr por vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSUPA sxp vss vdd vdd sg13_lv_pmos w=0.15u l=100u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMSUPB sx vss sxp vdd sg13_lv_pmos w=0.15u l=100u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMSU1 sx b vss vss sg13_lv_nmos w=0.3u l=60u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* MSU2: x1 follows sx less a threshold (0.5 to 0.6 V) while the sensor fires, far above what the first
-* stage's tens of nA hold; live, sx (20 to 80 mV) lies 0.2 V below x1 and MSU2 is off. 1 um long: at ff,
-* 100 C VREF moves by 0.05 mV with it, and by 0.07 mV with 4 um (gate leakage), in an .op.
-* MSU3: 0.15u x 40u limits the kick to a few hundred nA into x1 and the Miller capacitor, so gate comes
-* down over 3 to 5 us, to no lower than 0.08 to 0.47 V, rather than to near 0 V within 0.5 us
-* (schematic, coldstart at tt, ss, ff, ss_bcs, ff_wcs); with a minimum device ngspice stopped at pd's
-* fall (doc/failures.md).
-XMSU2 sv sx x1 vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSU3 sv pdn vdd vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMSU2 su sx sm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSU3 sm pdn vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* RU: 10 rppd units, enough to out-pull M7
+XRU1 gate ru1 vss rppd w=0.5u l=19u b=0
+XRU2 ru1 ru2 vss rppd w=0.5u l=19u b=0
+XRU3 ru2 ru3 vss rppd w=0.5u l=19u b=0
+XRU4 ru3 ru4 vss rppd w=0.5u l=19u b=0
+XRU5 ru4 ru5 vss rppd w=0.5u l=19u b=0
+XRU6 ru5 ru6 vss rppd w=0.5u l=19u b=0
+XRU7 ru6 ru7 vss rppd w=0.5u l=19u b=0
+XRU8 ru7 ru8 vss rppd w=0.5u l=19u b=0
+XRU9 ru8 ru9 vss rppd w=0.5u l=19u b=0
+XRU10 ru9 su vss rppd w=0.5u l=19u b=0
 
 * add estimated wire loads
 XCW1 pdn vss cparasitic c=5f

@@ -66,9 +66,10 @@ at every corner (doc/seq_cosim.md).
 At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.9 us after the rail is final, and
 ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
 
-The core also starts by itself. A sensor on the core's node b lifts the op-amp's node x1, which turns the
-mirror on, whenever the core carries no current, even with por held at 0 (rows start_nopor and
-start_nopor_corners), so a core that collapses after POR restarts.
+The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
+carries no current, even with por held at 0 (rows start_nopor, start_nopor_corners and
+start_nopor_ends), so a core that collapses after POR restarts. Without POR the core overshoots and
+collapses 1 to 3 times before it locks, within 25 us (signoff/pending: start_nopor_relaxation).
 
 A stopped clock holds the phase it stopped in:
 
@@ -183,8 +184,7 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
   copies of the output device into R3/2, switched at their sources) keeps the filter from setting the
   start-up time.
 - A PTAT bias generator has its own start-up and a 10 nA bleed into node a; power-down and POR switches,
-  and a start-up sensor on node b that lifts the op-amp's node x1 and so the core out of its
-  zero-current state (doc/failures.md).
+  and a start-up sensor on node b lifts the core out of its zero-current state (doc/failures.md).
 - A twin of the Miller capacitor (Cd) runs from vdd into the op-amp's load diode. The second stage's
   PMOS load hangs from vdd, so `gate` must follow the rail, and Cc's current would otherwise need an
   input error. Cd puts the same current into the load's diode, which the load mirror takes out of the
@@ -205,6 +205,7 @@ at tt (noise at tt in the CI run, extracted core). The README gives every row.
 ## Not yet done
 
 signoff/pending lists each of these items:
+- the start without POR, which relaxes through 1 to 3 collapses before it locks (start_nopor_relaxation)
 - the real-number model and its agreement row
 - the sequencer's self-checking bench, reset test and OpenROAD flow
 - the trim of R3, which is later work

@@ -258,47 +258,50 @@
   than removing it. The start without POR that it stops in is followed up below.
 - Later: benches/transient.inc holds the solver settings that every whole-circuit transient shares
   (trap, KLU, rshunt, pivtol). With xmu = 0.3 added there for every bench, the start-up at ff with the
-  1 ms ramp stopped again at 765.5 us, in a Q2 unit as pd fell (signoff sim startup --corner ff --at
-  tramp=1m, extracted), so reenable.sp and coldstart.sp damp trap themselves.
+  1 ms ramp stopped again at 765.5 us, in an npn13G2 unit as pd fell (signoff sim startup --corner ff
+  --at tramp=1m, extracted, with the follower of the entry below in the sensor), so reenable.sp and
+  coldstart.sp damp trap themselves and the other transients run as they did in CI before.
 
-## fouref: the start without POR relaxed through 1 to 3 collapses before it locked
+## fouref: the start without POR relaxes through 1 to 3 collapses before it locks
 - Seen: the coldstart bench (por held at 0) stopped with "timestep too small" in an npn13G2 unit, 17.7
   to 20.2 us into the run, in about one run in 50 with each setting tried, each time in another case:
   ss_bcs with steps of up to 0.5 us (make crossings, commit 29242e6), mismatch sample 7 at ss with
-  0.2 us, sample 27 at tt with 0.2 us and trtol = 1, sample 28 at tt with Sparse in place of KLU
-  (copies of the coldstart deck with each setting, signoff sim on a scratch configuration, extracted).
-  Every run that finished ended alive.
+  0.2 us, and, with the follower tried below, sample 27 at tt with 0.2 us and trtol = 1 and sample 28
+  at tt with Sparse in place of KLU (copies of the coldstart deck with each setting, signoff sim on a
+  scratch configuration, extracted). Every run that finished ended alive.
 - Waveforms (a copy of the coldstart deck that writes a, b, gate, vraw, x1 and the sensor's sx,
-  schematic): the sensor pulled gate from vdd to 0.1 to 0.3 V within 0.5 us of pd's fall. Through the
-  Miller capacitor it dragged x1 to -0.25 to -0.29 V, where the drain junctions held it. The core
-  overshot (vraw 0.74 to 0.89 V), the sensor let go, and the op-amp, whose first stage had to bring x1
-  back from below ground, let gate rise past the operating point until the core carried almost no
-  current (vraw 7 to 100 mV). The sensor then fired again. At tt / ss / ff the core collapsed 2 / 3 / 1
-  times before it locked. The early stops fell in such collapses.
+  schematic): the sensor pulls gate from vdd to 0.1 to 0.3 V within 0.5 us of pd's fall. Through the
+  Miller capacitor it drags x1 to -0.25 to -0.29 V, where the drain junctions hold it. The core
+  overshoots (vraw 0.74 to 0.89 V), the sensor lets go, and the op-amp, whose first stage has to bring
+  x1 back from below ground, lets gate rise past the operating point until the core carries almost no
+  current (vraw 7 to 100 mV). The sensor then fires again. At tt / ss / ff the core collapses 2 / 3 / 1
+  times before it locks, within 25 us of pd's fall.
 - Tried (schematic, collapses at tt / ss / ff, then ss_bcs and ff_wcs): RU two times longer (2 / 3 / 1),
   four times (0 / 1 / 0), six times (0 / 0 / 0, but 2 at ss_bcs, and at tt the core crept up with vraw
   near 0.2 V for 15 us); a switch that held x1 at vss while the sensor fired (with RU as drawn 0 / 1 / 0
   and 1 at ss_bcs; with RU four times longer the core did not start at any corner, and at ff the
   switch's leakage moved vraw by 3 mV).
-- Fix: the sensor now pulls x1 up through a follower (MSU2, gate sx, source x1) instead of pulling gate
-  down through RU. x1 stays between 0 and 0.62 V, M6 pulls gate down, and when the sensor lets go the
-  first stage walks x1 back to its operating point with M6 in control: no collapse at tt, ss, ff, ss_bcs
-  and ff_wcs (schematic), locked within 25 to 35 us of pd's fall. At ff, 100 C the follower's leakage
-  moves VREF by -0.05 mV in an .op (-0.07 mV with a 4 um long follower, by its gate leakage).
-- With a minimum device (1u x 0.13u) as MSU3, the follower's feed, the kick took gate to near 0 V
-  within 0.5 us of pd's fall, and ngspice stopped right at pd's fall in the start-up at ff with the 1 ms
-  ramp (765.5 us) and in the re-enable at ss and ff (206.5 us), with and without xmu = 0.3 (extracted).
-  MSU3 is now 0.15u x 40u: the kick feeds a few hundred nA into x1 and gate comes down over 3 to 5 us.
-  Then the start-up at ff with the 1 ms ramp, the re-enable at tt, ss and ff, and the coldstart bench's
-  30 samples at tt, ss and ff and its three corners all finished (signoff sim, extracted).
-- Numerics: with the follower, the coldstart bench still stopped now and then, now with the core at full
-  current rather than near zero (tt sample 12 at 17.6 us, plain ngspice on signoff's deck: gate at
-  17 mV, x1 falling from 0.62 V). That run finished with trtol = 1000 (truncation control off) and with
-  chgtol = 1e-12, but not with itl4 = 50, so the step fails on its truncation estimate; its cause inside
-  the npn13G2 card is not found. Over 95 runs (30 mismatch samples at tt, ss and ff, then ss_bcs,
-  ff_wcs, tt, ss and ff) the stops were: xmu = 0.3 with 0.2 us steps, 2; gear with 0.2 us, 1;
-  chgtol = 1e-15, 3; chgtol = 1e-13 with 0.5 us, 14; xmu = 0.3 with 0.1 us, 0, all alive. The bench
-  takes the last.
+- Tried: a follower that lifts x1 (gate sx, source x1, fed from vdd through a device gated by pdn)
+  instead of the pull on gate through RU. It removed the collapses at tt, ss, ff, ss_bcs and ff_wcs
+  (schematic), and with a 0.15u x 40u feed the start-up at ff with the 1 ms ramp, the re-enable at tt,
+  ss and ff and 95 coldstart runs finished (extracted); with a minimum feed ngspice stopped at pd's
+  fall in the first two. But the linear benches' operating point at ss, 1.32 V, 100 C no longer
+  converged in CI on commit 431df64 (VBIC's temperature limiting got NaN in the first Newton iteration,
+  then gmin and source stepping and the transient operating point failed, for 11 minutes). Op-only
+  copies of the 19 linear-bench points of that run: with KLU two failed and one settled in a false
+  state; without the nodeset three failed; more Newton iterations or gmin and source steps did not
+  help. With the follower's feed and follower swapped it converged, but VREF rose by 1.4 mV from the
+  follower's leakage. The follower was taken back.
+- State: open in signoff/pending (start_nopor_relaxation). The start without POR is the second line
+  behind POR and the charged CS, and it ends alive in every run that finished.
+- Numerics: the stops are on the step's truncation estimate, not its Newton iteration: a stopped run
+  (tt sample 12 with the follower, at 17.6 us, gate at 17 mV) finished with trtol = 1000 and with
+  chgtol = 1e-12 but not with itl4 = 50; the cause inside the npn13G2 card is not found. The coldstart
+  bench now takes steps of at most 0.1 us with trap damped by xmu = 0.3; with the sensor as drawn, its
+  30 mismatch samples at tt, ss and ff, its three corners and the crossings ss_bcs and ff_wcs all
+  finished alive (95 runs, signoff sim, extracted). With the follower the same set gave, per setting:
+  xmu = 0.3 with 0.2 us steps, 2 stops; gear with 0.2 us, 1; chgtol = 1e-15, 3; chgtol = 1e-13 with
+  0.5 us, 14; xmu = 0.3 with 0.1 us, 0.
 
 ## Benches: the op bench read VREF before the output filter had settled
 - Seen: after MSU1 was made six times weaker, vref_typ moved by 2.09 mV (499.58 to 501.67 mV, CI, tt,
