@@ -46,7 +46,7 @@ comes from the extracted core.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 32d030a), which ran
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 6be10e3, 29 minutes on 8 cores), which ran
 `signoff run signoff/fouref.toml` (verdict SIGNOFF OPEN) and `signoff run signoff/fouref_core.toml` (verdict
 SIGNOFF PASS). Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and
 fouref_switches as schematics, because only the core is drawn. signoff's tables say "on the schematic" for
@@ -56,12 +56,12 @@ SPICE netlists with no layout extracted, and its values list the vref_core rows 
 
 | row | limit | worst | where | range over the corners | state |
 |---|---|---|---|---|---|
-| vref_typ: VREF, typical (op) | 495..505 mV | 501.67 mV | tt | - | met |
-| vref: VREF with rail ripple (op) | 485..515 mV | 503.21 mV | ss | 501.67..503.21 | met |
+| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.58 mV | tt | - | met |
+| vref: VREF with rail ripple (op) | 485..515 mV | 501.84 mV | ss | 500.58..501.84 | met |
 | ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..284.9 | met |
 | idd: supply current (op, tt only) | <= 8 uA | 6.28 uA | tt | - | met |
-| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 2.88 mV | tt | - | met |
-| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps) | <= 200 us | 61.9 us | tt, 10 us | 0..61.9 | met |
+| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 2.64 mV | tt | - | met |
+| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps) | <= 200 us | 61.3 us | tt, 10 us | 0..61.3 | met |
 | bias_startup: PTAT generator within 5% | <= 50 us | 8.1 us | ff | 2.2..8.1 | met |
 | tc: box TC 0..100 C | <= 60 ppm/C | 16.0 ppm/C | ff | 3.7..16.0 | met |
 | tc_stretch | <= 35 ppm/C | 16.0 ppm/C | ff | | met (stretch) |
@@ -72,13 +72,16 @@ SPICE netlists with no layout extracted, and its values list the vref_core rows 
 | psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 40.45 dB | ff, 100 C, 1.08 V | 40.45..46.59 | met |
 | ready_early (project): ready only once VREF is within 1%, both ramps | = 0 | 0 | all | - | met |
 | droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 2.52 mV | ff | 0.37..2.52 | met |
-| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 63.5 us | tt | 55.7..63.5 | met |
+| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 62.9 us | tt | 53.9..62.9 | met |
 | reenable_ready_early (project) | = 0 | 0 | all | - | met |
 | start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
 | start_nopor_corners (project) | = 1 | 1 | all | - | met |
-| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 502.52 mV | ff, 1.08 V | - | met |
+| start_nopor_ends (project): 10 samples at ss and at ff | = 1 | 1 | ss, ff | - | met |
+| noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
+| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.66 mV | ff, 1.08 V | - | met |
 | vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.10 mV | ss | 500.77..502.10 | met |
 | model, seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | not built | | | pending (signoff/pending) |
+| start_nopor_relaxation (project): the start without POR collapses 1 to 3 times before it locks | | | | | open (signoff/pending) |
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in

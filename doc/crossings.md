@@ -22,7 +22,7 @@ also ran at both ends of the temperature and supply ranges (the row psrr_ends).
 | psrr, least of the temperature and supply ends | at least 36 dB | 44.4 | 43.0 | 40.5 | 42.6 | 43.1 |
 | noise | at most 400 uV | 56.6 | 48.5 | 62.6 | 51.8 | 57.5 |
 | pm | at least 45 deg | 51.4 | **45.5** | 48.0 | 47.5 | 50.6 |
-| start_nopor_corners (coldstart) | alive | 1 | 1 | 1 | **not measured** | 1 |
+| start_nopor_corners (coldstart) | alive | 1 | 1 | 1 | 1 (rerun, below) | 1 |
 
 ff at 1.08 V and 100 C once started into a false state with VREF near 0.1 V (op 114.0 mV, pm not
 measured), in which the op-amp's first stage has no headroom and the start-up sensor had already let go
@@ -30,11 +30,13 @@ measured), in which the op-amp's first stage has no headroom and the start-up se
 MSU1 six times weaker the column above is live, and the row start_ff_low of signoff/fouref.toml keeps the
 op case in CI.
 
-Two results are weak or missing. The phase margin at ff, 1.32 V, 0 C is 45.5 deg, 0.5 deg above its
-row (46.7 deg in the run before the MSU1 change). The coldstart bench at ss_bcs stopped with "timestep
-too small" in an npn13G2 unit at 18.0 us, so start-up without POR is not shown there; it started in the
-run before that bench moved to trap with xmu = 0.3 (doc/failures.md), and is open in signoff/pending as
-start_nopor_ss_bcs. The thin phase margin meets its row and is not listed there. The vref_typ row (495 to 505 mV) is judged at tt alone; ff_wcs gives
+One result is weak. The phase margin at ff, 1.32 V, 0 C is 45.5 deg, 0.5 deg above its row (46.7 deg
+in the run before the MSU1 change); it meets its row and is not listed in signoff/pending. In the run on
+29242e6 the coldstart bench stopped at ss_bcs with "timestep too small" in an npn13G2 unit at 18.0 us.
+With the bench of commit 6be10e3 (steps of at most 0.1 us, trap damped by xmu = 0.3; doc/failures.md)
+it was rerun at the two passives crossings (`signoff sim benches/crossings.toml coldstart --corner
+ss_bcs,ff_wcs --samples 0`, extracted core): alive at both, vraw 494.03 mV at ss_bcs and 504.05 mV at
+ff_wcs at 150 us. The other cells of the table are from the run on 29242e6. The vref_typ row (495 to 505 mV) is judged at tt alone; ff_wcs gives
 506.5 mV in the op bench, inside the vref row.
 
 The tc at ff_wcs (48.3 ppm/C) and ss_bcs (38.3 ppm/C) meets the row but not the stretch row. Its terms

@@ -4,7 +4,7 @@ Fouref is a 500 mV current-mode bandgap reference with a 200 nA PTAT bias output
 of a processor on IHP SG13G2. It uses sg13_lv devices only and runs from the 1.2 V core rail (1.08 to
 1.32 V, 0 to 100 C). You enable it with en, and a start-up sequencer clocked at about 1 MHz brings it up
 and raises ready. Every figure here names its run. The core is drawn (doc/layout.md); a figure from a
-whole-circuit run of CI (commit 32d030a) comes from the extracted core with the undrawn blocks as
+whole-circuit run of CI (commit 6be10e3) comes from the extracted core with the undrawn blocks as
 schematics, and a figure marked "schematic" comes from the schematics alone. The README
 holds the table of every row, and nothing here is measured silicon.
 
@@ -63,7 +63,7 @@ at every corner (doc/seq_cosim.md).
 | 1.0 MHz | 1.00 us | 3.00 us | 7.00 us | 23.00 us | 31.00 us | 79.00 us |
 | 1.2 MHz | 0.833 us | 2.50 us | 5.83 us | 19.17 us | 25.83 us | 65.83 us |
 
-At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.9 us after the rail is final, and
+At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.3 us after the rail is final, and
 ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
 
 The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
@@ -163,7 +163,7 @@ areas give half of the variance, because the kit's card gives every npn13G2 inst
 whatever its size, and only the number of units averages it.
 
 The sigma row itself is judged on the op bench, a start-up transient whose vraw is averaged from 180 to 240 us, with the
-extracted core: 2.88 mV over the same 30 seeds in the CI run (commit 32d030a). That figure and the .op
+extracted core: 2.64 mV over the same 30 seeds in the CI run (commit 6be10e3). That figure and the .op
 breakdown above are different benches and netlists; they are not meant to agree to the digit.
 
 ## Changes from the published circuit

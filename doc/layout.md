@@ -54,7 +54,7 @@ four rows of units. No N+ diffusion lies more than about 15 um from a substrate 
 
 ## Results
 
-All rows below come from one CI run on a clean clone (`bash .ci/run`, commit 32d030a).
+All rows below come from one CI run on a clean clone (`bash .ci/run`, commit 6be10e3).
 
 | check | result | run |
 |---|---|---|
