@@ -291,7 +291,9 @@
   copies of the 19 linear-bench points of that run: with KLU two failed and one settled in a false
   state; without the nodeset three failed; more Newton iterations or gmin and source steps did not
   help. With the follower's feed and follower swapped it converged, but VREF rose by 1.4 mV from the
-  follower's leakage. The follower was taken back.
+  follower's leakage. The follower was taken back. A third form, a 0.15u x 40u follower fed from vdd
+  through a minimum PMOS gated by pd, did worse in op-only copies of the same 19 points (three found
+  no operating point within 150 s, one settled in a false state), and was not built.
 - State: open in signoff/pending (start_nopor_relaxation). The start without POR is the second line
   behind POR and the charged CS, and it ends alive in every run that finished.
 - Numerics: the stops are on the step's truncation estimate, not its Newton iteration: a stopped run
