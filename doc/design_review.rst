@@ -180,7 +180,7 @@ Review of the first cut
        bleed tc went from 52.2 to 37.8 ppm/C at 1.32 V (signoff sim tc, corner ff_wcs, schematic), but
        the op bench then settled at VREF = 126 mV, so the bleed stays. tc at ff_wcs meets the 60 ppm/C
        row and misses the 35 ppm/C stretch row.
-     - tc at every corner, ``make crossings`` (corner ff_wcs: 48.3 ppm/C, extracted core, run on commit 29242e6)
+     - tc at every corner, ``make crossings`` (corner ff_wcs: 48.3 ppm/C, extracted core, run on commit 0207701)
      - met; stretch missed at ff_wcs and ss_bcs
    * - 12
      - psrr and noise find no operating point at ff, 1.08 V and 100 C.

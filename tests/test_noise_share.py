@@ -1,9 +1,4 @@
-"""Tests of scripts/noise_share.py
-
-tests/cases/noise_share/items.txt is a made-up 'print all' of ngspice's noise2 plot for the made-up
-deck beside it: the shares are 3 uV (rppd, three components 1, 2, 2), 2 uV (rhigh), 4 uV (pmos),
-5 uV (npn), 3 uV and 1 uV (a resistor element in a project cell and one at the top level), so the
-total is 8 uV. Each device's own entry is the plain sum of its components, as ngspice prints it."""
+"""Tests of scripts/noise_share.py"""
 
 import subprocess
 import sys
@@ -13,6 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "noise_share.py"
+# a made-up 'print all' of ngspice's noise2 plot for the made-up deck beside it: the shares are 3 uV
+# (rppd, three components 1, 2, 2), 2 uV (rhigh), 4 uV (pmos), 5 uV (npn), 3 uV and 1 uV (a resistor
+# element in a project cell and one at the top level), so the total is 8 uV. Each device's own entry
+# is the plain sum of its components, as ngspice prints it.
 CASE = ROOT / "tests" / "cases" / "noise_share"
 
 

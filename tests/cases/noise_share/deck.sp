@@ -1,4 +1,4 @@
-* made-up deck for tests/test_noise_share.py: two project cells around kit cells
+* made-up deck for tests/test_noise_share.py
 .include cells.spice
 xf vdd 0 out top
 rsup vdd vs 10

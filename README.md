@@ -46,7 +46,7 @@ comes from the extracted core.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 6be10e3, 29 minutes on 8 cores), which ran
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 6be10e3, 29 minutes on 8 cores; the run on 0207701 gave the same figures), which ran
 `signoff run signoff/fouref.toml` (verdict SIGNOFF OPEN) and `signoff run signoff/fouref_core.toml` (verdict
 SIGNOFF PASS). Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and
 fouref_switches as schematics, because only the core is drawn. signoff's tables say "on the schematic" for
