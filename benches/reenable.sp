@@ -10,6 +10,8 @@
 .param enon = 200u
 .param fclk = 1meg
 
+.csparam tpd0_v={(enoff + enon) / 2} tpd1_v={enon}
+
 .include ../benches/startup.inc
 
 * damp the trapezoidal rule
@@ -22,6 +24,11 @@
 .control
 set num_threads=1
 run
+
+* print the supply current in power-down, over the last half of en low
+meas tran idd_pd_avg avg i(vsup) from=$&tpd0_v to=$&tpd1_v
+let idd_pd_na = -idd_pd_avg * 1e9
+echo "idd_pd_na = $&idd_pd_na"
 
 * record for scripts/settle.py, which measures from en's last rise
 set wr_singlescale

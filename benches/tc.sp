@@ -45,6 +45,9 @@ let vmean = (mean(vhot) * nh + mean(vcold) * nc) / (nh + nc)
 let ihmin = vecmin(ihot)
 let icmin = vecmin(icold)
 let imin = (ihmin le icmin) * ihmin + (ihmin gt icmin) * icmin
+let ihmax = vecmax(ihot)
+let icmax = vecmax(icold)
+let imax = (ihmax ge icmax) * ihmax + (ihmax lt icmax) * icmax
 let alive = (vmin gt 0.45) and (vmax lt 0.55) and (imin gt 3e-6)
 
 * print the box TC
@@ -52,9 +55,11 @@ let tc = (vmax - vmin) / (vmean * 100) * 1e6
 let vmin_mv = vmin * 1000
 let vmax_mv = vmax * 1000
 let imin_ua = imin * 1e6
+let imax_ua = imax * 1e6
 echo "vref_min_mv = $&vmin_mv"
 echo "vref_max_mv = $&vmax_mv"
 echo "idd_min_ua = $&imin_ua"
+echo "idd_max_ua = $&imax_ua"
 if alive
   echo "tc_ppm = $&tc"
 else
