@@ -5,7 +5,9 @@
 #   make layout     the core's layout, build/gds/fouref_core.gds, from scripts/layout_core.py (KLayout)
 #   make op         the main job: the op bench at tt (VREF, ibias and supply current), through signoff sim
 #   make rules      LU.b and the wide-metal spacing measured on the core's layout (scripts/check_rules.py)
-#   make test-unit  the project's own tests (measurement scripts, layout rule script, sequencer cosimulation bench)
+#   make seq        the sequencer's testbench around the model and its reset test, in Icarus (scripts/seq_bench.py)
+#   make test-unit  the project's own tests (measurement scripts, layout rule script, sequencer cosimulation bench,
+#                   sequencer testbench script)
 #   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
 #   make test       all of it: build, unit tests, signoff (the README's test command)
 #   make droop      outside CI: design review finding 5, the droop bench with the op-amp's offset forced
@@ -32,7 +34,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules droop crossings clock-ends sigma-parts test-unit signoff test clean
+.PHONY: all netlists cosim layout op rules seq droop crossings clock-ends sigma-parts test-unit signoff test clean
 
 all: netlists cosim layout
 
@@ -67,6 +69,9 @@ op: all
 
 rules: layout
 	$(PYTHON) scripts/check_rules.py $(CORE_GDS) fouref_core
+
+seq:
+	$(PYTHON) scripts/seq_bench.py
 
 # Recorded runs: none of them is part of CI; each leaves its log under build/ and doc/ holds the figures.
 SIM := signoff sim signoff/fouref.toml

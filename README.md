@@ -33,6 +33,7 @@ comes from the extracted core.
 | spice/fouref.spice | the analog top (fouref) and fouref_open for the loop probe (hand-written) |
 | rtl/fouref_seq.sv, rtl/fouref_seq_cosim.sv | start-up sequencer and its d_cosim wrapper |
 | spice/fouref_seq_cosim.spice | the sequencer in ngspice: bridges, d_cosim, the kit's sg13g2_buf_1 on its outputs |
+| benches/seq_bench.sv, benches/seq_reset.sv, scripts/seq_bench.py | the sequencer's testbench around the model and its reset test, in Icarus (`make seq`, tests in tests/test_seq_bench.py) |
 | benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op) and their shared parts, listed in the datasheet |
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |
 | scripts/noise_share.py | the noise bench's split of VREF's noise by kit cell (tests in tests/test_noise_share.py) |
@@ -95,7 +96,7 @@ scripts/plots.py` (it needs matplotlib) after `signoff run signoff/fouref.toml`.
 
 ## Tools and how to run
 You need the sign-off command `signoff` (installed on the project's machines, read `signoff help`), ngspice 45
-with its vlnggen script, Verilator, make, g++, Python 3 with pytest, numpy and the klayout module, and the IHP
+with its vlnggen script, Verilator, Icarus Verilog 13 (iverilog, vvp), make, g++, Python 3 with pytest, numpy and the klayout module, and the IHP
 SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` is
 signed off. Today the verdict is `SIGNOFF OPEN`, because every row that is not met and every part not built
 yet is listed with its reason in signoff/pending.

@@ -42,6 +42,8 @@ op_idd_ua, the operating point that the guard judged.
 | `dc_loop_gain_db` | stab | \|T\| at 10 Hz |
 | `t_dis_us` ... `t_ready_us` | seq_cosim | the 50% crossing of each output's edge, in us from t = 0 |
 | `order_ok` | seq_cosim | 1 if dis rises, pd falls, por rises, fast rises and ready rises in that order, else 0 |
+| `failures` | seq | failed checks of the sequencer's testbench around the model (below) |
+| `unknown_outputs` | seq | outputs of the sequencer that are X or Z in the reset test (below) |
 | `vref_GROUP_mv` | sigma_parts | VREF at the operating point with the mismatch of one group of devices (all, npn, pair, load, ...) |
 
 Note these points when you read the figures:
@@ -79,6 +81,102 @@ second, the return ratio is
 
 which equals (y12 + y21) / (y11 + y22) of the break and is positive at low frequency for negative
 feedback.
+
+## The sequencer's testbench and reset test (seq)
+
+The command bench `seq` runs `scripts/seq_bench.py`, which compiles two benches with Icarus Verilog 13
+(`iverilog -g2012`) and runs them in vvp, once and with no analog corner. `benches/seq_bench.sv` drives
+`rtl/fouref_seq.sv` with its default parameters and feeds its outputs to the real-number model
+`rtl/fouref_model.sv`. `benches/seq_reset.sv` holds the sequencer alone. You can run the same with
+`make seq`, which works in `build/seq`. Under signoff the script works in `$SIGNOFF_DIR`.
+
+### Testbench checks
+
+Every change of the outputs is judged 1 ps after it, against the outputs as they stood before it. A
+failed check adds 1 to `failures` and prints a `FAIL:` line with the scenario and the time.
+
+| check | rule |
+|---|---|
+| order | the outputs step RESET, DIS, BIAS, POR, FAST, READY (codes as in the datasheet), never to another code, X or Z |
+| release | dis rises on the 3rd rising clock edge after en rises (SYNC + 1), or on the 2nd when en rises at the same instant as an edge |
+| phase lengths | DIS, BIAS, POR and FAST last 4, 16, 8 and 48 rising edges |
+| stopped clock | no output moves while the clock is stopped |
+| power-down | 1 ps after en falls the outputs are RESET (pd = 1, all others 0), with or without a clock, and they leave RESET only with en high |
+| ready | while ready is high, the model's VREF stays within 1% of its final value at the same temperature and supply |
+
+The final value of VREF is measured at the start of the run. One start at each condition (27 C and 1.2 V,
+0 C and 1.08 V, 100 C and 1.32 V) is held in READY until VREF moves by less than 10 uV in 500 us, for
+at most 12 ms, and that VREF is the final value of the condition. The ready window opens as ready rises
+and is judged when ready falls. A window with no final value known, a VREF that is NaN or infinite, and a
+final VREF that never settles are failures too.
+
+| scenario | condition | clock |
+|---|---|---|
+| start, settled as above | each of the three | 1.0 MHz |
+| start | each of the three | 0.8 and 1.2 MHz |
+| en released 0, 0.001, 0.25, 0.5, 0.75 and 0.999 of a period after a rising edge | 27 C, 1.2 V | 1.0 MHz |
+| en dropped in each phase (in RESET after one edge with en high, and in FAST at a rising edge), then raised | 27 C, 1.2 V / 0 C, 1.08 V / 100 C, 1.32 V | 1.0 / 0.8 / 1.2 MHz |
+| en low for 1 ns, 0.4 and 0.9 periods in DIS, BIAS, POR, FAST and READY (the 0.9 one spans a rising edge) | 27 C, 1.2 V | 1.0 MHz |
+| en high for the same widths while en is low, then raised 0.2 periods later, or held low for 10 edges | 27 C, 1.2 V | 1.0 MHz |
+| clock stopped for 2 ms in each phase (low and high by turns), then restarted | 27 C, 1.2 V | 1.0 MHz |
+| clock stopped in each phase, en dropped and raised while it is stopped, then restarted | 27 C, 1.2 V | 1.0 MHz |
+
+Every scenario starts with en low for 6 rising edges and runs on to READY, so every ready window in the
+run is judged (61 windows in 54 scenarios). With the fake model of the tests below, the run covers
+31 ms of simulated time and takes about 0.5 s. Each stop of 2 ms prints the model's VREF at its start and
+end. The bench stops with `$fatal` after 200 ms of simulated
+time, and then prints no summary.
+
+### Reset test
+
+Nine sequencers start together at time 0, one for each case, and each check reads all five outputs. 0+
+is 1 ps after the event.
+
+| case | stimulus | checks |
+|---|---|---|
+| 0 | en low from time 0, clock held low | 0+, 100 us |
+| 1 | en low from time 0, clock undriven (Z) | 0+, 100 us |
+| 2 | en low from time 0, clock running | 0+, after 1 and 11 rising edges |
+| 3 | en falls in READY, clock stopped | 0+, 100 us later |
+| 4 | en falls in READY, clock running | 0+, after 1 and 11 rising edges |
+| 5, 6, 7 | en falls in DIS, BIAS, POR | 0+ |
+| 8 | en falls in FAST at a rising edge | 0+ |
+
+That makes 16 checks of 5 outputs. `unknown_outputs` counts those that are X or Z, and each is printed as
+an `UNKNOWN:` line.
+
+Note that the sequencer's reset acts on an edge of en. In the reset test en goes from X to 0 at time 0.
+If your own testbench declares en with an initial value (`logic en = 0;`), Icarus makes no edge, and the
+outputs stay X until the first rising clock edge.
+
+### Failures of the script
+
+The script prints the benches' lines on stderr as they come, and the two figures on stdout once both
+benches have run. It exits 1 and prints no figure, with a last line `seq_bench.py: error: ...`, when:
+- iverilog or vvp is not on the path, or a source (the model included) is missing;
+- iverilog fails on either bench. Both are compiled before either runs;
+- vvp exits non-zero, as after `$fatal` or a crash;
+- a bench prints no summary line, more than one, a garbled one, or any line after it.
+
+### Tests
+
+`tests/test_seq_bench.py` runs the script on a copy of the benches and the sequencer, with a fake model
+(`tests/cases/seq/fake_model.sv`) in place of `rtl/fouref_model.sv`. The fake settles to 500 mV at 27 C
+with 20 uV/C, pre-charges to a set amount above final and can dip below final after the release.
+- The clean copy gives `failures = 0` and `unknown_outputs = 0`, and the final values read 500.00, 499.46
+  and 501.46 mV within 0.03 mV.
+- Known-wrong sequencers: the planted fault (dis 2 edges after en), POR one edge long (only POR is
+  reported), por's and fast's codes swapped, the state register's reset made synchronous
+  (`unknown_outputs` = 25) and ready left at Z (`unknown_outputs` = 16). Each gives `failures` > 0.
+- The ready band from both sides: a pre-charge 0.9% above final passes and 1.1% fails, a dip 0.8% below
+  final passes and 1.2% fails. A VREF that is NaN for 20 us after the release, and a final VREF that is
+  NaN, must fail.
+- Inputs that must fail with no figure: the model or the reset bench missing, a garbled sequencer, the
+  summary line missing, printed twice, garbled or not last, the watchdog's `$fatal`, and no Icarus on
+  the path.
+
+These tests were run with Icarus Verilog 13.0 and pytest 9.2.0, and all of them passed. The file runs in
+about 17 s.
 
 ## settle.py
 
