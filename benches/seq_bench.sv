@@ -62,8 +62,11 @@ module fouref_seq_tb;
     logic clk;
     logic en;
     wire  pd, dis, por, fast, ready;
-    real  temp_c, vdd;
     real  vref;
+
+    // set before time 0, so the model never sees a supply of 0 V
+    real  temp_c = 27.0;
+    real  vdd = 1.2;
 
     fouref_seq dut (.clk, .en, .pd, .dis, .por, .fast, .ready);
 
@@ -300,8 +303,6 @@ module fouref_seq_tb;
         // reset at time 0
         en = 0;
         clk = 0;
-        temp_c = condition_temp(0);
-        vdd = condition_vdd(0);
         clock_on = 1;
 
         // settled start at each condition
