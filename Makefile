@@ -5,6 +5,7 @@
 #   make layout     the core's layout, build/gds/fouref_core.gds, from scripts/layout_core.py (KLayout)
 #   make op         the main job: the op bench at tt (VREF, ibias and supply current), through signoff sim
 #   make rules      LU.b and the wide-metal spacing measured on the core's layout (scripts/check_rules.py)
+#   make flow       the sequencer through the kit's stock OpenROAD flow (scripts/flow.sh, flow/), in build/flow
 #   make test-unit  the project's own tests (measurement scripts, layout rule script, sequencer cosimulation bench)
 #   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
 #   make test       all of it: build, unit tests, signoff (the README's test command)
@@ -32,7 +33,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules droop crossings clock-ends sigma-parts test-unit signoff test clean
+.PHONY: all netlists cosim layout op rules flow droop crossings clock-ends sigma-parts test-unit signoff test clean
 
 all: netlists cosim layout
 
@@ -67,6 +68,9 @@ op: all
 
 rules: layout
 	$(PYTHON) scripts/check_rules.py $(CORE_GDS) fouref_core
+
+flow:
+	bash scripts/flow.sh
 
 # Recorded runs: none of them is part of CI; each leaves its log under build/ and doc/ holds the figures.
 SIM := signoff sim signoff/fouref.toml

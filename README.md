@@ -37,6 +37,8 @@ comes from the extracted core.
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |
 | scripts/noise_share.py | the noise bench's split of VREF's noise by kit cell (tests in tests/test_noise_share.py) |
 | scripts/sigma_parts.py, scripts/sigma_table.py | VREF's sigma by source (`make sigma-parts`, benches/sigma_parts.toml) and its table (tests in tests/test_sigma_table.py) |
+| flow/ | the sequencer's settings for the kit's stock OpenROAD flow: config.mk, constraint.sdc and the Tcl hooks |
+| scripts/flow.sh, scripts/flow_figures.py | the flow run (`make flow`, bench flow) and its figures from the flow's reports (tests in tests/test_flow_figures.py) |
 | scripts/plots.py | the datasheet's plots, from the signoff run |
 | scripts/layout_core.py, scripts/layout_png.py | the core's layout (`make layout`, KLayout with the kit's PCells) and its picture |
 | scripts/check_rules.py | LU.b and the wide-metal spacing measured on the core's layout (`make rules`, tests in tests/test_check_rules.py) |
@@ -80,8 +82,11 @@ SPICE netlists with no layout extracted, and its values list the vref_core rows 
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
 | start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.66 mV | ff, 1.08 V | - | met |
 | vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.10 mV | ss | 500.77..502.10 | met |
-| model, seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | not built | | | pending (signoff/pending) |
+| model, seq_bench, seq_reset | | not built | | | pending (signoff/pending) |
 | start_nopor_relaxation (project): the start without POR collapses 1 to 3 times before it locks | | | | | open (signoff/pending) |
+
+The sequencer's flow rows (flow_drc, flow_setup, flow_hold) are met in a run of `make flow` outside
+that CI run. doc/flow.md gives the figures and the run.
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
@@ -96,12 +101,14 @@ scripts/plots.py` (it needs matplotlib) after `signoff run signoff/fouref.toml`.
 ## Tools and how to run
 You need the sign-off command `signoff` (installed on the project's machines, read `signoff help`), ngspice 45
 with its vlnggen script, Verilator, make, g++, Python 3 with pytest, numpy and the klayout module, and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` is
+SG13G2 kit under `$PDK_ROOT`. The sequencer's flow needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts
+under `$FLOW_HOME`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` is
 signed off. Today the verdict is `SIGNOFF OPEN`, because every row that is not met and every part not built
 yet is listed with its reason in signoff/pending.
 
 On a fresh machine you can run these targets:
 - `make op` runs the main job, the op bench at tt (VREF, ibias and supply current).
+- `make flow` runs the sequencer through the kit's stock OpenROAD flow and prints its three figures.
 - `make test-unit` runs the project's own tests and prints one line a case.
 - `make test` is the README's test command, which CI runs. It builds everything from source, runs the
   project's own tests, then runs `signoff run` whole on each configuration in signoff/ and prints

@@ -207,5 +207,5 @@ at tt (noise at tt in the CI run, extracted core). The README gives every row.
 signoff/pending lists each of these items:
 - the start without POR, which relaxes through 1 to 3 collapses before it locks (start_nopor_relaxation)
 - the real-number model and its agreement row
-- the sequencer's self-checking bench, reset test and OpenROAD flow
+- the sequencer's self-checking bench and reset test
 - the trim of R3, which is later work
