@@ -16,6 +16,8 @@
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 #   make clock-ends outside CI: start-up and ready_early with the clock at 0.8 and 1.2 MHz, tt ss ff
 #   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
+#   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
+#                   corner's fit (scripts/model_records.py: VREF at 1 C steps, PSRR per decade, start-up)
 #   make clean      removes what these rules built
 
 NGSPICE := ngspice
@@ -35,7 +37,8 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules seq flow droop crossings clock-ends sigma-parts test-unit signoff test clean
+.PHONY: all netlists cosim layout op rules seq flow droop crossings clock-ends sigma-parts model-records test-unit \
+	signoff test clean
 
 all: netlists cosim layout
 
@@ -110,6 +113,13 @@ sigma-parts: all
 	signoff sim benches/sigma_parts.toml sigma_parts --corner tt --schematic --samples 30 -j 3 \
 		--out $(RUNS)/sigma_parts | tee $(RUNS)/sigma_parts.log
 	$(PYTHON) scripts/sigma_table.py $(RUNS)/sigma_parts/spec/sigma_parts | tee $(RUNS)/sigma_table.md
+
+model-records: all
+	@mkdir -p $(RUNS)
+	$(SIM) model --corner tt,ss,ff -j 3 --out $(RUNS)/model | tee $(RUNS)/model.log
+	@for c in tt ss ff; do echo "== $$c"; \
+		$(PYTHON) scripts/model_records.py --params $(RUNS)/model/spec/model/$$c/model_params.txt \
+			--out $(RUNS)/records_$$c | tee $(RUNS)/records_$$c.log || exit 1; done
 
 test-unit: all
 	$(PYTHON) -m pytest -v tests

@@ -27,6 +27,12 @@ end
 
 * integrate from 1 Hz to 100 kHz
 noise v(vref) vsup dec 10 1 100k 1
+
+* record the density for the datasheet's plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6
 if $live = 1

@@ -1,0 +1,83 @@
+// Long records of the model
+
+`timescale 1ns/1ps
+
+module model_records;
+
+    real  temp_c = 27.0;
+    real  vdd;
+    logic pd = 1'b1, dis = 1'b0, por = 1'b0, fast = 1'b0;
+    real  vref;
+    logic clk = 1'b0, en = 1'b0;
+    wire  seq_pd, seq_dis, seq_por, seq_fast, ready;
+    string mode;
+    real  freq, period, settle, low, high, sample;
+    bit   use_seq = 1'b0;
+
+    fouref_model dut (.temp_c, .vdd, .pd(use_seq ? seq_pd : pd), .dis(use_seq ? seq_dis : dis),
+                      .por(use_seq ? seq_por : por), .fast(use_seq ? seq_fast : fast), .vref);
+    fouref_seq seq (.clk, .en, .pd(seq_pd), .dis(seq_dis), .por(seq_por), .fast(seq_fast), .ready);
+
+    // clock for the start-up record
+    always begin
+        #(period / 2.0);
+        if (use_seq) clk = ~clk;
+    end
+
+    initial begin
+        vdd = dut.VDD0;
+        period = 1000.0;
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=");
+
+        // VREF at 1 C steps
+        if (mode == "tc") begin
+            settle = 20.0 / (6.283185307 * dut.F_FILTER) * 1e9;
+            #(10e3);
+            pd = 1'b0;
+            for (int t = 0; t <= 100; t++) begin
+                temp_c = t;
+                #(settle);
+                $display("tc %0d %.9f", t, vref);
+            end
+        end
+
+        // supply ripple of 1 mV at +freq=, after the slowest band has settled
+        else if (mode == "psrr") begin
+            if (!$value$plusargs("freq=%f", freq)) $fatal(1, "no +freq=");
+            pd = 1'b0;
+            fork
+                forever begin
+                    #(dut.STEP * 1e9);
+                    vdd = dut.VDD0 + 1e-3 * $sin(6.283185307 * freq * $realtime * 1e-9);
+                end
+            join_none
+            #(50.0 / freq * 1e9);
+            low = 1e9;
+            high = -1e9;
+            repeat (int'(10.0 / (freq * dut.STEP))) begin
+                #(dut.STEP * 1e9);
+                if (dut.ripple < low) low = dut.ripple;
+                if (dut.ripple > high) high = dut.ripple;
+            end
+            $display("psrr %.6e %.4f", freq, -20.0 * $log10((high - low) / 2.0 / 1e-3));
+        end
+
+        // start-up through the sequencer with the clock at +clk_mhz=
+        else if (mode == "startup") begin
+            if (!$value$plusargs("clk_mhz=%f", freq)) $fatal(1, "no +clk_mhz=");
+            period = 1000.0 / freq;
+            use_seq = 1'b1;
+            #(5e3);
+            en = 1'b1;
+            for (sample = 0.0; sample < 400e3; sample += 500.0) begin
+                $display("wave %.1f %.6f %0d %0d %0d %0d %0d", $realtime / 1e3, vref, seq_pd, seq_dis, seq_por,
+                         seq_fast, ready);
+                #(500.0);
+            end
+        end
+
+        else $fatal(1, "unknown mode %s", mode);
+        $finish;
+    end
+
+endmodule

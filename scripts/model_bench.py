@@ -1,0 +1,414 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations, the model's fit, and the model against the extracted core"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit as fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPS = list(range(0, 101, 5))
+CURRENT_STEPS = [0.8, 1.0, 1.25]
+RES_CURRENT = 1e-6
+SERVO_GAIN = 1e7    # V/A, op-amp input per ampere of M8's error
+
+
+class BenchError(Exception):
+    """A reason why no figure can be given."""
+
+
+def progress(text):
+    """One line of progress on stderr, because stdout carries the figures."""
+    print(f"model_bench.py: {text}", file=sys.stderr, flush=True)
+
+
+def environment():
+    """The paths and the corner that signoff passes to a command bench."""
+    env = {}
+    for key in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
+        value = os.environ.get(key, "")
+        if not value:
+            raise BenchError(f"{key} is not set")
+        env[key] = value
+    for key in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(env[key]).is_file():
+            raise BenchError(f"{key} names a missing file {env[key]}")
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}")
+    env["work"] = Path(env["SIGNOFF_DIR"])
+    env["work"].mkdir(parents=True, exist_ok=True)
+    spice_init(env)
+    return env
+
+
+def spice_init(env):
+    """Load the kit's compiled models in the bench's folder, from beside the header's model libraries."""
+    libs = re.findall(r"^\.lib\s+(\S+)", Path(env["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)
+    if not libs:
+        raise BenchError(f"{env['SIGNOFF_HEADER']} names no model library")
+    osdi = sorted((Path(libs[0]).parent.parent / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no compiled models beside {libs[0]}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (env["work"] / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ---- the circuit as the generator wrote it ----
+
+def instance_lines(path, prefix):
+    """Instance lines of a netlist whose names start with prefix."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(prefix)]
+    if not lines:
+        raise BenchError(f"{path}: no instance starting with {prefix}")
+    return lines
+
+
+def geometry(line):
+    """(w, l) of a resistor instance line, as written."""
+    found = dict(re.findall(r"\b([wl])=(\S+)", line))
+    if "w" not in found or "l" not in found or " rppd " not in f" {line} ":
+        raise BenchError(f"not an rppd unit with w and l: {line}")
+    return found["w"], found["l"]
+
+
+def circuit():
+    """Unit counts of the arrays and the strings of each resistor."""
+    core = ROOT / "spice" / "fouref_bgcore.spice"
+    mirror = ROOT / "spice" / "fouref_mirror.spice"
+    strings = {
+        "R0": instance_lines(core, "XR0_"),
+        "R11": instance_lines(core, "XR11_"),
+        "R12": instance_lines(core, "XR12_"),
+        "R21": instance_lines(core, "XR21_"),
+        "R22": instance_lines(core, "XR22_"),
+        "R3": instance_lines(mirror, "XR3_"),
+    }
+    return {
+        "q1": len(instance_lines(core, "XQ1_")),
+        "q2": len(instance_lines(core, "XQ2_")),
+        "strings": {name: [geometry(line) for line in lines] for name, lines in strings.items()},
+    }
+
+
+# ---- simulation ----
+
+def pwl(values):
+    """A B-source term that follows values over TEMPS."""
+    pairs = ", ".join(f"{t}, {v:.9e}" for t, v in zip(TEMPS, values))
+    return f"pwl(temper, {pairs})"
+
+
+def ngspice(env, name, deck, outputs):
+    """Run one deck in the bench's folder; every file in outputs must come back."""
+    work = env["work"]
+    (work / f"{name}.sp").write_text(deck)
+    for out in outputs:
+        (work / out).unlink(missing_ok=True)
+    progress(f"ngspice {name}.sp")
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work,
+                         capture_output=True, text=True)
+    log = (work / f"{name}.log").read_text(errors="replace") if (work / f"{name}.log").is_file() else ""
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if run.returncode != 0 or errors:
+        for line in errors[:5]:
+            progress(f"{name}: {line}")
+        raise BenchError(f"ngspice failed on {name}.sp (exit {run.returncode}, {len(errors)} error lines)")
+    for out in outputs:
+        if not (work / out).is_file():
+            raise BenchError(f"{name}.sp wrote no {out} (see {name}.log)")
+
+
+def header(env):
+    return f".include {env['SIGNOFF_HEADER']}\n"
+
+
+def npn_deck(env, cells, currents, tag):
+    """Q1's and Q2's arrays at steps about their operating currents, over temperature."""
+    lines = ["* model bench: npn arrays", header(env)]
+    probes = []
+    for array in ["q1", "q2"]:
+        for k, step in enumerate(CURRENT_STEPS):
+            node = f"{array}_{k}"
+            lines.append(f"B{node} 0 {node} I = {step} * {pwl(currents[array])}")
+            lines += [f"X{node}_{j} {node} {node} 0 0 npn13G2 Nx=1" for j in range(cells[array])]
+            probes.append(f"v({node})")
+    names, data = sweep(env, f"npn_{tag}", lines, probes)
+    return {array: np.column_stack([fit.column(names, data, f"v({array}_{k})") for k in range(len(CURRENT_STEPS))])
+            for array in ["q1", "q2"]}
+
+
+def resistor_deck(env, cells):
+    """One instance of every resistor geometry at a small current, over temperature; returns the
+    strings' resistances."""
+    geometries = sorted({g for string in cells["strings"].values() for g in string})
+    lines = ["* model bench: resistor units", header(env)]
+    for k, (w, l) in enumerate(geometries):
+        lines.append(f"Iunit{k} 0 unit{k} {RES_CURRENT}")
+        lines.append(f"Xunit{k} unit{k} 0 0 rppd w={w} l={l} b=0")
+    names, data = sweep(env, "resistors", lines, [f"v(unit{k})" for k in range(len(geometries))])
+    unit = {g: fit.column(names, data, f"v(unit{k})") / RES_CURRENT for k, g in enumerate(geometries)}
+    return {name: sum(unit[g] for g in string) for name, string in cells["strings"].items()}
+
+
+def sweep(env, name, lines, probes):
+    """Run a deck's lines over TEMPS and read the probes back."""
+    lines = lines + [".control", "set num_threads=1", f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(probes)}",
+                     ".endc", ".end"]
+    ngspice(env, name, "\n".join(lines) + "\n", [f"{name}.dat"])
+    names, data = fit.read_table(env["work"] / f"{name}.dat", "temp-sweep")
+    if len(data) != len(TEMPS) or not np.allclose(data[:, 0], TEMPS):
+        raise BenchError(f"{name}.dat does not hold the {len(TEMPS)} temperatures of the sweep")
+    return names, data
+
+
+def loop_deck(env, targets, tag):
+    """Op-amp, mirror, bias and switches with the core's nodes held at the model's operating point;
+    a servo on the op-amp's input sets M8's current, so the offset, the mirror ratios and the bleed
+    are read where the core works."""
+    va, vb, i8 = (np.array([row[k] for row in targets]) for k in (0, 1, 2))
+    deck = f"""* model bench: op-amp, mirror, bias and switches at the core's operating point
+{header(env)}.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/fouref_opamp.spice
+.include {ROOT}/spice/fouref_mirror.spice
+.include {ROOT}/benches/loads.inc
+vsup vdd 0 {{vdd}}
+XOA inp inm gate x1 pbias vdd 0 fouref_opamp
+XMR gate a b vraw vref 0 vdd 0 fouref_mirror
+XB vdd 0 0 0 pbias ibias bleed fouref_bias
+XS gate x1 b 0 0 vdd 0 fouref_switches
+xload vdd vref ibias ldo_load
+
+* hold a, b and the bleed at the operating point, through ammeters
+BA an 0 V = {pwl(va)}
+VAM an a 0
+VBLM an bleed 0
+BB bn 0 V = {pwl(vb)}
+VBM bn b 0
+BP inp 0 V = {{ktap}} * v(b)
+IF 0 vraw dc 0 ac 1
+
+* servo M8's current onto the target through the op-amp's inverting input, within 50 mV of inp
+BM inm 0 V = v(inp) - 0.05 * tanh({SERVO_GAIN / 0.05} * (-i(vam) - {pwl(i8)}))
+.param ktap = {targets[0][3]:.9e}
+.option rshunt=1e15 pivtol=1e-18
+.nodeset v(gate)={{vdd - 0.675}} v(x1)=0.29 v(pbias)={{vdd - 0.36}} v(vraw)=0.5 v(vref)=0.5
+
+.control
+set num_threads=1
+dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
+let ia = -i(vam)
+let ib = -i(vbm)
+let ibleed = -i(vblm)
+let vos = v(inm) - v(inp)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_{tag}.dat ia ib ibleed vos v(vraw) v(gate)
+
+* output filter's transfer at the deck's temperature, from a current into vraw
+op
+ac dec 10 1 1meg
+let hf = mag(v(vref) / v(vraw))
+wrdata filter_{tag}.dat hf
+.endc
+.end
+"""
+    ngspice(env, f"loop_{tag}", deck, [f"loop_{tag}.dat", f"filter_{tag}.dat"])
+    names, data = fit.read_table(env["work"] / f"loop_{tag}.dat", "temp-sweep")
+    if len(data) != len(TEMPS):
+        raise BenchError(f"loop_{tag}.dat has {len(data)} temperatures, expected {len(TEMPS)}")
+    ia = fit.column(names, data, "ia")
+    worst = np.max(np.abs(ia / i8 - 1))
+    if worst > 1e-3:
+        raise BenchError(f"the servo missed M8's current by {worst * 100:.3f}% (loop_{tag}.log)")
+    filter_names, filter_data = fit.read_table(env["work"] / f"filter_{tag}.dat", "frequency")
+    f_filter = fit.corner_frequency(filter_data[:, 0], fit.column(filter_names, filter_data, "hf"))
+    return names, data, f_filter
+
+
+def core_deck(env):
+    """The whole circuit, with the extracted core, over temperature, then its rejection."""
+    top = [line for line in (ROOT / "spice" / "fouref.spice").read_text().splitlines()
+           if not line.lower().startswith(".include")]
+    (env["work"] / "top.spice").write_text("\n".join(top) + "\n")
+    deck = f"""* model bench: the whole circuit over temperature and frequency
+{header(env)}.include {env['SIGNOFF_NETLIST']}
+.include {env['work']}/top.spice
+.include {ROOT}/benches/fixture.inc
+xf vdd 0 vref ibias pd dis por fast fouref
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep up and down from the deck's own temperature, where the operating point is found
+let t0 = 5 * floor(($temp + 2.5) / 5)
+let t0 = (t0 gt 100) * 100 + (t0 le 100) * (t0 ge 0) * t0
+dc temp $&t0 100 5
+let idd = -i(vsup)
+wrdata core_hot.dat v(vref) idd
+dc temp $&t0 0 -5
+let idd = -i(vsup)
+wrdata core_cold.dat v(vref) idd
+
+* rejection at the deck's temperature
+op
+alter vsup acmag = 1
+ac dec 10 1 10meg
+let h = mag(v(vref) / v(vdd))
+wrdata rejection.dat h
+.endc
+.end
+"""
+    ngspice(env, "core", deck, ["core_hot.dat", "core_cold.dat", "rejection.dat"])
+    temps, vref = [], []
+    for name in ["core_hot.dat", "core_cold.dat"]:
+        names, data = fit.read_table(env["work"] / name, "temp-sweep", minimum=1)
+        value = fit.column(names, data, "v(vref)")
+        idd = fit.column(names, data, "idd")
+        if np.any(value < 0.45) or np.any(value > 0.55) or np.any(idd < 3e-6):
+            raise BenchError(f"{name}: the core is not alive at every temperature "
+                             f"(VREF {value.min() * 1e3:.1f} to {value.max() * 1e3:.1f} mV, "
+                             f"supply current down to {idd.min() * 1e6:.2f} uA)")
+        temps += list(data[:, 0])
+        vref += list(value)
+    if sorted(set(np.round(temps, 6))) != [float(t) for t in TEMPS]:
+        raise BenchError("the core's sweeps do not cover 0 to 100 C on the 5 C grid")
+    names, data = fit.read_table(env["work"] / "rejection.dat", "frequency")
+    return np.array(temps), np.array(vref), data[:, 0], fit.column(names, data, "h")
+
+
+# ---- the model ----
+
+def run_model(env, params, tag):
+    """Compile the model with params and read its operating point and VREF at TEMPS."""
+    work = env["work"]
+    defparams = "\n".join(f"    defparam model_tb.dut.{k} = {v:.12e};" for k, v in sorted(params.items()))
+    fit_file = work / f"fit_{tag}.sv"
+    fit_file.write_text(f"// Model parameters fitted by scripts/model_bench.py\n\nmodule fouref_fit;\n"
+                        f"{defparams}\nendmodule\n")
+    image = work / f"model_{tag}.vvp"
+    image.unlink(missing_ok=True)
+    sources = [str(ROOT / "benches" / "model_tb.sv"), str(ROOT / "rtl" / "fouref_model.sv"), str(fit_file)]
+    progress(f"iverilog model ({tag})")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
+    if build.returncode != 0 or not image.is_file():
+        for line in (build.stdout + build.stderr).splitlines()[:5]:
+            progress(f"iverilog: {line}")
+        raise BenchError(f"iverilog failed on the model (exit {build.returncode})")
+    run = subprocess.run(["vvp", "-n", str(image), f"+vdd={env['vdd']}"], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"vvp stopped with exit {run.returncode} on the model")
+    points = []
+    for line in run.stdout.splitlines():
+        if line.startswith("point "):
+            fields = line.split()
+            try:
+                points.append([float(f) for f in fields[1:]])
+            except ValueError:
+                raise BenchError(f"model printed a garbled line: {line!r}")
+    if [p[0] for p in points] != [float(t) for t in TEMPS] or any(len(p) != 8 for p in points):
+        raise BenchError(f"model printed {len(points)} points, not one for each of {len(TEMPS)} temperatures")
+    return np.array(points)
+
+
+def main():
+    env = environment()
+    cells = circuit()
+    progress(f"corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V, Q1 {cells['q1']} units, Q2 {cells['q2']} units")
+
+    # fit the strings
+    params = {"VDD0": env["vdd"], "STEP": 2e-6, "VOS": 0.0, "M9": 1.0, "M10": 1.0, "IBL": 0.0}
+    ohms = resistor_deck(env, cells)
+    ohms["R1"] = ohms["R11"] + ohms["R12"]
+    ohms["R2"] = ohms["R21"] + ohms["R22"]
+    for name in ["R0", "R1", "R2", "R3"]:
+        params[name], tcr1, tcr2 = fit.fit_resistor(TEMPS, ohms[name])
+        if name == "R1":
+            params["TCR1"], params["TCR2"] = tcr1, tcr2
+    params["KTAP"] = float(np.mean(ohms["R12"] / ohms["R1"]))
+    progress(f"R1/R0 {params['R1'] / params['R0']:.4f}, R3/R1 {params['R3'] / params['R1']:.5f}, "
+             f"tap {params['KTAP']:.5f}")
+
+    # fit the arrays about the currents of an ideal core, dVBE / R0
+    kelvin = np.array(TEMPS) + fit.KELVIN
+    scale = 1 + params["TCR1"] * (kelvin - fit.KELVIN - fit.T0C) + params["TCR2"] * (kelvin - fit.KELVIN - fit.T0C) ** 2
+    guess = fit.K_Q * kelvin * np.log(cells["q2"] / cells["q1"]) / (params["R0"] * scale)
+    vbe = npn_deck(env, cells, {"q1": guess, "q2": guess}, "arrays")
+    vbe_residual = 0.0
+    for array, suffix in [("q1", "1"), ("q2", "2")]:
+        found, residual = fit.fit_npn(TEMPS, np.outer(guess, CURRENT_STEPS), vbe[array])
+        params.update({f"{k}{suffix}": v for k, v in found.items()})
+        vbe_residual = max(vbe_residual, residual)
+        progress(f"{array}: NF {found['NF']:.5f}, TNF {found['TNF']:.3e}, residual {residual * 1e6:.1f} uV")
+
+    # read the offset, mirror ratios and bleed at the operating point, twice
+    r3 = params["R3"] * (1 + params["TCR1"] * (np.array(TEMPS) - fit.T0C)
+                         + params["TCR2"] * (np.array(TEMPS) - fit.T0C) ** 2)
+    for tag in ["first", "second"]:
+        points = run_model(env, params, tag)
+        targets = [(p[1], p[2], p[3], params["KTAP"]) for p in points]
+        names, data, f_filter = loop_deck(env, targets, tag)
+        ia = fit.column(names, data, "ia")
+        for name, values in [("VOS", fit.column(names, data, "vos")),
+                             ("M9", fit.column(names, data, "ib") / ia),
+                             ("M10", fit.column(names, data, "v(vraw)") / (r3 * ia)),
+                             ("IBL", fit.column(names, data, "ibleed"))]:
+            coeffs, _ = fit.fit_poly(TEMPS, values, 2)
+            params[name], params[f"{name}_T"], params[f"{name}_T2"] = coeffs
+        progress(f"{tag} pass: offset {params['VOS'] * 1e6:.1f} uV, M9 {params['M9']:.5f}, "
+                 f"M10 {params['M10']:.5f}, bleed {params['IBL'] * 1e9:.2f} nA")
+
+    # the whole circuit and its rejection
+    params["F_FILTER"] = f_filter
+    core_temps, core_vref, freq, gain = core_deck(env)
+    bands, band_error = fit.fit_rejection(freq, gain)
+    params.update(bands)
+    worst_model = -20 * np.log10(np.max(fit.band_gain(bands, freq)))
+    worst_core = -20 * np.log10(np.max(gain))
+    progress(f"output filter {f_filter:.1f} Hz; rejection bands {bands['F_LOOP']:.0f} Hz, "
+             f"{bands['F_ROLL'] / 1e3:.1f} kHz, {bands['F_COUPLE'] / 1e3:.1f} kHz, fit within {band_error:.2f} dB, "
+             f"least rejection {worst_model:.2f} dB (core {worst_core:.2f} dB)")
+
+    # run the model and compare
+    points = run_model(env, params, "final")
+    for column, array in [(6, "Q1"), (7, "Q2")]:
+        ratio = points[:, column] / guess
+        if np.any(ratio < CURRENT_STEPS[0]) or np.any(ratio > CURRENT_STEPS[-1]):
+            raise BenchError(f"{array}'s current leaves the fitted range ({ratio.min():.2f} to {ratio.max():.2f} "
+                             f"of the ideal core's)")
+    err, where = fit.worst_difference(points[:, 0], points[:, 5], core_temps, core_vref)
+    progress(f"largest difference {err * 1e3:.3f} mV at {where:.0f} C")
+    for t, v in zip(points[:, 0], points[:, 5]):
+        progress(f"  {t:5.0f} C  model {v * 1e3:8.3f} mV  core {np.mean(core_vref[np.isclose(core_temps, t)]) * 1e3:8.3f} mV")
+    (env["work"] / "model_tc.dat").write_text(
+        "temp_c model_v core_v\n" + "".join(f"{t:.0f} {v:.9f} {np.mean(core_vref[np.isclose(core_temps, t)]):.9f}\n"
+                                           for t, v in zip(points[:, 0], points[:, 5])))
+    (env["work"] / "model_params.txt").write_text("".join(f"{k} {v:.12e}\n" for k, v in sorted(params.items())))
+
+    print(f"vbe_fit_uv = {vbe_residual * 1e6:.2f}")
+    print(f"vos_uv = {params['VOS'] * 1e6:.2f}")
+    print(f"mirror_out = {params['M10']:.5f}")
+    print(f"bleed_na = {params['IBL'] * 1e9:.3f}")
+    print(f"filter_hz = {f_filter:.2f}")
+    print(f"psrr_fit_db = {band_error:.2f}")
+    print(f"psrr_model_db = {worst_model:.2f}")
+    print(f"psrr_core_db = {worst_core:.2f}")
+    print(f"err_mv = {err * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError) as exc:
+        print(f"model_bench.py: {exc}", file=sys.stderr)
+        sys.exit(1)
