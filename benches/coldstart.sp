@@ -47,5 +47,14 @@ echo "vraw_mv = $&vraw_mv"
 echo "vref_mv = $&vref_mv"
 echo "idd_ua = $&idd_ua"
 echo "alive = $&alive"
+
+* count vraw's dips below 0.45 V once it has first reached it, each a relaxation of the start
+let above = v(xf.xo.vraw) gt 0.45
+let n = length(above)
+let before = above[0,n-2]
+let after = above[1,n-1]
+let falls = before and not after
+let dips = mean(falls) * (n - 1)
+echo "dips = $&dips"
 .endc
 .end

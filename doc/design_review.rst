@@ -91,15 +91,19 @@ Review of the plan
      - high
      - Two-flop release of reset, unused state codes return to RESET, and dis is asserted only while
        pd = 1. The datasheet states what a stopped clock holds.
-     - seq_cosim (order_ok), ready_early
-     - open: seq_bench, flow_setup, flow_hold
+     - seq_cosim (order_ok), ready_early, seq_bench (en released at several clock phases, glitches on
+       en, a stopped clock in every phase, around the model), seq_reset, flow_drc, flow_setup,
+       flow_hold
+     - fixed
    * - 8
      - ngspice applies NF·(1 + TNF·ΔT), so ΔVBE is 1.4 to 2.9% above VT·ln 8, which is 3 to 9 mV of
        model error against the 1 mV row.
      - high
-     - None yet, because the model is not built.
-     - model
-     - open: model
+     - The model carries NF(T) = NF·(1 + TNF·ΔT) for each array, fitted with IS(T) to the arrays'
+       VBE at their own currents from 0 to 100 C at each corner (doc/model.md). The fitted NF is
+       1.023 to 1.025 with TNF of 1.7e-4 to 1.9e-4 per C.
+     - model (every corner, against the extracted core), tests/test_model_fit.py
+     - fixed
    * - 9
      - The op-amp's offset share is understated. With a gain to VREF of 10.4 the RSS is 4.9 to
        5.4 mV, with no margin to 6 mV over 30 samples.
@@ -107,7 +111,7 @@ Review of the plan
      - Input pair W·L of 600 um² each, load W·L of 1215 um² each at VGS - Vt of about 0.15 V. The
        mirror is degenerated, so its resistors carry the matching.
      - sigma (30 fixed-seed samples at tt)
-     - open: finding 16
+     - fixed (finding 16)
 
 Second review of the plan
 -------------------------
@@ -130,7 +134,7 @@ Second review of the plan
        put +3 mV (about 75 fC) on Cf (startup at tt, schematic). Gate switches now hold an idle
        copy off, and R3/N is exactly R3/2.
      - startup (vref_release_mv), ready_early
-     - open: finding 14
+     - fixed (finding 14)
    * - 2
      - VREF has a 20 Mohm output and no load limit. A thin-oxide gate leaks about 5 pA/um², and a
        20 um² NMOS gate moved VREF by 2.3 mV (tc at tt, schematic).
@@ -245,14 +249,16 @@ Review of the first cut
        before the sensor fires again: 2 / 3 / 1 collapses at tt / ss / ff before it locks within 25 us
        (coldstart, schematic). ngspice stopped in about one coldstart run in 50.
      - medium
-     - No circuit fix kept. Longer RU, a clamp on x1 and a follower that lifts x1 were tried
-       (doc/failures.md); the follower removed the collapses, but the linear benches' operating point
-       at ss, 1.32 V, 100 C no longer converged (CI on commit 431df64), and it was taken back. The
-       coldstart bench takes steps of at most 0.1 us with trap damped by xmu = 0.3, with which 95 of
-       95 runs finished alive (30 samples at tt, ss and ff, and five corners, extracted).
+     - No circuit fix kept. Longer RU, a clamp on x1, a follower that lifts x1 and a capacitor that
+       slows the sensor were tried (doc/failures.md). The follower broke the linear benches' operating
+       point at ss, 1.32 V, 100 C (CI on commit 431df64). The capacitor removed the relaxation in 93
+       coldstart runs, but then the sensor was too slow to catch the collapse as POR releases at tt
+       (op at tt: VREF at the pin 194 mV). Both were taken back. The fix left lies in the op-amp's
+       recovery, inside the drawn core. The coldstart bench counts vraw's dips below 450 mV and takes
+       steps of at most 0.1 us with trap damped by xmu = 0.3.
      - start_nopor (30 samples at tt), start_nopor_ends (10 samples at ss and at ff),
-       start_nopor_corners, ``make crossings``
-     - open: start_nopor_relaxation
+       start_nopor_corners, start_nopor_clean (the dips), ``make crossings``
+     - unmet: start_nopor_clean, out of reach after the attempts recorded
    * - 19
      - The benches read VREF before the output filter had settled. The op bench's window (180 to
        240 us) and the startup record's last 50 us still held 1 to 2.4 mV of the pre-charge's error,

@@ -53,10 +53,12 @@ def main():
         _, cold = read(one(f"tc/{corner}/tc_cold.dat"))
         t = np.concatenate((cold[::-1, 0], hot[1:, 0]))
         v = np.concatenate((cold[::-1, 1], hot[1:, 1]))
-        ax.plot(t, v * 1e3, marker=".", label=corner)
+        line, = ax.plot(t, v * 1e3, marker=".", label=f"{corner} extracted")
+        _, m = read(one(f"model/{corner}/model_tc.dat"))
+        ax.plot(m[:, 0], m[:, 1] * 1e3, ls="--", color=line.get_color(), label=f"{corner} model")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF against temperature (signoff run, tc, extracted core)", fontsize=9)
+    ax.set_title("VREF against temperature (signoff run, tc with the extracted core, and model)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -93,6 +95,18 @@ def main():
     fig.tight_layout()
     fig.savefig(out / "psrr.png")
     print("plots.py: wrote doc/psrr.png", file=sys.stderr)
+
+    # draw the noise density at tt
+    _, n = read(one("noise/tt/noise_density.dat"))
+    fig, a3 = plt.subplots(figsize=(6, 3.2), dpi=100)
+    a3.loglog(n[:, 0], n[:, 1] * 1e9)
+    a3.set_xlabel("frequency (Hz)")
+    a3.set_ylabel("VREF noise (nV/rtHz)")
+    a3.set_title("Output noise density, tt (signoff run, noise, extracted core)", fontsize=9)
+    a3.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(out / "noise_tt.png")
+    print("plots.py: wrote doc/noise_tt.png", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -420,3 +420,16 @@ def test_droop_no_figure(tmp_path, name, change):
     fig, text = run_bench(tmp_path, "droop", "fake_droop.spice", dict(DROOP_BASE, dr_g1=0.03, **change))
     assert "droop_mv" not in fig and "droop_up_mv" not in fig, text[-2000:]
     assert re.search(r"^droop: ready low at the droop or core not alive at the end: no figure$", text, re.M)
+
+
+@pytest.mark.parametrize("d1, d2, dips", [
+    (0.5, 0.5, 0),   # a clean start
+    (0.3, 0.5, 1),   # one dip, not counted again as vraw rises back
+    (0.3, 0.05, 2),  # two dips, the second a full collapse
+])
+def test_coldstart_dips(tmp_path, d1, d2, dips):
+    """coldstart counts vraw's falls below 0.45 V after it first reached it, not its rises."""
+    fig, text = run_bench(tmp_path, "coldstart", "fake_coldstart.spice", dict(cs_d1=d1, cs_d2=d2))
+    assert "dips" in fig, text[-2000:]
+    assert fig["dips"] == pytest.approx(dips, abs=1e-6)
+    assert fig["alive"] == pytest.approx(1.0)

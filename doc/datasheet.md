@@ -1,12 +1,33 @@
 # Fouref datasheet
 
 Fouref is a 500 mV current-mode bandgap reference with a 200 nA PTAT bias output for the always-on domain
-of a processor on IHP SG13G2. It uses sg13_lv devices only and runs from the 1.2 V core rail (1.08 to
-1.32 V, 0 to 100 C). You enable it with en, and a start-up sequencer clocked at about 1 MHz brings it up
-and raises ready. Every figure here names its run. The core is drawn (doc/layout.md); a figure from a
-whole-circuit run of CI (commit 6be10e3) comes from the extracted core with the undrawn blocks as
-schematics, and a figure marked "schematic" comes from the schematics alone. The README
-holds the table of every row, and nothing here is measured silicon.
+of a processor on IHP SG13G2. It uses sg13_lv devices only and runs from the noisy 1.2 V core rail (1.08
+to 1.32 V, 0 to 100 C). You enable it with en from the chip's power-good, and a start-up sequencer
+clocked at about 1 MHz brings it up and raises ready. You drop in the analog top fouref
+(spice/fouref.spice), its drawn core fouref_core (build/gds/fouref_core.gds from `make layout`) and the
+sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-number model rtl/fouref_model.sv
+(doc/model.md).
+
+Every figure here names its run. "Extracted" figures come from a whole-circuit bench of the CI run of
+commit 8069214 (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
+fouref_bias and fouref_switches as schematics, because only the core is drawn. "Schematic" figures come
+from the schematics alone, and "model" figures from rtl/fouref_model.sv. Nothing here is measured
+silicon.
+
+```
+ vdd ─┬──────────────────┬──────────────────────────────────────────────────┐
+      │ fouref_bias      │ fouref_core (drawn)                              │
+      │ PTAT loop, CS    │  M8      M9       M10     2 copies of M10 (fast)  │
+      │ kick, bleed      │  │a       │b        │vraw    │                     │
+      │ into node a      │ Q1x32   R0-Q2x256  R3       R3/2 -> T-switch     │
+ pd  ─┤ pd switches      │ R11/R12  R21/R22   ├──Rf (rhigh)──┬─ vref        │
+ dis ─┤ pbias ───────────┼─► op-amp ◄─ taps   │              Cf (cmim)      │
+      │ ibias (200 nA) ──┼─► out (oa = gate)  │              │              │
+      └──────────────────┴────────────────────┴──────────────┴──────────────┘
+ fouref_switches: pd (gate -> vdd, x1 -> vss), por (gate pulled down through 99 kohm),
+                  start-up sensor on node b (gate pulled down while the core carries no current)
+ fouref_seq (SystemVerilog): clk, en -> pd, dis, por, fast, ready
+```
 
 ## Pins
 
@@ -36,6 +57,73 @@ are rail to rail.
 |---|---|---|
 | SYNC | 2 | clock edges from en rising to the release of reset (at least 2) |
 | DIS_CYC, BIAS_CYC, POR_CYC, FAST_CYC | 4, 16, 8, 48 | length of each phase in clock periods (at least 1) |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V, with ripple (the benches add a 30 mV, 1 MHz square wave and a 100 mV, 20 us droop) |
+| temperature | 0 to 100 C |
+| clock clk | 0.8 to 1.2 MHz |
+| en | from the chip's power-good, high only once vdd is within its range |
+| load on vref | at most 25 pA DC over temperature, any capacitance, no switched load (read "Loading vref") |
+| load on ibias | a sink such as an LDO's NMOS input diode, from 0 V to vdd - 0.35 V |
+
+## Performance
+
+Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res, cap and hbt wcs) and ff (1.32 V, 100 C, bcs). Every row
+below is met in that CI run unless the last column says otherwise; the README gives each row's limit
+text as signoff prints it.
+
+| row | limit | tt | ss | ff | bench, source |
+|---|---|---|---|---|---|
+| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.58 | 501.84 | 501.66 | op, extracted |
+| ibias (nA) | 140 to 320 | 203.1 | 159.2 | 284.9 | op, extracted |
+| idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 8.02 | op, extracted |
+| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 2.64 | | | op, extracted |
+| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp (us) | at most 200 | 61.3 / 0 | 59.3 / 0 | 58.3 / 0 | startup, extracted |
+| ready_early: ready before VREF is within 1%, both ramps | 0 | 0 | 0 | 0 | startup, extracted |
+| bias_startup: PTAT generator within 5% (us) | at most 50 | 7.35 | 2.23 | 8.13 | bias_start, schematic |
+| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 8.76 | 3.75 | 16.04 | tc, extracted |
+| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 43.83 | 46.48 | 40.57 | psrr, extracted |
+| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 43.50 | 44.40 | 40.45 | psrr, extracted |
+| noise: 1 Hz to 100 kHz rms (uV) | at most 400, tt only | 50.0 | | | noise, extracted |
+| noise_res: the poly resistors' share (uV) | at least 1 | 18.1 | | | noise, extracted |
+| pm: phase margin at `gate` (deg) | at least 45 | 48.6 | 50.8 | 47.3 | stab, extracted |
+| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.53 | 0.37 | 2.52 | droop, extracted |
+| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 62.9 | 53.9 | 59.2 | reenable, extracted |
+| reenable_ready_early | 0 | 0 | 0 | 0 | reenable, extracted |
+| start_nopor: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (10 samples) | 1 (10 samples) | coldstart, extracted |
+| start_nopor_corners | 1 | 1 | 1 | 1 | coldstart, extracted |
+| start_nopor_clean: dips of vraw below 450 mV without POR | 0 | 3 | 4 | 2 | coldstart, extracted; unmet (out of reach, signoff/pending) |
+| start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.66 | op, extracted |
+| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.135 | 0.094 | 0.435 | model, model against extracted |
+| seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | seq, logic with the model |
+| seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
+| flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.85, 0.149 | | | flow, OpenROAD |
+| vref_core: VREF of the core alone (mV) | 485 to 515 | 500.77 | 502.10 | 501.64 | core_op, extracted (signoff/fouref_core.toml) |
+
+The start_nopor_clean figures come from `signoff sim signoff/fouref.toml coldstart --corner tt,ss,ff
+--samples 0` on the netlists of commit 8069214 with the dips measurement added, extracted. The
+start_nopor samples are at tt (30) and at ss and ff (10 each). The psrr_ends figure at each corner is
+the least of its four ends.
+
+## Supply current
+
+The whole circuit with its sequencer's buffers and loads draws, from the tc bench's sweep over 0 to
+100 C (CI run, extracted core):
+
+| corner | supply | supply current over 0 to 100 C |
+|---|---|---|
+| tt | 1.2 V | 6.04 to 6.94 uA |
+| ss | 1.08 V | 5.34 to 6.13 uA |
+| ff | 1.32 V | 6.88 to 7.96 uA |
+
+At the corners' own temperatures the op bench gives 6.28, 5.35 and 8.02 uA (the specification's limit
+of 8 uA holds at tt). In power-down (en low) the circuit draws 9.7 nA at tt, 2.1 nA at ss and 332 nA at
+ff, 100 C, mostly the lv devices' leakage (reenable, idd_pd_na, CI run, extracted core). The current
+splits into three core branches of about 1.1 uA, the op-amp's 0.5 + 2 uA, and the bias generator's
+0.43 uA with ibias and the 10 nA bleed into node a.
 
 ## Start-up
 
@@ -69,7 +157,7 @@ ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README
 The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
 carries no current, even with por held at 0 (rows start_nopor, start_nopor_corners and
 start_nopor_ends), so a core that collapses after POR restarts. Without POR the core overshoots and
-collapses 1 to 3 times before it locks, within 25 us (signoff/pending: start_nopor_relaxation).
+falls back 2 to 4 times before it locks (row start_nopor_clean, unmet).
 
 A stopped clock holds the phase it stopped in:
 
@@ -80,6 +168,20 @@ A stopped clock holds the phase it stopped in:
 | POR | the mirror gate stays pulled low, so VREF is far off, and ready never comes |
 | FAST | the pre-charge stays on and holds VREF within about 1% at tt, with the wrong noise and rejection, and ready never comes |
 | READY | nothing changes |
+
+## Integration
+
+- Take en from the chip's power-good, so that en rises only once vdd is in range. A low en powers the
+  block down at once, with or without a clock. ready stays low until the whole sequence has run.
+- Run clk at 0.8 to 1.2 MHz. A clock that stops holds the phase it stopped in ("Start-up").
+- vref sits behind the output filter Rf·Cf, whose corner is 120 Hz at tt, 82 Hz at ss and 292 Hz at
+  ff (model bench, F_FILTER, from the transfer of vraw to vref, schematic mirror). Ripple above that
+  is filtered, and a load step settles with the filter's time constant, about 1.3 ms at tt.
+- Keep vref's DC load within 25 pA and buffer any switched load ("Loading vref").
+- Route vref away from vdd. The drawn core puts Cf's bottom plate on vss.
+- For the chip's simulations, use the model (doc/model.md). Its DC VREF agrees with the extracted core
+  within 0.44 mV over 0 to 100 C at every corner, and its least supply rejection is 2 to 3 dB better
+  than the circuit's.
 
 ## Loading vref
 
@@ -96,45 +198,11 @@ each 23 pA.
 - Switched or sampling loads, such as a comparator or ADC sampling vref or a multiplexer, need a buffer.
   50 fF charged from 0 V at 1 MHz draws 25 nA, far more than Rf can deliver.
 
-## Benches
+## Model
 
-Every bench but sigma_parts is a plain ngspice deck in benches/, run by signoff at the configuration's
-corners. To run one at one corner, use `signoff sim signoff/fouref.toml BENCH --corner tt --samples 0`.
-doc/measurements.md defines each figure.
-
-| bench | what it runs | figures |
-|---|---|---|
-| op | whole circuit with the sequencer, 10 us ramp, 30 mV 1 MHz square ripple from 120 us, averages over 180 to 240 us (VREF's DC value at vraw, the filter's input) | vref_mv, vref_pin_mv, ibias_na, idd_ua, ready_ok |
-| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail; the final value from vraw | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
-| droop | a 100 mV, 20 us rail droop with 1 us edges at 95 us, after ready, and 300 us after it | droop_mv, droop_up_mv, droop_down_mv, vref_pre_mv, vraw_end_mv |
-| reenable | en low from 100 us to 200 us after the first start, and 250 us after it rises again | settle_us, ready_us, ready_early, vref_final_mv |
-| coldstart | whole analog circuit without the sequencer, por and fast held at 0, values at 150 us | alive, vraw_mv, vref_mv, idd_ua |
-| bias_start | fouref_bias alone, 10 us ramp, dis falls at 13 us and pd at 15 us through kit inverter pairs | settle_us, ibias_na, idd_ua, iown_na |
-| tc | .dc from the corner's temperature (on the 5 C grid) up to 100 C and down to 0 C in 5 C steps | tc_ppm, vref_min_mv, vref_max_mv, idd_min_ua |
-| psrr | .ac of 1 V on the rail's source, 10 Hz to 10 MHz | psrr_db, psrr_1k_db, psrr_100k_db, psrr_5meg_db |
-| noise | .noise of vref, 1 Hz to 100 kHz, split by kit cell (scripts/noise_share.py) | vn_uv, vn_res_uv, vn_rppd_uv, vn_rhigh_uv, vn_nmos_uv, vn_pmos_uv, vn_npn_uv, vn_other_uv |
-| stab | loop gain at `gate` by a voltage and a current injection, 10 Hz to 100 MHz | pm_deg, fu_khz, gm_db, dc_loop_gain_db |
-| seq_cosim | the sequencer with its output buffers alone, 10 us ramp, 1 MHz clock | t_dis_us, t_pd_fall_us, t_por_us, t_fast_us, t_ready_us, order_ok |
-| core_op | .op of fouref with the configuration's fouref_core (extracted in signoff/fouref_core.toml) and the other blocks' schematics, on the linear benches' fixture | vref_mv, core_idd_ua |
-| sigma_parts | .op with the mismatch of one group of devices at a time (scripts/sigma_parts.py) | vref_GROUP_mv |
-
-The transient benches (op, startup, droop, reenable) include benches/startup.inc, and it and coldstart
-include benches/transient.inc, their shared solver settings. It ramps the rail from
-0 V at 1 us over tramp through 10 ohm and adds the ripple and the droop that the bench asks for. en (the
-chip's power-good) rises with a 20 ns edge through 1 kohm when the rail passes 1.0 V. clk runs at fclk
-(1 MHz unless a recorded run takes 0.8 or 1.2 MHz) with 5 ns edges through 1 kohm. Each output carries its
-next stage, and ready carries 20 fF. CS starts charged to the final rail, as after a short supply dip, so
-the sequence must discharge it for its kick to act. A bench sets tramp, ripple, trip, droop, tdroop,
-enoff, enon and fclk before it includes the file.
-
-The linear benches (tc, psrr, noise, stab) include benches/fixture.inc. It feeds the rail through 10 ohm,
-holds pd, dis, por and fast at 0 through 1 kohm, and loads each output with its next stage. Each of these
-benches prints its figure only when VREF is within 450 to 550 mV and the supply current is at least 3 uA.
-Otherwise it prints a line "BENCH: not alive ... no figure", and the row fails.
-
-benches/loads.inc holds the next stages. ibias flows into an LDO's NMOS input diode (sg13_lv_nmos W=2u
-L=2u), and vref drives an LDO error amplifier's thick-oxide PMOS input gate (sg13_hv_pmos W=10u L=1u)
-with 20 fF of wire.
+rtl/fouref_model.sv gives VREF against temperature and supply, the ripple that reaches vref, and the
+start-up phases, with the same ports as the analog top's controls plus temp_c and vdd. doc/model.md
+gives its equations, its parameters and how the model bench fits them at each corner.
 
 ## Mismatch
 
@@ -166,6 +234,49 @@ The sigma row itself is judged on the op bench, a start-up transient whose vraw 
 extracted core: 2.64 mV over the same 30 seeds in the CI run (commit 6be10e3). That figure and the .op
 breakdown above are different benches and netlists; they are not meant to agree to the digit.
 
+## Benches
+
+Every bench but sigma_parts, model, seq and flow is a plain ngspice deck in benches/, run by signoff at
+the configuration's corners. To run one at one corner, use `signoff sim signoff/fouref.toml BENCH --corner tt --samples 0`.
+doc/measurements.md defines each figure.
+
+| bench | what it runs | figures |
+|---|---|---|
+| op | whole circuit with the sequencer, 10 us ramp, 30 mV 1 MHz square ripple from 120 us, averages over 180 to 240 us (VREF's DC value at vraw, the filter's input) | vref_mv, vref_pin_mv, ibias_na, idd_ua, ready_ok |
+| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail; the final value from vraw | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
+| droop | a 100 mV, 20 us rail droop with 1 us edges at 95 us, after ready, and 300 us after it | droop_mv, droop_up_mv, droop_down_mv, vref_pre_mv, vraw_end_mv |
+| reenable | en low from 100 us to 200 us after the first start, and 250 us after it rises again | settle_us, ready_us, ready_early, vref_final_mv |
+| coldstart | whole analog circuit without the sequencer, por and fast held at 0, values at 150 us, and vraw's dips below 450 mV once it has reached it | alive, vraw_mv, vref_mv, idd_ua, dips |
+| bias_start | fouref_bias alone, 10 us ramp, dis falls at 13 us and pd at 15 us through kit inverter pairs | settle_us, ibias_na, idd_ua, iown_na |
+| tc | .dc from the corner's temperature (on the 5 C grid) up to 100 C and down to 0 C in 5 C steps | tc_ppm, vref_min_mv, vref_max_mv, idd_min_ua |
+| psrr | .ac of 1 V on the rail's source, 10 Hz to 10 MHz | psrr_db, psrr_1k_db, psrr_100k_db, psrr_5meg_db |
+| noise | .noise of vref, 1 Hz to 100 kHz, split by kit cell (scripts/noise_share.py) | vn_uv, vn_res_uv, vn_rppd_uv, vn_rhigh_uv, vn_nmos_uv, vn_pmos_uv, vn_npn_uv, vn_other_uv |
+| stab | loop gain at `gate` by a voltage and a current injection, 10 Hz to 100 MHz | pm_deg, fu_khz, gm_db, dc_loop_gain_db |
+| seq_cosim | the sequencer with its output buffers alone, 10 us ramp, 1 MHz clock | t_dis_us, t_pd_fall_us, t_por_us, t_fast_us, t_ready_us, order_ok |
+| core_op | .op of fouref with the configuration's fouref_core (extracted in signoff/fouref_core.toml) and the other blocks' schematics, on the linear benches' fixture | vref_mv, core_idd_ua |
+| sigma_parts | .op with the mismatch of one group of devices at a time (scripts/sigma_parts.py) | vref_GROUP_mv |
+| model | command (scripts/model_bench.py): the npn arrays, the resistor units, the op-amp with the mirror, bias and switches, then the whole circuit over 0 to 100 C and .ac of the rail; the model's fit and run (doc/model.md) | err_mv, vbe_fit_uv, vos_uv, mirror_out, bleed_na, filter_hz, psrr_fit_db, psrr_model_db, psrr_core_db |
+| seq | command (scripts/seq_bench.py): the sequencer's self-checking bench around the model and its reset test, in Icarus | failures, unknown_outputs |
+| flow | command (scripts/flow.sh): the sequencer through the kit's stock OpenROAD flow (doc/flow.md) | violations, setup_slack_ns, hold_slack_ns |
+
+The transient benches (op, startup, droop, reenable) include benches/startup.inc, and it and coldstart
+include benches/transient.inc, their shared solver settings. It ramps the rail from
+0 V at 1 us over tramp through 10 ohm and adds the ripple and the droop that the bench asks for. en (the
+chip's power-good) rises with a 20 ns edge through 1 kohm when the rail passes 1.0 V. clk runs at fclk
+(1 MHz unless a recorded run takes 0.8 or 1.2 MHz) with 5 ns edges through 1 kohm. Each output carries its
+next stage, and ready carries 20 fF. CS starts charged to the final rail, as after a short supply dip, so
+the sequence must discharge it for its kick to act. A bench sets tramp, ripple, trip, droop, tdroop,
+enoff, enon and fclk before it includes the file.
+
+The linear benches (tc, psrr, noise, stab) include benches/fixture.inc. It feeds the rail through 10 ohm,
+holds pd, dis, por and fast at 0 through 1 kohm, and loads each output with its next stage. Each of these
+benches prints its figure only when VREF is within 450 to 550 mV and the supply current is at least 3 uA.
+Otherwise it prints a line "BENCH: not alive ... no figure", and the row fails.
+
+benches/loads.inc holds the next stages. ibias flows into an LDO's NMOS input diode (sg13_lv_nmos W=2u
+L=2u), and vref drives an LDO error amplifier's thick-oxide PMOS input gate (sg13_hv_pmos W=10u L=1u)
+with 20 fF of wire.
+
 ## Changes from the published circuit
 
 The technique is the current-mode bandgap with resistive dividers across the base-emitter voltages of
@@ -193,19 +304,28 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
   at tt is 49.1 dB with Cd (psrr at tt, schematic), where the first cut's review measured 37.9 dB.
 - A digital sequencer, run by the always-on domain's clock, drives the start-up.
 
-## Sizes and budgets (schematic)
+## Curves
 
-The whole circuit with its sequencer's buffers and loads draws 6.28 uA at tt, 1.2 V, 27 C (op at tt in
-the CI run, extracted core), 5.35 uA at ss, 1.08 V, 0 C and 8.02 uA at ff, 1.32 V, 100 C (op at ss and ff in the same
-run; the specification's limit of 8 uA holds at tt only).
-That is three branches of about 1.1 uA, the op-amp's 0.5 + 2 uA, and the bias generator's 0.43 uA with
-ibias and the 10 nA bleed into node a. The noise from 1 Hz to 100 kHz is 50 uV rms
-at tt (noise at tt in the CI run, extracted core). The README gives every row.
+The plots are drawn by scripts/plots.py from the CI run of commit 8069214.
+
+- doc/tc.png: VREF against temperature at tt, ss and ff, from the extracted core (tc) and from the model
+  with each corner's own fit (model).
+- doc/psrr.png: supply rejection against frequency at tt, ss and ff (psrr, extracted core).
+- doc/startup_tt.png: the start-up at tt with the 10 us ramp (startup, extracted core).
+- doc/noise_tt.png: VREF's noise density at tt (noise, extracted core).
+- doc/loop_tt.png: loop gain at `gate` at tt (stab, extracted core).
+- doc/layout.png: the drawn core, 559 x 375 um.
+
+![VREF against temperature](tc.png)
+![Supply rejection](psrr.png)
+![Start-up](startup_tt.png)
+![Noise density](noise_tt.png)
+![Loop gain](loop_tt.png)
+![Layout](layout.png)
 
 ## Not yet done
 
 signoff/pending lists each of these items:
-- the start without POR, which relaxes through 1 to 3 collapses before it locks (start_nopor_relaxation)
-- the real-number model and its agreement row
-- the sequencer's self-checking bench and reset test
+- the start without POR, which dips 2 to 4 times before it locks (start_nopor_clean, out of reach
+  after the attempts in doc/failures.md)
 - the trim of R3, which is later work

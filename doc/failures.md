@@ -294,8 +294,26 @@
   follower's leakage. The follower was taken back. A third form, a 0.15u x 40u follower fed from vdd
   through a minimum PMOS gated by pd, did worse in op-only copies of the same 19 points (three found
   no operating point within 150 s, one settled in a false state), and was not built.
-- State: open in signoff/pending (start_nopor_relaxation). The start without POR is the second line
-  behind POR and the charged CS, and it ends alive in every run that finished.
+- Tried: slowing the sensor instead (scratch copies of fouref_switches, coldstart, schematic,
+  collapses at tt / ss / ff and the time to lock): as drawn 2 / 3 / 1 (31 / 40 / 27 us); a cap_cmim on
+  sx of 20 um square 1 / 1 / 0, of 25 um 0 / 2 / 0, of 30 um 0 / 1 / 0 (58 / 98 / 24 us), of 40 um
+  0 / 0 / 0 (76 / 108 / 29 us); an RC (4 rhigh units, 0.9 pF) into MSU2's gate 0 / 2 / 0. At ss the
+  sensor let go slowly, sx held near 0.5 V by the weak MSU1 while b rose from 0.31 to 0.47 V.
+- Tried: the 40 um cap_cmim on sx, built (signoff sim coldstart at tt, ss and ff with their 30, 30 and
+  30 mismatch samples, extracted core): in all 93 runs vraw never fell back below 450 mV once it had
+  reached it, and locked within 29 to 110 us. But the op bench at tt gave VREF 497.88 mV at vraw and
+  194 mV at the pin (signoff sim op --corner tt). Its waveform shows why: the core collapses as POR
+  releases (vraw 0.83 V at 35 us, 7 mV at 45 us), and the slowed sensor fired only at about 75 us,
+  after the pre-charge had started, so the pre-charge missed and vref crawled up through the filter.
+  The fast sensor catches that collapse within a few us in the circuit as drawn. The cap was taken
+  back.
+- Analysis: both collapses, after the sensor's pull and after POR's, come from the op-amp's recovery
+  once `gate` has been forced low and x1 dragged below vss through Cc. A sensor slow enough not to
+  fire twice is too slow to catch the collapse after POR, so the remaining fix lies in the op-amp
+  (a clamp or a faster recovery of x1), inside the drawn core.
+- State: unmet and pending, as row start_nopor_clean (coldstart.dips, at most 0, every corner) with
+  these attempts as its out_of_reach records. The start without POR is the second line behind POR and
+  the charged CS, and it ends alive in every run that finished.
 - Numerics: the stops are on the step's truncation estimate, not its Newton iteration: a stopped run
   (tt sample 12 with the follower, at 17.6 us, gate at 17 mV) finished with trtol = 1000 and with
   chgtol = 1e-12 but not with itl4 = 50; the cause inside the npn13G2 card is not found. The coldstart
@@ -363,3 +381,27 @@
   sweep when it began at 95 or 100 C.
 - Fix: the tc bench starts both of its sweeps at the deck's .temp on the 5 C grid
   (tests/test_bench_measures.py: test_tc_start).
+
+## Model: the npn law fitted over a wide current range missed VBE at 100 C
+- Seen: with Q1's and Q2's arrays simulated at 0.2 to 1.7 uA, the fitted law VBE = NF(T) VT ln(I / IS(T))
+  missed Q2's VBE by up to 194 uV (at 0.2 uA and 100 C) and by 20 to 40 uV at 0 to 80 C (model bench at
+  tt, scripts/model_bench.py run by hand on signoff's header and netlist of commit 6d77005, extracted
+  core). ΔVBE reaches VREF about 4.2 times over (R3/R0), so that alone was worth up to 0.8 mV of the
+  1 mV that the model row allows.
+- Cause: at 2 nA a unit Q2's leakage at 100 C is no longer small beside its current, and a second,
+  recombination-like term bends VBE against ln I at every temperature. One straight line in ln I over
+  a decade cannot follow both.
+- Fix: the arrays are simulated at 0.8, 1.0 and 1.25 times the current of an ideal core (NF VT ln 8 / R0
+  at each temperature), close to where they work. The largest residual fell to 57 uV (Q2, tt), and the
+  bench fails when the model's own currents leave that range.
+
+## Model bench: the servo on the op-amp's input found a saturated state
+- Seen: the block deck that reads the op-amp's offset and the mirror's ratios holds M8's current at its
+  target through a B-source on the op-amp's inverting input. With a plain gain of 1e7 V/A the operating
+  point settled with `gate` at vdd, M8 off and the input 11 V away from the other (tt, by hand), with
+  either sign of the gain.
+- Cause: with the input unbounded, a state with the op-amp saturated and the mirror off also solves
+  the servo's equation; the first Newton iterations reached it.
+- Fix: the servo's output is limited to 50 mV about the other input (0.05 tanh), far above the offset
+  (tens to hundreds of uV), so no saturated state solves it. The bench fails when M8's current misses
+  its target by more than 0.1%.

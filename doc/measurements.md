@@ -26,6 +26,13 @@ op_idd_ua, the operating point that the guard judged.
 | `vref_pre_mv`, `vraw_end_mv` | droop | VREF at the droop's start, and vraw 0.1 us before the run's end |
 | `alive` | coldstart | 1 if vraw is within 450 to 550 mV and the supply current is at least 3 uA at 150 us, else 0 |
 | `vraw_mv`, `vref_mv`, `idd_ua` | coldstart | vraw, VREF and the supply current at 150 us |
+| `dips` | coldstart | how often vraw falls below 450 mV after it first reached 450 mV: one for each relaxation of the start, 0 for a clean start |
+| `err_mv` | model | largest difference of the model's VREF from the whole circuit's (extracted core) over 0 to 100 C in 5 C steps |
+| `vbe_fit_uv` | model | largest residual of the two npn arrays' fitted VBE over their test currents and temperatures |
+| `vos_uv`, `mirror_out`, `bleed_na` | model | fitted op-amp offset V(inm) - V(inp), mirror ratio M10 and bleed into node a, at 27 C |
+| `filter_hz` | model | corner of the output filter, vraw to vref |
+| `psrr_fit_db` | model | largest error of the three-band rejection fit against the whole circuit's .ac, 1 Hz to 10 MHz |
+| `psrr_model_db`, `psrr_core_db` | model | least rejection of the fitted filter and of the whole circuit over the same points |
 | `settle_us` | bias_start | the time from pd's fall until ibias comes and stays within 5% of its final value |
 | `ibias_na`, `idd_ua` | bias_start | the final ibias, and the block's whole final supply current with ibias |
 | `iown_na` | bias_start | the block's own current, `idd_ua` less `ibias_na` |
@@ -321,7 +328,7 @@ splits into 45.8 uV from the PMOS (the op-amp's input pair and the mirror), 8.4 
 13.1 uV from the rppd and 12.6 uV from the rhigh units (18.1 uV together) and 1.9 uV from the npn
 units. The schematic gives the same to 0.1 uV (50.08 uV in all).
 
-## Tests of the bench measurement lines (tc, psrr, stab, op, droop)
+## Tests of the bench measurement lines (tc, psrr, stab, op, droop, coldstart)
 
 `tests/test_bench_measures.py` runs `benches/tc.sp`, `psrr.sp`, `stab.sp`, `op.sp` and `droop.sp` unchanged
 except for their include of the circuit. That include is swapped for a fake in `tests/cases/` whose answer is
@@ -331,6 +338,8 @@ the kit's typical-corner model lines as signoff writes them, the options of sign
 .spiceinit of the kit's OSDI models, so the tests need ngspice and the kit under `$PDK_ROOT`. `fixture.inc` and `loads.inc` are used as they are. For `op.sp` and `droop.sp`, the copy of
 `startup.inc` takes the fake (`fake_op.spice`, `fake_droop.spice`) in place of both the circuit and the
 sequencer, so no cosimulation library is needed.
+- coldstart (`fake_coldstart.spice`, vraw a PWL that dips 0, 1 or 2 times below 450 mV after its rise): dips
+  counts the falls, not the rises (which would be one more), and alive is 1.
 - tc (`fake_tc.spice`, VREF a line or a parabola in temperature): tc_ppm within 1e-4 of the box TC computed from
   the same 22 points (25 C counted twice). The cases cover the max and the min each in the hot sweep and in the
   cold sweep, at a sweep's end and inside it. The supply current's least value is checked in both sweeps.
