@@ -51,11 +51,14 @@ netlists:
 cosim: $(COSIM_SO)
 
 # The kit's PCells need its KLayout folder on KLAYOUT_PATH; the script reads the sizes from
-# scripts/gen_core.py and the op-amp's and mirror's netlists.
+# scripts/gen_core.py and the op-amp's and mirror's netlists. Give each build its own TMPDIR, because
+# the kit's PCell library writes and deletes a fixed file in the temporary folder, and two builds
+# side by side (signoff's fault copies) raced on it.
 layout: build/gds/fouref_core.gds
 
 build/gds/fouref_core.gds: scripts/layout_core.py scripts/gen_core.py spice/fouref_opamp.spice spice/fouref_mirror.spice
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) scripts/layout_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) scripts/layout_core.py
 
 # vlnggen names its output after the first argument ending in ".v" (with none it writes a
 # hidden ".so"), and works in the current folder, so it runs in a fresh $(COSIM_DIR) on a ".v"

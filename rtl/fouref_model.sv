@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module fouref_model #(
-    // Defaults are the fit that scripts/model_bench.py printed at tt (doc/model.md names the run).
+    // Defaults are the fit that scripts/model_bench.py wrote at tt (doc/model.md names the run).
     // The bench overrides them with its own fit at each corner.
 
     // npn arrays: VBE = NF(T) VT ln(I / IS(T)), NF(T) = NF (1 + TNF dT),

@@ -94,9 +94,9 @@ vref_core rows as "layout". Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/
 | flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.85 ns, 0.149 ns | slow and fast | - | met |
 | start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 4 | ss | 2..4 | unmet, out of reach (signoff/pending) |
 
-start_nopor_clean is not in that CI run: its figures come from `signoff sim signoff/fouref.toml coldstart
---corner tt,ss,ff --samples 0` on the same netlists with the dips measurement added (3 / 4 / 2 at tt / ss /
-ff, extracted core). doc/failures.md records the attempts that did not remove the dips. doc/flow.md gives
+start_nopor_clean was added after that run: its figures (3 / 4 / 2 dips at tt / ss / ff, extracted core)
+come from the CI run of commit 4aee1b0, which gave every other figure unchanged. doc/records/ holds the
+three attempts that did not remove the dips. doc/flow.md gives
 the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and

@@ -103,27 +103,33 @@ text as signoff prints it.
 | flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.85, 0.149 | | | flow, OpenROAD |
 | vref_core: VREF of the core alone (mV) | 485 to 515 | 500.77 | 502.10 | 501.64 | core_op, extracted (signoff/fouref_core.toml) |
 
-The start_nopor_clean figures come from `signoff sim signoff/fouref.toml coldstart --corner tt,ss,ff
---samples 0` on the netlists of commit 8069214 with the dips measurement added, extracted. The
+The start_nopor_clean figures come from the CI run of commit 4aee1b0, which added that row and gave
+every other figure in this table unchanged (extracted). The
 start_nopor samples are at tt (30) and at ss and ff (10 each). The psrr_ends figure at each corner is
 the least of its four ends.
 
 ## Supply current
 
-The whole circuit with its sequencer's buffers and loads draws, from the tc bench's sweep over 0 to
-100 C (CI run, extracted core):
+The whole circuit with its sequencer's buffers and loads draws the currents below over 0 to 100 C, from
+the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run; the
+rows at the other end of the supply range come from `signoff sim signoff/fouref.toml tc --corner C --at
+vdd=V` on commit 7cf40b9, whose circuit is the same.
 
 | corner | supply | supply current over 0 to 100 C |
 |---|---|---|
+| tt | 1.08 V | 5.94 to 6.83 uA |
 | tt | 1.2 V | 6.04 to 6.94 uA |
+| tt | 1.32 V | 6.15 to 7.05 uA |
 | ss | 1.08 V | 5.34 to 6.13 uA |
+| ss | 1.32 V | 5.55 to 6.34 uA |
+| ff | 1.08 V | 6.67 to 7.71 uA |
 | ff | 1.32 V | 6.88 to 7.96 uA |
 
 At the corners' own temperatures the op bench gives 6.28, 5.35 and 8.02 uA (the specification's limit
 of 8 uA holds at tt). In power-down (en low) the circuit draws 9.7 nA at tt, 2.1 nA at ss and 332 nA at
-ff, 100 C, mostly the lv devices' leakage (reenable, idd_pd_na, CI run, extracted core). The current
-splits into three core branches of about 1.1 uA, the op-amp's 0.5 + 2 uA, and the bias generator's
-0.43 uA with ibias and the 10 nA bleed into node a.
+ff, 100 C (reenable, idd_pd_na, CI run, extracted core); no run splits that current by device. The
+current splits into three core branches of about 1.1 uA, the op-amp's 0.5 + 2 uA, and the bias
+generator's 0.43 uA with ibias and the 10 nA bleed into node a.
 
 ## Start-up
 
@@ -231,7 +237,7 @@ areas give half of the variance, because the kit's card gives every npn13G2 inst
 whatever its size, and only the number of units averages it.
 
 The sigma row itself is judged on the op bench, a start-up transient whose vraw is averaged from 180 to 240 us, with the
-extracted core: 2.64 mV over the same 30 seeds in the CI run (commit 6be10e3). That figure and the .op
+extracted core: 2.64 mV over the same 30 seeds in the CI run (commit 8069214). That figure and the .op
 breakdown above are different benches and netlists; they are not meant to agree to the digit.
 
 ## Benches

@@ -312,8 +312,9 @@
   fire twice is too slow to catch the collapse after POR, so the remaining fix lies in the op-amp
   (a clamp or a faster recovery of x1), inside the drawn core.
 - State: unmet and pending, as row start_nopor_clean (coldstart.dips, at most 0, every corner) with
-  these attempts as its out_of_reach records. The start without POR is the second line behind POR and
-  the charged CS, and it ends alive in every run that finished.
+  these attempts as its out_of_reach records (doc/records/start_nopor_clean_1.md to _3.md). The start
+  without POR is the second line behind POR and the charged CS, and it ends alive in every run that
+  finished.
 - Numerics: the stops are on the step's truncation estimate, not its Newton iteration: a stopped run
   (tt sample 12 with the follower, at 17.6 us, gate at 17 mV) finished with trtol = 1000 and with
   chgtol = 1e-12 but not with itl4 = 50; the cause inside the npn13G2 card is not found. The coldstart
@@ -405,3 +406,12 @@
 - Fix: the servo's output is limited to 50 mV about the other input (0.05 tanh), far above the offset
   (tens to hundreds of uV), so no saturated state solves it. The bench fails when M8's current misses
   its target by more than 0.1%.
+
+## Build: two layout builds side by side failed in the kit's PCell library
+- Seen: in the CI run of commit 4aee1b0 the planted fault r0_one_unit_short failed to build: `make
+  layout` in signoff's copy stopped in sg13g2_pycell_lib with "No such file or directory:
+  /tmp/via_stack_code_pre.py". The same fault built and was caught in the CI run of commit 8069214.
+- Cause: the kit's PCell library writes a preprocessed module to a fixed name in the temporary folder
+  and deletes it after loading. signoff builds its fault copies side by side, so one build deleted the
+  file that the other was loading.
+- Fix: the layout rule gives each build its own TMPDIR (build/tmp), which the library honours.

@@ -12,9 +12,11 @@ and in any simulator that takes `real` ports.
 | pd, dis, por, fast | in | logic | the sequencer's controls (datasheet, "Start-up") |
 | vref | out | real | VREF (V), updated every STEP (100 ns unless you override it) |
 
-The defaults are the fit at tt. For another corner, override the parameters with the values that the
-model bench wrote for it (model_params.txt in the bench's run folder, one `NAME value` per line), for
-example with `defparam` lines as benches/model_tb.sv's bench does.
+The defaults are the fit at tt, typed from the model bench's model_params.txt of a run by hand on
+signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214 fits the same values.
+For another corner, override the parameters with the values that the model bench wrote for it
+(model_params.txt in the bench's run folder, one `NAME value` per line), for example with `defparam`
+lines, as scripts/model_bench.py and scripts/model_records.py do.
 
 ## Equations
 
