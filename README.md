@@ -53,7 +53,9 @@ comes from the extracted core.
 ## Results
 
 All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 8069214, 34 minutes on 8
-cores with other simulations running beside it), which ran `signoff run signoff/fouref.toml` (verdict
+cores with other simulations running beside it; the run on commit 4631139, alone, took 26 minutes and gave
+the same figures, with verdicts SIGNOFF OPEN for fouref, because start_nopor_clean is pending, and SIGNOFF
+PASS for fouref_core), which ran `signoff run signoff/fouref.toml` (verdict
 SIGNOFF PASS, with the trim and the start without POR's relaxation then listed as pending items) and
 `signoff run signoff/fouref_core.toml` (verdict SIGNOFF PASS). Every whole-circuit bench simulates the
 extracted fouref_core with fouref_bias and fouref_switches as schematics, because only the core is drawn.

@@ -109,16 +109,21 @@ corner's fit. It records VREF from 0 to 100 C at 1 C steps, the rejection of a 1
 decade from 1 Hz to 10 MHz, and the start-up through rtl/fouref_seq.sv with the clock at 0.8 and
 1.2 MHz, into build/runs/records_CORNER/.
 
-With the model's own defaults (the tt fit), run by hand as `python3 scripts/model_records.py`:
+These are the records of one run of `make model-records` on commit 4631139, each corner with its own fit
+(model):
 
-| record | figure |
-|---|---|
-| VREF, 0 to 100 C at 1 C steps | 500.472 to 500.844 mV, a box TC of 7.4 ppm/C |
-| rejection at 1, 10, 100 Hz | 59.2, 59.0, 53.0 dB |
-| rejection at 1, 10, 100 kHz | 49.3, 49.1, 46.9 dB |
-| rejection at 1, 10 MHz | 50.7, 54.0 dB |
-| start-up, 0.8 MHz clock: VREF within 1% / ready, after en | 52.5 / 98.0 us |
-| start-up, 1.2 MHz clock: VREF within 1% / ready, after en | 41.5 / 65.5 us |
+| record | tt | ss | ff |
+|---|---|---|---|
+| VREF over 0 to 100 C at 1 C steps (mV) | 500.465 to 500.834 | 502.032 to 502.178 | 501.238 to 502.091 |
+| box TC over the same (ppm/C) | 7.37 | 2.92 | 17.00 |
+| rejection at 1, 10, 100 Hz (dB) | 59.2, 59.0, 53.0 | 55.5, 55.5, 53.6 | 47.8, 47.8, 47.8 |
+| rejection at 1, 10, 100 kHz (dB) | 49.3, 49.1, 46.9 | 52.0, 51.8, 49.5 | 47.4, 43.2, 43.5 |
+| rejection at 1, 10 MHz (dB) | 50.7, 54.0 | 53.4, 58.2 | 50.0, 50.8 |
+| start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 52.5 / 98.0 | 52.5 / 98.0 | 53.0 / 98.0 |
+| start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 41.5 / 65.5 | 41.5 / 65.5 | 42.5 / 65.5 |
+
+The box TC from the model's 1 C steps differs from the tc bench's 5 C steps on the extracted core
+(8.76 / 3.75 / 16.04 ppm/C) by the model's error, at most 0.44 mV.
 
 The start-up constants are typed, not fitted, so the start-up records show the sequence's timing and
 not the circuit's. Use the startup bench for the start-up time.
