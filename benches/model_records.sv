@@ -12,6 +12,7 @@ module model_records;
     wire  seq_pd, seq_dis, seq_por, seq_fast, ready;
     string mode;
     real  freq, period, settle, low, high, sample;
+    real  va, vb, i8, vout, i1, i2;
     bit   use_seq = 1'b0;
 
     fouref_model dut (.temp_c, .vdd, .pd(use_seq ? seq_pd : pd), .dis(use_seq ? seq_dis : dis),
@@ -29,8 +30,21 @@ module model_records;
         period = 1000.0;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=");
 
+        // operating point and VREF at 5 C steps, for the model bench
+        if (mode == "points") begin
+            settle = 20.0 / (6.283185307 * dut.F_FILTER) * 1e9;
+            #(10e3);
+            pd = 1'b0;
+            for (int t = 0; t <= 100; t += 5) begin
+                temp_c = t;
+                #(settle);
+                dut.core(t, va, vb, i8, vout, i1, i2);
+                $display("point %0d %.9f %.9f %.6e %.9f %.9f %.6e %.6e", t, va, vb, i8, vout, vref, i1, i2);
+            end
+        end
+
         // VREF at 1 C steps
-        if (mode == "tc") begin
+        else if (mode == "tc") begin
             settle = 20.0 / (6.283185307 * dut.F_FILTER) * 1e9;
             #(10e3);
             pd = 1'b0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations, the model's fit, and the model against the extracted core"""
+"""Model bench"""
 
 import os
 import re
@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
+import model_records as records  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPS = list(range(0, 101, 5))
@@ -290,33 +291,15 @@ wrdata rejection.dat h
 # ---- the model ----
 
 def run_model(env, params, tag):
-    """Compile the model with params and read its operating point and VREF at TEMPS."""
-    work = env["work"]
-    defparams = "\n".join(f"    defparam model_tb.dut.{k} = {v:.12e};" for k, v in sorted(params.items()))
-    fit_file = work / f"fit_{tag}.sv"
-    fit_file.write_text(f"// Model parameters fitted by scripts/model_bench.py\n\nmodule fouref_fit;\n"
-                        f"{defparams}\nendmodule\n")
-    image = work / f"model_{tag}.vvp"
-    image.unlink(missing_ok=True)
-    sources = [str(ROOT / "benches" / "model_tb.sv"), str(ROOT / "rtl" / "fouref_model.sv"), str(fit_file)]
-    progress(f"iverilog model ({tag})")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
-    if build.returncode != 0 or not image.is_file():
-        for line in (build.stdout + build.stderr).splitlines()[:5]:
-            progress(f"iverilog: {line}")
-        raise BenchError(f"iverilog failed on the model (exit {build.returncode})")
-    run = subprocess.run(["vvp", "-n", str(image), f"+vdd={env['vdd']}"], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"vvp stopped with exit {run.returncode} on the model")
-    points = []
-    for line in run.stdout.splitlines():
-        if line.startswith("point "):
-            fields = line.split()
-            try:
-                points.append([float(f) for f in fields[1:]])
-            except ValueError:
-                raise BenchError(f"model printed a garbled line: {line!r}")
-    if [p[0] for p in points] != [float(t) for t in TEMPS] or any(len(p) != 8 for p in points):
+    """Run the model with params and read its operating point and VREF at TEMPS."""
+    progress(f"model ({tag})")
+    values = {k: v for k, v in params.items() if k != "STEP"}
+    lines = records.run(env["work"], values, params["STEP"], ["+mode=points"], tag)
+    try:
+        points = records.fields(lines, "point", 8)
+    except records.RecordError as exc:
+        raise BenchError(f"model printed no usable points: {exc}")
+    if [p[0] for p in points] != [float(t) for t in TEMPS]:
         raise BenchError(f"model printed {len(points)} points, not one for each of {len(TEMPS)} temperatures")
     return np.array(points)
 
@@ -409,6 +392,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError) as exc:
+    except (BenchError, fit.FitError, records.RecordError) as exc:
         print(f"model_bench.py: {exc}", file=sys.stderr)
         sys.exit(1)

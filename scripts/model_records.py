@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long records of the model: VREF at 1 C steps, PSRR at every decade, start-up at the clock's ends"""
+"""Long records of the model"""
 
 import argparse
 import math
@@ -61,7 +61,10 @@ def fields(lines, key, count):
             parts = line.split()[1:]
             if len(parts) != count:
                 raise RecordError(f"garbled line: {line!r}")
-            rows.append([float(p) for p in parts])
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise RecordError(f"garbled line: {line!r}")
     if not rows:
         raise RecordError(f"no '{key}' lines")
     return rows

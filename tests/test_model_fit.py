@@ -1,4 +1,4 @@
-"""Tests of the model's fits (scripts/model_fit.py) and of its bench's failures (scripts/model_bench.py)"""
+"""Tests of the model's fits and its bench"""
 
 import math
 import os
