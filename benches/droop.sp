@@ -9,6 +9,7 @@
 .param enoff = 1
 .param enon = 2
 .param fclk = 1meg
+.param cload = 0
 * force the op-amp's input offset (make droop takes +1 mV and -1 mV)
 .param offset = 0
 .param tend = {tdroop + 300u}

@@ -9,6 +9,7 @@
 .param enoff = 100u
 .param enon = 200u
 .param fclk = 1meg
+.param cload = 0
 
 .csparam tpd0_v={(enoff + enon) / 2} tpd1_v={enon}
 

@@ -7,9 +7,9 @@ module fouref_seq_tb;
     // expected sequence
     localparam int SYNC     = 2;
     localparam int DIS_CYC  = 4;
-    localparam int BIAS_CYC = 16;
+    localparam int BIAS_CYC = 32;
     localparam int POR_CYC  = 8;
-    localparam int FAST_CYC = 48;
+    localparam int FAST_CYC = 96;
 
     localparam logic [4:0] RESET = 5'b10000;
     localparam logic [4:0] DIS   = 5'b11000;

@@ -25,7 +25,7 @@ rclk clk_s clk 1k
 * place the sequencer, the circuit and the loads
 xseq vdd 0 en clk pd dis por fast ready fouref_seq_cosim
 xf vdd 0 vref ibias pd dis por fast fouref
-xload vdd vref ibias ldo_load
+xload vdd vref ibias ldo_load cload={cload}
 xlready ready 0 cparasitic c=20f
 
 * start with CS charged, so that the sequence must discharge it for the kick to act

@@ -10,6 +10,7 @@
 .param enoff = 1
 .param enon = 2
 .param fclk = 1meg
+.param cload = 0
 
 .include ../benches/startup.inc
 .tran 20n {1u + tramp + tsettle} 0 0.5u uic

@@ -3,9 +3,9 @@
 module fouref_seq #(
     parameter int SYNC     = 2,
     parameter int DIS_CYC  = 4,
-    parameter int BIAS_CYC = 16,
+    parameter int BIAS_CYC = 32,
     parameter int POR_CYC  = 8,
-    parameter int FAST_CYC = 48
+    parameter int FAST_CYC = 96
 ) (
     input  logic clk,
     input  logic en,

@@ -60,8 +60,8 @@ def bgcore():
 
 # ---- the output mirror, R3, the filter and the pre-charge ------------------------------------------
 N_R3 = 46.5          # R3 = 46.5 units ~ 460 kohm: VREF = I R3 = 500 mV at I ~ 1.09 uA (tt, run tc)
-N_COPY = 2           # pre-charge copies of M10 into R3 / N_COPY;
-                     # two keep the gate node light (each copy adds ~1.3 pF to the second stage's load)
+N_COPY = 4           # pre-charge copies of M10 into R3 / N_COPY: (R3 / 4)(Cf + 50 pF) ~ 9 us at tt, so the
+                     # largest load settles inside FAST; each copy adds ~1.3 pF to `gate` while fast is high
 RF_W, RF_L, N_RF = 0.5, 250.0, 64   # rhigh units, ~0.68 Mohm each: Rf ~ 43.6 Mohm at 1360 ohm/sq
 CF_W = CF_L = 64.5   # 4 cap_cmim units of ~6.2 pF: Cf ~ 25 pF; (Rf + R3) Cf ~ 1.1 ms at tt (pole ~ 145 Hz)
 N_CF = 4
@@ -69,7 +69,9 @@ N_CF = 4
 # M8, M9, M10 and the copies: W/L = 5u/7.5u, long L for output resistance (supply rejection of M10's
 # current); the degeneration below sets their match, not their area
 PM_W, PM_L = 5.0, 7.5
-R3F_UNITS = N_R3 / N_COPY   # R3/N: the copies pre-charge vref to I R3; the gate switches leave no release step
+# R3/N, 0.5% short: the copies land low by that much and their channel charge at release makes up the
+# rest (+1 mV with 50 pF on vref, +3.4 to +4.4 mV with none, schematic, startup at tt, ss, ff)
+R3F_UNITS = N_R3 / N_COPY * (1 - 0.005)
 GS_W = 0.5          # the copies' gate switches: minimum, only leakage and gate charge flow through them
 SW_W, SW_L = 1.0, 0.5   # supply switches: small, so that off at ff, 100 C one leaks < 1 nA (into vraw,
                         # 0.4 mV through R3); their on-drop is matched by a twin in every branch
@@ -94,11 +96,12 @@ def mirror():
     w(".subckt fouref_mirror gate a b vraw vref fast vdd vss")
     lines = []
     w("* each branch's supply switch: the copies' source switch MSkP has a twin here, held on, so the")
-    w("* on-resistance drop (a few mV) is the same in every branch and cancels")
+    w("* on-resistance drop (a few mV) is the same in every branch and cancels; each device's n-well sits on")
+    w("* its switch's node, as a copy's does, because the drop as body bias moved a copy's current by 0.45%")
     for m, d in (("M8", "a"), ("M9", "b"), ("M10", "vraw")):
         n = m[1:]
         w(mos(f"MW{n}", f"w{n}", "vss", "vdd", "vdd", "pmos", SW_W, SW_L))
-        w(mos(m, d, "gate", f"s{m.lower()}", "vdd", "pmos", PM_W, PM_L))
+        w(mos(m, d, "gate", f"s{m.lower()}", f"w{n}", "pmos", PM_W, PM_L))
         rstring(f"RS{n}", N_DEG, f"w{n}", f"s{m.lower()}", lines)
     w(f"* source degeneration: {N_DEG} rppd units a device")
     out.extend(lines)

@@ -601,8 +601,8 @@ def mirror_block():
     # copies on either side of M8 M10 M9, each in its own well on its source switch's node
     for k in copies[:half]:
         x = mos_row(m, x, [mos_size(mr, f"XMC{k}", ("vref", f"g{k}", f"c{k}"))], well=f"s{k}")
-    x = mos_row(m, x, [mos_size(mr, "XM8", ("a", "gate", "sm8")), mos_size(mr, "XM10", ("vraw", "gate", "sm10")),
-                       mos_size(mr, "XM9", ("b", "gate", "sm9"))], well="vdd")
+    for n, drain in ((8, "a"), (10, "vraw"), (9, "b")):
+        x = mos_row(m, x, [mos_size(mr, f"XM{n}", (drain, "gate", f"sm{n}"))], well=f"w{n}")
     for k in copies[half:]:
         x = mos_row(m, x, [mos_size(mr, f"XMC{k}", ("vref", f"g{k}", f"c{k}"))], well=f"s{k}")
 
@@ -672,9 +672,9 @@ def cap_block():
 # and the mirror's gate each sit between quiet nets (static supplies of the degeneration strings,
 # vss, the idle copies' sources), not beside one another
 NETS = ["vdd", "pbias", "w8", "tail", "w9", "d1", "w10", "x1", "sm8", "oa", "sm9", "cz", "sm10", "inm",
-        "q2", "inp", "vss", "a", "c1", "b", "c2", "gate", "s1", "g1", "fast", "s2", "g2", "fastb", "tm", "rfb",
+        "q2", "inp", "vss", "a", "c1", "b", "c2", "c3", "c4", "gate", "s1", "g1", "s3", "g3", "fast", "s2", "g2", "s4", "g4", "fastb", "tm", "rfb",
         "vraw", "vref"]
-PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "a", "b", "pbias", "fast"]
+PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "d1", "a", "b", "pbias", "fast"]
 GAP = 4.0
 
 
@@ -701,7 +701,7 @@ def main():
             for block in column:
                 bb = block.cell.dbbox()
                 # a block behind another steps aside until its stubs clear the nearer block's pins
-                for step in range(100):
+                for step in range(400):
                     shift = 0.7 * step
                     if row == "bottom":
                         trans = db.DTrans(0, False, x + shift - bb.left, -depth - bb.top)

@@ -182,10 +182,10 @@ def loop_deck(env, targets, tag):
 .include {ROOT}/spice/fouref_mirror.spice
 .include {ROOT}/benches/loads.inc
 vsup vdd 0 {{vdd}}
-XOA inp inm gate x1 pbias vdd 0 fouref_opamp
+XOA inp inm gate x1 d1 pbias vdd 0 fouref_opamp
 XMR gate a b vraw vref 0 vdd 0 fouref_mirror
 XB vdd 0 0 0 pbias ibias bleed fouref_bias
-XS gate x1 b 0 0 vdd 0 fouref_switches
+XS gate x1 d1 b 0 0 vdd 0 fouref_switches
 xload vdd vref ibias ldo_load
 
 * hold a, b and the bleed at the operating point, through ammeters

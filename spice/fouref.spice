@@ -5,9 +5,9 @@
 
 * open the loop between oa and gate for the stability bench's probe
 .subckt fouref_open vdd vss vref ibias pd dis por fast oa gate
-XC vdd vss vref vraw gate oa x1 a b pbias fast fouref_core
+XC vdd vss vref vraw gate oa x1 d1 a b pbias fast fouref_core
 XB vdd vss pd dis pbias ibias a fouref_bias
-XS gate x1 b pd por vdd vss fouref_switches
+XS gate x1 d1 b pd por vdd vss fouref_switches
 .ends fouref_open
 
 * close the loop

@@ -1,5 +1,5 @@
 * fouref_opamp: two-stage Miller op-amp (hand-written)
-.subckt fouref_opamp inp inm out x1 pbias vdd vss
+.subckt fouref_opamp inp inm out x1 d1 pbias vdd vss
 * Keep fingers at most 10 um wide, because the kit's PSP card gives wrong currents for wider single
 * fingers. Every copy of the pbias unit (W=2u L=10u, 100 nA) has 2 um fingers, so the narrow-width
 * effect cancels.
