@@ -29,13 +29,12 @@ XRP9 rp8 rp9 vss rppd w=0.5u l=19u b=0
 XRP10 rp9 pr vss rppd w=0.5u l=19u b=0
 XMP pr por vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* join x1 to d1 while gate is forced
-* Forcing gate down through the Miller capacitor dragged x1 below vss, and the op-amp's slow recovery
-* from there collapsed the core once the force let go. Joined to the load's diode, x1 stays at its working
-* level, so the first stage takes over from balance. Live, x1 and d1 differ by millivolts, so the open
-* switches leak nothing.
-XMJP x1 por d1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMJS x1 sx d1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* join x1 to d1 during por
+* POR's pull on gate dragged x1 below vss through the Miller capacitor, and the op-amp's slow recovery from
+* there collapsed the core to a few mV of vraw once por fell. Joined to the load's diode, x1 stays near its
+* working level and the first stage takes over from balance. Live, x1 and d1 differ by millivolts, so the
+* open switch leaks nothing.
+XMJ x1 por d1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * restart a core that carries no current
 * With no current node b sits at 0 V, MSU1 is off, MSUP lifts sx and MSU2 pulls gate low through RU. The
