@@ -13,6 +13,13 @@
 .param cload = 0
 
 .include ../benches/startup.inc
+
+* loosen the charge tolerance
+* At ff with the 1 ms ramp and the clock at 1.2 MHz, 3 of 8 mismatch samples stopped with "timestep too
+* small" in an npn13G2 unit as pd fell (763.8 us, schematic). chgtol = 1e-13 C leaves the truncation
+* control to the larger charges there and gave the same VREF to 1 uV in the runs that passed both ways;
+* xmu, gear, Sparse and 0.1 us steps did not help (doc/failures.md).
+.option chgtol=1e-13
 .tran 20n {1u + tramp + tsettle} 0 0.5u uic
 .control
 set num_threads=1

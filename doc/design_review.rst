@@ -19,10 +19,12 @@ low
 The plan's failing cases were worked out by hand from "Fouref — architecture and budgets", so their
 figures are estimates. The first cut's failing cases come from schematic runs of the project's own
 benches, at the locked corners and at crossings inside the specification's ranges ("Design review of
-the plan", section "Review of the first cut"). In the tables, ``make droop``, ``make crossings``
-and ``make clock-ends`` are recorded runs outside CI. The other names in the
-last columns are rows and benches of signoff/fouref.toml, which you can run alone with
-``signoff sim signoff/fouref.toml BENCH --corner C --samples 0``.
+the plan", section "Review of the first cut"). The drawn core's failing cases come from runs of the
+extracted core at the locked corners, at the passives crossings and at both ends of the clock's range
+("Design review of the plan", section "Review of the drawn core"). In the tables, ``make droop`` and
+``make crossings`` are recorded runs outside CI, with their records in doc/. The other names in the
+last columns are rows and benches of signoff/fouref.toml or, where marked, signoff/fouref_cross.toml,
+which you can run alone with ``signoff sim signoff/fouref.toml BENCH --corner C --samples 0``.
 
 Review of the plan
 ------------------

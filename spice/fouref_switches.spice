@@ -53,6 +53,12 @@ XMSU1 sx b vss vss sg13_lv_nmos w=0.3u l=60u as=0.087p ad=0.087p ps=1.18u pd=1.1
 XMSU2 su sx sm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSU3 sm pdn vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
+* slow the sensor
+* Fast, the sensor fired again each time the core overshot and collapsed, 2 to 4 times before the core
+* locked. About 2.4 pF on sx lets go only once the core holds. It was once too slow to catch the collapse as
+* por released; XMJ has removed that collapse.
+XCSX sx vss cap_cmim w=40u l=40u
+
 * RU: 10 rppd units, enough to out-pull M7
 XRU1 gate ru1 vss rppd w=0.5u l=19u b=0
 XRU2 ru1 ru2 vss rppd w=0.5u l=19u b=0

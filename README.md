@@ -10,9 +10,9 @@ comes from the extracted core.
 ```
  vdd ─┬──────────────────┬──────────────────────────────────────────────────┐
       │ fouref_bias      │ fouref_core (drawn)                              │
-      │ PTAT loop, CS    │  M8      M9       M10     2 copies of M10 (fast)  │
+      │ PTAT loop, CS    │  M8      M9       M10     4 copies of M10 (fast)  │
       │ kick, standing   │  │a       │b        │vraw    │ (source to vdd / vraw)
-      │ start-up        │ Q1x32   R0-Q2x256  R3       R3/2 -> T-switch     │
+      │ start-up        │ Q1x32   R0-Q2x256  R3       R3/4 -> T-switch     │
  pd  ─┤ pd switches      │ R11/R12  R21/R22   ├──Rf (rhigh)──┬─ vref        │
  dis ─┤ pbias ───────────┼─► op-amp ◄─ taps   │              Cf (cmim)      │
       │ ibias (200 nA) ──┼─► out (oa = gate)  │              │              │

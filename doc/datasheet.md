@@ -17,14 +17,14 @@ silicon.
 ```
  vdd ─┬──────────────────┬──────────────────────────────────────────────────┐
       │ fouref_bias      │ fouref_core (drawn)                              │
-      │ PTAT loop, CS    │  M8      M9       M10     2 copies of M10 (fast)  │
+      │ PTAT loop, CS    │  M8      M9       M10     4 copies of M10 (fast)  │
       │ kick, bleed      │  │a       │b        │vraw    │                     │
-      │ into node a      │ Q1x32   R0-Q2x256  R3       R3/2 -> T-switch     │
+      │ into node a      │ Q1x32   R0-Q2x256  R3       R3/4 -> T-switch     │
  pd  ─┤ pd switches      │ R11/R12  R21/R22   ├──Rf (rhigh)──┬─ vref        │
  dis ─┤ pbias ───────────┼─► op-amp ◄─ taps   │              Cf (cmim)      │
       │ ibias (200 nA) ──┼─► out (oa = gate)  │              │              │
       └──────────────────┴────────────────────┴──────────────┴──────────────┘
- fouref_switches: pd (gate -> vdd, x1 -> vss), por (gate pulled down through 99 kohm),
+ fouref_switches: pd (gate -> vdd, x1 -> vss), por (gate pulled down through 99 kohm, x1 joined to d1),
                   start-up sensor on node b (gate pulled down while the core carries no current)
  fouref_seq (SystemVerilog): clk, en -> pd, dis, por, fast, ready
 ```
@@ -41,7 +41,7 @@ The analog top is the subcircuit fouref in spice/fouref.spice.
 | pd | in | 1 = power-down |
 | dis | in | 1 = discharge the bias generator's start-up capacitor CS |
 | por | in | 1 = pull the core's mirror gate low |
-| fast | in | 1 = pre-charge vref through two copies of the output device |
+| fast | in | 1 = pre-charge vref through four copies of the output device |
 
 The four controls come from the sequencer rtl/fouref_seq.sv through the kit's sg13g2_buf_1, so their edges
 are rail to rail.
@@ -56,7 +56,7 @@ are rail to rail.
 | parameter | default | meaning |
 |---|---|---|
 | SYNC | 2 | clock edges from en rising to the release of reset (at least 2) |
-| DIS_CYC, BIAS_CYC, POR_CYC, FAST_CYC | 4, 16, 8, 48 | length of each phase in clock periods (at least 1) |
+| DIS_CYC, BIAS_CYC, POR_CYC, FAST_CYC | 4, 32, 8, 96 | length of each phase in clock periods (at least 1) |
 
 ## Operating conditions
 
@@ -66,7 +66,7 @@ are rail to rail.
 | temperature | 0 to 100 C |
 | clock clk | 0.8 to 1.2 MHz |
 | en | from the chip's power-good, high only once vdd is within its range |
-| load on vref | at most 25 pA DC over temperature, any capacitance, no switched load (read "Loading vref") |
+| load on vref | at most 25 pA DC over temperature, 0 to 50 pF, no switched load (read "Loading vref") |
 | load on ibias | a sink such as an LDO's NMOS input diode, from 0 V to vdd - 0.35 V |
 
 ## Performance
@@ -143,19 +143,19 @@ codes return to RESET on the next clock edge.
 | DIS | 11000 | DIS_CYC | dis discharges CS while pd is still 1 |
 | BIAS | 00000 | BIAS_CYC | pd is released, and CS kicks the PTAT generator into conduction |
 | POR | 00100 | POR_CYC | por pulls the mirror gate low through about 99 kohm, so the core turns fully on |
-| FAST | 00010 | FAST_CYC | two copies of the output device pre-charge vref into R3/2 |
+| FAST | 00010 | FAST_CYC | four copies of the output device pre-charge vref into R3/4 |
 | READY | 00001 | until en falls | ready is high, and the loop holds vref |
 
 The table below gives the edges with the default parameters, counted from en rising just after a clock
-edge. If en rises just before an edge, each time is up to one period shorter, so en to ready takes 78 to
-79 periods. The times are worked out from the parameters. The bench seq_cosim measures the 1.0 MHz row
+edge. If en rises just before an edge, each time is up to one period shorter, so en to ready takes 142 to
+143 periods. The times are worked out from the parameters. The bench seq_cosim measures the 1.0 MHz row
 at every corner (doc/seq_cosim.md).
 
 | clock | period | dis rises | pd falls | por rises | fast rises | ready rises |
 |---|---|---|---|---|---|---|
-| 0.8 MHz | 1.25 us | 3.75 us | 8.75 us | 28.75 us | 38.75 us | 98.75 us |
-| 1.0 MHz | 1.00 us | 3.00 us | 7.00 us | 23.00 us | 31.00 us | 79.00 us |
-| 1.2 MHz | 0.833 us | 2.50 us | 5.83 us | 19.17 us | 25.83 us | 65.83 us |
+| 0.8 MHz | 1.25 us | 3.75 us | 8.75 us | 48.75 us | 58.75 us | 178.75 us |
+| 1.0 MHz | 1.00 us | 3.00 us | 7.00 us | 39.00 us | 47.00 us | 143.00 us |
+| 1.2 MHz | 0.833 us | 2.50 us | 5.83 us | 32.50 us | 39.17 us | 119.17 us |
 
 At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.3 us after the rail is final, and
 ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
@@ -199,8 +199,10 @@ each 23 pA.
   in the kit's card, and a 20 um² NMOS gate moved vref by 2.3 mV at tt with the earlier 20 Mohm Rf (tc,
   schematic). Drive thick-oxide (hv) gates, as the benches do (an LDO input pair's sg13_hv_pmos gate,
   benches/loads.inc), or buffer vref.
-- Any capacitive load is allowed. It adds to Cf and slows the start-up only where the pre-charge does
-  not act.
+- The capacitance on vref may be 0 to 50 pF, for example an LDO's decoupled reference input. It adds to
+  Cf, so the pre-charge takes longer (about 9 us of time constant at tt with 50 pF) and the copies'
+  release step shrinks (rows startup_ends and ready_early_ends hold 50 pF at both clock ends, and the
+  locked startup and ready_early rows hold no load). A larger capacitance is not covered.
 - Switched or sampling loads, such as a comparator or ADC sampling vref or a multiplexer, need a buffer.
   50 fF charged from 0 V at 1 MHz draws 25 nA, far more than Rf can deliver.
 
@@ -297,9 +299,9 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
 - Tap capacitors across R11 and R21, and a capacitor on node a, give the loop its phase margin.
 - The output mirror is degenerated (I·Rs of about 0.15 V). This lets less supply ripple into vraw above
   the loop's unity gain, and the resistors carry the matching.
-- An rhigh and cap_cmim output filter gives the supply rejection up to 10 MHz. A pre-charge path (two
-  copies of the output device into R3/2, switched at their sources) keeps the filter from setting the
-  start-up time.
+- An rhigh and cap_cmim output filter gives the supply rejection up to 10 MHz. A pre-charge path (four
+  copies of the output device into R3/4, switched at their sources) keeps the filter from setting the
+  start-up time, also with 50 pF on vref.
 - A PTAT bias generator has its own start-up and a 10 nA bleed into node a; power-down and POR switches,
   and a start-up sensor on node b lifts the core out of its zero-current state (doc/failures.md).
 - A twin of the Miller capacitor (Cd) runs from vdd into the op-amp's load diode. The second stage's

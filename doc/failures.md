@@ -415,3 +415,55 @@
   and deletes it after loading. signoff builds its fault copies side by side, so one build deleted the
   file that the other was loading.
 - Fix: the layout rule gives each build its own TMPDIR (build/tmp), which the library honours.
+
+## fouref_mirror: the pre-charge copies carried 0.45% more current than M10
+- Seen: an .op of the whole circuit with fast held high (plain ngspice on signoff's schematic deck, tt,
+  four copies into R3/4): vref sat 2.6 mV above vraw. The copies' degeneration strings dropped 151.45 mV
+  against M10's 150.78 mV.
+- Cause: a copy's n-well sits on its source switch's node, but M10's well was on vdd, so M10 alone saw
+  the switch's drop (7.5 mV at tt) as body bias.
+- Fix: M8, M9 and M10 each have their n-well on their own switch node (w8, w9, w10), like the copies.
+  The same .op then gave vref 0.38 mV above vraw, of which 0.25 mV is the T-switch's drop.
+
+## fouref: the core collapsed after POR and missed the start-up at the fast clock
+- Seen: startup at ff MOS with wcs passives, 1.32 V, 100 C, clock at 1.2 MHz, 10 us ramp (extracted core,
+  before this change): vraw rose to 0.93 V under POR, fell to 123 mV within 5 us of por's fall and was
+  still settling when FAST ended, so VREF was released 6 mV low and missed the start-up row.
+- Cause: POR's pull on `gate` drags x1 below vss through the Miller capacitor. Once por falls, M6 stays
+  off until the first stage has brought x1 back, while M7 lifts `gate` until the core carries almost no
+  current. The 16-cycle BIAS phase was also shorter than the bias generator's 19.8 us at ss MOS with bcs
+  passives, 1.08 V, 0 C, at 1.2 MHz.
+- Fix: XMJ joins x1 to the load's diode d1 while por is high, so x1 stays near its working level. d1 is a
+  port of the drawn core for it. After POR, vraw now falls no lower than 377 mV at that corner (schematic),
+  and the sequencer gives BIAS 32 and FAST 96 clock periods.
+- Tried: a second switch that joined x1 to d1 while the start-up sensor fired. It made the start without
+  POR worse (coldstart dips 3 / 5 / 3 at tt / ss / ff, against 3 / 4 / 2 without it, schematic), and was
+  taken out.
+
+## fouref_mirror: the release step grows as the load on vref shrinks
+- Seen: startup at tt, ss and ff with the copies matched (schematic, 10 us ramp): VREF stepped up by 3.4,
+  2.9 and 4.4 mV as fast fell with no load on vref, and by 1.2, 1.0 and 1.5 mV with 50 pF.
+- Cause: the four copies' channel charge leaves through their drains into Cf and the load when they turn
+  off. The step scales with 1 / (Cf + CL).
+- Fix: R3/4 is 0.5% short, so the copies land about 2.5 mV low and the step brings VREF to within
+  -1.8 to +1.2 mV of its final value over the load range.
+
+## Layout: the capacitors could not step clear of the wider mirror
+- Seen: `make layout` after the mirror grew to four copies: "stubs of gate (mirror) and a (caps)
+  collide".
+- Cause: a block behind another may step aside in 0.7 um steps, and 100 steps no longer reached a place
+  where the capacitors' stubs clear the mirror's pins.
+- Fix: up to 400 steps. The core grew from 559 x 375 um to 634 x 382 um.
+
+## Benches: the start-up stopped in mismatch samples at ff with the 1 ms ramp
+- Seen: `signoff sim signoff/fouref.toml startup --corner ff --at fclk=1.2meg --at tramp=1m --at cload=0
+  --schematic --samples 8`: samples 2, 4 and 7 stopped with "timestep too small" at 763.76 us, in a Q1 or
+  Q2 unit, as pd fell with the rail at 1.01 V. The nominal run passed.
+- Probe (plain ngspice on signoff's deck of sample 4, the nodes written to 764 us): as pd falls, the
+  sensor's pull on `gate` drags x1 to -0.24 V through Cc, and the pair's capacitances pull nodes a and b
+  10 mV below vss while the npn arrays carry no current.
+- Tried on those samples (plain ngspice on signoff's decks): xmu = 0.3, gear, Sparse in place of KLU,
+  steps of at most 0.1 us, and a switch that joined x1 to d1 while the sensor fired. Each failed in at least
+  one of them.
+- Fix: the startup bench sets chgtol = 1e-13 C (default 1e-14), which all three samples passed. The
+  cause inside the npn13G2 card is not found.
