@@ -14,7 +14,6 @@
 #   make droop      outside CI: design review finding 5, the droop bench with the op-amp's offset forced
 #                   to +1 mV and -1 mV, tt ss ff
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
-#   make clock-ends outside CI: start-up and ready_early with the clock at 0.8 and 1.2 MHz, tt ss ff
 #   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
 #   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
 #                   corner's fit (scripts/model_records.py: VREF at 1 C steps, PSRR per decade, start-up)
@@ -37,7 +36,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules seq flow droop crossings clock-ends sigma-parts model-records test-unit \
+.PHONY: all netlists cosim layout op rules seq flow droop crossings sigma-parts model-records test-unit \
 	signoff test clean
 
 all: netlists cosim layout
@@ -94,9 +93,10 @@ droop: all
 			| tee -a $(RUNS)/droop.log | grep '^droop' || exit 1; done; done
 
 # Each block's shortest bench: op (whole circuit), tc, psrr, stab, noise (core), bias_start (PTAT
-# generator), coldstart (switches and start-up sensor). The passive crossings are corners of
-# benches/crossings.toml; supply and temperature crossings are --at on a locked corner.
-CROSS_BENCHES := op tc psrr stab noise bias_start coldstart
+# generator), coldstart (switches and start-up sensor), startup (sequencer and pre-charge, with the rows'
+# clocks, ramps and loads). The passive crossings are corners of benches/crossings.toml; supply and
+# temperature crossings are --at on a locked corner.
+CROSS_BENCHES := op tc psrr stab noise bias_start coldstart startup
 CROSS_SIM := signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 -j 2
 crossings: all
 	@mkdir -p $(RUNS)
@@ -105,11 +105,6 @@ crossings: all
 	$(CROSS_SIM) --corner ff --at vdd=1.08 --out $(RUNS)/cross_ff_low | tee $(RUNS)/cross_ff_low.log
 	$(CROSS_SIM) --corner ss_bcs --out $(RUNS)/cross_ss_bcs | tee $(RUNS)/cross_ss_bcs.log
 	$(CROSS_SIM) --corner ff_wcs --out $(RUNS)/cross_ff_wcs | tee $(RUNS)/cross_ff_wcs.log
-
-clock-ends: all
-	@mkdir -p $(RUNS)
-	@for f in 0.8meg 1.2meg; do \
-		$(SIM) startup --corner tt,ss,ff --at fclk=$$f -j 2 --out $(RUNS)/clock_$$f | tee $(RUNS)/clock_$$f.log; done
 
 sigma-parts: all
 	@mkdir -p $(RUNS)

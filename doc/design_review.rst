@@ -43,8 +43,9 @@ Review of the plan
      - 10 us ramp at tt. The filter bypass leaves the R3·Cf pole in place, so VREF is within 1% only
        about 0.45 ms after the rail is final (0.7 ms at ss), against 0.2 ms.
      - high
-     - During ``fast``, two copies of M10 drive vref into R3/N. They are switched at their sources,
-       and an idle copy's gate is tied to its own source.
+     - During ``fast``, copies of M10 drive vref into R3/N (four copies into R3/4 since the drawn
+       core's review, finding 22). They are switched at their sources, and an idle copy's gate is tied
+       to its own source.
      - startup (both ramps, every corner), which also prints vref_release_mv
      - fixed
    * - 2
@@ -213,12 +214,13 @@ Review of the first cut
      - ready rises with VREF outside 1%. At ff with the 1 ms ramp and a 1.2 MHz clock the release step
        is +5.5 mV, and VREF is 510.1 mV at ready.
      - medium
-     - The gate switches leave no release step, so R3/N is exactly R3/2. Cd cancels most of the
-       error that a moving rail put on vraw. With the 1 ms ramp VREF is still about 3 mV above its final
-       value at the release at tt (startup --at tramp=1m, schematic), inside the band. The record ends
-       before the output filter has carried that away, so settle.py takes VREF's final value from vraw,
-       the filter's input, and checks that vraw has settled (finding 19).
-     - ready_early (both ramps, every corner), ``make clock-ends``
+     - Cd cancels most of the error that a moving rail put on vraw. The copies now match M10 exactly
+       (each n-well on its own switch node), and R3/4 is 0.5% short for the copies' release step
+       (finding 28). The record ends before the output filter has carried the last error away, so
+       settle.py takes VREF's final value from vraw, the filter's input, and checks that vraw has
+       settled (finding 19).
+     - ready_early (both ramps, every corner), ready_early_ends (0.8 and 1.2 MHz, both ramps, 50 pF,
+       every corner), ready_early_mismatch, ready_early_cross (signoff/fouref_cross.toml)
      - fixed
    * - 15
      - The re-enable does not simulate at ff. The run stops with "timestep too small" in a Q2 unit as
@@ -251,16 +253,15 @@ Review of the first cut
        before the sensor fires again: 2 / 3 / 1 collapses at tt / ss / ff before it locks within 25 us
        (coldstart, schematic). ngspice stopped in about one coldstart run in 50.
      - medium
-     - No circuit fix kept. Longer RU, a clamp on x1, a follower that lifts x1 and a capacitor that
-       slows the sensor were tried (doc/failures.md). The follower broke the linear benches' operating
-       point at ss, 1.32 V, 100 C (CI on commit 431df64). The capacitor removed the relaxation in 93
-       coldstart runs, but then the sensor was too slow to catch the collapse as POR releases at tt
-       (op at tt: VREF at the pin 194 mV). Both were taken back. The fix left lies in the op-amp's
-       recovery, inside the drawn core. The coldstart bench counts vraw's dips below 450 mV and takes
-       steps of at most 0.1 us with trap damped by xmu = 0.3.
+     - XCSX, about 2.4 pF of cap_cmim on the sensor's node sx, lets the sensor go only once the core
+       holds. The same capacitor had once been taken back, because the slowed sensor then missed the
+       collapse as POR released (records in doc/records/). That collapse is gone, because XMJ now
+       joins x1 to d1 while por is high (finding 21). The coldstart bench gave 0 dips in all 91 runs
+       of its rows at tt, ss and ff (extracted core, signoff sim coldstart). Longer RU, a clamp on x1 and
+       a follower that lifts x1 were tried before (doc/failures.md).
      - start_nopor (30 samples at tt), start_nopor_ends (10 samples at ss and at ff),
        start_nopor_corners, start_nopor_clean (the dips), ``make crossings``
-     - unmet: start_nopor_clean, out of reach after the attempts recorded
+     - fixed
    * - 19
      - The benches read VREF before the output filter had settled. The op bench's window (180 to
        240 us) and the startup record's last 50 us still held 1 to 2.4 mV of the pre-charge's error,
@@ -281,3 +282,87 @@ Review of the first cut
        them: 18.1 of 50.0 uV from the rppd and rhigh units at tt (noise, extracted core).
      - noise_res, tests/test_noise_share.py
      - fixed
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 21
+     - The start-up misses its row at the clock's fast end at the passives crossings. At 1.2 MHz, ff MOS
+       with wcs passives, 1.32 V, 100 C and a 10 us ramp, the core collapses to 123 mV of vraw after POR
+       and is still settling when FAST ends, so VREF is released 6 mV low. The same corner with the 1 ms
+       ramp stops with "timestep too small". At ss MOS with bcs passives, 1.08 V, 0 C, ready rises with
+       VREF at +1.0%, and the bias generator takes 19.8 us against a BIAS phase of 13.3 us.
+     - high
+     - XMJ joins x1 to d1 while por is high, so the op-amp takes over from balance when POR lets go
+       (doc/failures.md). BIAS lasts 32 and FAST 96 clock periods. The startup bench sets chgtol =
+       1e-13 C, with which the runs that stopped pass.
+     - startup_ends, ready_early_ends (every corner, 0.8 and 1.2 MHz, both ramps, 50 pF), startup_cross,
+       ready_early_cross, pm_cross (signoff/fouref_cross.toml: ss_bcs and ff_wcs), ``make crossings``
+     - @@
+   * - 22
+     - A capacitor on vref breaks the start-up, though the datasheet allowed any. At tt and 1.0 MHz,
+       25 or 100 pF leave VREF outside 1% at the end of the record, because the pre-charge drives Cf and
+       the load through R3/2.
+     - high
+     - Four copies into R3/4, about 9 us of time constant with 50 pF at tt, inside FAST's 80 to 120 us.
+       The datasheet states 0 to 50 pF. benches/loads.inc takes the load as cload.
+     - startup_ends, ready_early_ends and the rows of signoff/fouref_cross.toml, all at 50 pF; startup and
+       ready_early at no load
+     - @@
+   * - 23
+     - The loop has no phase margin left at the fast, cold end: 45.54 deg at ff, 1.32 V, 0 C, and 45.46
+       to 45.99 deg over 8 mismatch samples. The stab bench never ran with the pre-charge on.
+     - medium
+     - @@
+     - pm_ends, pm_fast, pm_cross
+     - @@
+   * - 24
+     - The model's start-up was typed by hand and did not act like the circuit, so the sequencer's bench
+       judged ready against a model that could not miss.
+     - medium
+     - @@
+     - model, seq_bench
+     - @@
+   * - 25
+     - Two recorded runs named as covering had no record: ``make clock-ends`` and ``make droop`` with the
+       offset forced to ±1 mV.
+     - low
+     - The clock's ends are rows in CI now (finding 21), and ``make clock-ends`` is gone. ``make droop``
+       was rerun on the final design and recorded in doc/records/droop_offset.md.
+     - startup_ends, ready_early_ends, doc/records/droop_offset.md
+     - @@
+   * - 26
+     - The datasheet's sigma was the low end of its draws: 2.64 mV from the row's 30 samples, where
+       another fixed seed gave 3.76 mV.
+     - low
+     - @@
+     - sigma, doc/records/sigma.md
+     - @@
+   * - 27
+     - The power-down and hot supply current was not understood: 332 nA with en low at ff, 1.32 V,
+       100 C. The T-switch's middle node sat at vdd outside FAST, so MTB held the whole rail.
+     - medium
+     - @@
+     - idd_pd, doc/records/idd.md
+     - @@
+   * - 28
+     - With mismatch, ready rises before VREF is within 1%. At ff, 1.32 V, 100 C, 1 ms ramp, 1.2 MHz, one
+       of 8 samples has ready_early = 1. VREF at the release spreads by 2.46 mV (sigma) against a margin
+       of about 3 mV.
+     - medium
+     - The copies carried 0.45% more current than M10, because M10's n-well sat on vdd and theirs on
+       their switch node. Each of M8, M9 and M10 now has its well on its own switch node. Four copies
+       average their own mismatch. R3/4 is 0.5% short, so the landing plus the release step stays
+       within -1.8 to +1.2 mV of the final value from 50 pF to no load (startup, schematic).
+     - ready_early_mismatch (8 samples at ff, 1.2 MHz, 1 ms ramp, no load)
+     - @@

@@ -142,7 +142,7 @@ codes return to RESET on the next clock edge.
 | RESET | 10000 | while en is low, then SYNC edges | the block is powered down |
 | DIS | 11000 | DIS_CYC | dis discharges CS while pd is still 1 |
 | BIAS | 00000 | BIAS_CYC | pd is released, and CS kicks the PTAT generator into conduction |
-| POR | 00100 | POR_CYC | por pulls the mirror gate low through about 99 kohm, so the core turns fully on |
+| POR | 00100 | POR_CYC | por pulls the mirror gate low through about 99 kohm, so the core turns fully on, and joins x1 to d1 |
 | FAST | 00010 | FAST_CYC | four copies of the output device pre-charge vref into R3/4 |
 | READY | 00001 | until en falls | ready is high, and the loop holds vref |
 
@@ -162,8 +162,10 @@ ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README
 
 The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
 carries no current, even with por held at 0 (rows start_nopor, start_nopor_corners and
-start_nopor_ends), so a core that collapses after POR restarts. Without POR the core overshoots and
-falls back 2 to 4 times before it locks (row start_nopor_clean, unmet).
+start_nopor_ends), so a core that collapses after POR restarts. About 2.4 pF on the sensor's node
+lets it go only once the core holds, so without POR vraw rises once and locks (row
+start_nopor_clean). While por is high, x1 is joined to the op-amp's load diode d1, so the op-amp takes
+over from balance when POR lets go and the core does not collapse.
 
 A stopped clock holds the phase it stopped in:
 
