@@ -169,6 +169,7 @@ module fouref_seq_tb;
     real ready_low, ready_high, ready_vref;
     real final_vref [3];
     bit  final_known [3];
+    real worst_band;
 
     always @(posedge ready) begin
         #0.001;
@@ -201,9 +202,14 @@ module fouref_seq_tb;
                 fail("no final VREF known to judge ready against");
             else if (ready_odd)
                 fail("VREF not a finite number while ready was high");
-            else if (ready_low < target * (1.0 - BAND) || ready_high > target * (1.0 + BAND))
-                fail($sformatf("VREF from %0.3f to %0.3f mV while ready was high (%0.3f mV as it rose), final %0.3f mV",
-                               ready_low * 1e3, ready_high * 1e3, ready_vref * 1e3, target * 1e3));
+            else begin
+                // keep the widest excursion for the summary
+                if ((target - ready_low) / target > worst_band) worst_band = (target - ready_low) / target;
+                if ((ready_high - target) / target > worst_band) worst_band = (ready_high - target) / target;
+                if (ready_low < target * (1.0 - BAND) || ready_high > target * (1.0 + BAND))
+                    fail($sformatf("VREF from %0.3f to %0.3f mV while ready was high (%0.3f mV as it rose), final %0.3f mV",
+                                   ready_low * 1e3, ready_high * 1e3, ready_vref * 1e3, target * 1e3));
+            end
         end
     endtask
 
@@ -419,6 +425,7 @@ module fouref_seq_tb;
         start("end", 0, 1.0);
         if (windows == 0) fail("no window of ready was judged");
         $display("%0d scenarios, %0d windows of ready judged", scenarios - 1, windows);
+        $display("widest excursion of VREF with ready high: %0.3f%% of final", worst_band * 100.0);
         $display("failures = %0d", failures);
         $finish(0);
     end

@@ -56,13 +56,18 @@ module fouref_model #(
     // output filter Rf Cf (Hz)
     parameter real F_FILTER = 119.61,
 
-    // start-up phases (s), typed from the startup bench, and the pre-charge's landing error
-    // (499.4 mV before the release against 502.3 mV final, startup at tt, doc/failures.md)
-    parameter real TAU_CORE = 6.0e-6,
-    parameter real TAU_OFF  = 2.0e-6,
-    parameter real TAU_DIS  = 1.0e-6,
-    parameter real TAU_FAST = 3.0e-6,
-    parameter real PRE_ERR  = -0.0058,
+    // start-up: vraw toward POR_LEVEL x final while por, then toward final; vref toward
+    // (1 + PRE_ERR) x vraw while fast, stepped by REL_STEP as fast falls
+    // Fitted at tt by signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 (extracted core).
+    parameter real TAU_POR   = 3.86683e-07, // s
+    parameter real POR_LEVEL = 1.69548,
+    parameter real TAU_CORE  = 1.90281e-06, // s
+    parameter real TAU_FAST  = 2.64329e-06, // s
+    parameter real PRE_ERR   = -0.00482687,
+    parameter real REL_STEP  = 0.00283365,  // V
+
+    // vraw's fall in power-down (s), typed, because the start-up record holds no power-down
+    parameter real TAU_OFF   = 2.0e-6,
 
     parameter real STEP = 100e-9     // s
 ) (
@@ -71,6 +76,9 @@ module fouref_model #(
     input  logic pd, dis, por, fast,
     output real  vref
 );
+
+    // dis changes nothing here. In the circuit it only discharges the bias generator's start-up
+    // capacitor, which the model does not carry, while pd holds the core off.
 
     localparam real T0C = 27.0;
     localparam real KELVIN = 273.15;
@@ -166,6 +174,7 @@ module fouref_model #(
 
     real vraw, vout, ripple_loop, ripple_filter, ripple_couple, final_value, last_temp;
     real target, tau, ripple, node_a, node_b, mirror, q1, q2;
+    logic fast_before;
 
     initial begin
         vraw = 0.0;
@@ -174,6 +183,7 @@ module fouref_model #(
         ripple_filter = 0.0;
         ripple_couple = 0.0;
         last_temp = -1.0e9;
+        fast_before = 1'b0;
         vref = 0.0;
     end
 
@@ -185,16 +195,21 @@ module fouref_model #(
             last_temp = temp_c;
         end
 
-        // core: off in power-down, else toward its settled value
-        target = pd ? 0.0 : final_value;
-        tau = pd ? TAU_OFF : TAU_CORE;
+        // core: off in power-down, pulled up while por, else toward its settled value
+        if (pd) begin
+            target = 0.0;
+            tau = TAU_OFF;
+        end else if (por) begin
+            target = final_value * POR_LEVEL;
+            tau = TAU_POR;
+        end else begin
+            target = final_value;
+            tau = TAU_CORE;
+        end
         vraw = target + (vraw - target) * $exp(-STEP / tau);
 
-        // output: discharged, pre-charged or filtered
-        if (dis) begin
-            target = 0.0;
-            tau = TAU_DIS;
-        end else if (fast) begin
+        // output: pre-charged while fast, else filtered
+        if (fast) begin
             target = vraw * (1.0 + PRE_ERR);
             tau = TAU_FAST;
         end else begin
@@ -202,6 +217,10 @@ module fouref_model #(
             tau = 1.0 / (TWO_PI * F_FILTER);
         end
         vout = target + (vout - target) * $exp(-STEP / tau);
+
+        // add the copies' channel charge as the pre-charge lets go
+        if (fast_before && !fast) vout = vout + REL_STEP;
+        fast_before = fast;
 
         // supply ripple in three bands, only while the core runs
         if (pd) begin

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench"""
 
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,10 @@ TEMPS = list(range(0, 101, 5))
 CURRENT_STEPS = [0.8, 1.0, 1.25]
 RES_CURRENT = 1e-6
 SERVO_GAIN = 1e7    # V/A, op-amp input per ampere of M8's error
+STARTUP_MHZ = 1.0
+STARTUP_RAMP = 10e-6
+STARTUP_AFTER = 100e-6
+EDGE = 1e-9
 
 
 class BenchError(Exception):
@@ -201,7 +206,12 @@ IF 0 vraw dc 0 ac 1
 BM inm 0 V = v(inp) - 0.05 * tanh({SERVO_GAIN / 0.05} * (-i(vam) - {pwl(i8)}))
 .param ktap = {targets[0][3]:.9e}
 .option rshunt=1e15 pivtol=1e-18
+
+* start the op-amp's inputs and tail near their live levels
+* Without them the operating point at 27 C for the filter's transfer failed in the second pass at tt
+* (NaN in the op-amp after gmin and source stepping), though the sweep from 0 C had converged.
 .nodeset v(gate)={{vdd - 0.675}} v(x1)=0.29 v(pbias)={{vdd - 0.36}} v(vraw)=0.5 v(vref)=0.5
++ v(inm)=0.28 v(d1)=0.27 v(xoa.tail)=0.47
 
 .control
 set num_threads=1
@@ -235,11 +245,16 @@ wrdata filter_{tag}.dat hf
     return names, data, f_filter
 
 
-def core_deck(env):
-    """The whole circuit, with the extracted core, over temperature, then its rejection."""
+def write_top(env):
+    """The analog top without its includes, which signoff's netlist replaces."""
     top = [line for line in (ROOT / "spice" / "fouref.spice").read_text().splitlines()
            if not line.lower().startswith(".include")]
     (env["work"] / "top.spice").write_text("\n".join(top) + "\n")
+
+
+def core_deck(env):
+    """The whole circuit, with the extracted core, over temperature, then its rejection."""
+    write_top(env)
     deck = f"""* model bench: the whole circuit over temperature and frequency
 {header(env)}.include {env['SIGNOFF_NETLIST']}
 .include {env['work']}/top.spice
@@ -286,6 +301,86 @@ wrdata rejection.dat h
         raise BenchError("the core's sweeps do not cover 0 to 100 C on the 5 C grid")
     names, data = fit.read_table(env["work"] / "rejection.dat", "frequency")
     return np.array(temps), np.array(vref), data[:, 0], fit.column(names, data, "h")
+
+
+def sequence(mhz, en_rise):
+    """Times (s) of the sequencer's phases with en raised at en_rise and the clock's rising edges at
+    (k + 0.5) / f, as rtl/fouref_seq.sv counts them."""
+    text = (ROOT / "rtl" / "fouref_seq.sv").read_text()
+    cycles = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
+    for name in ["SYNC", "DIS_CYC", "BIAS_CYC", "POR_CYC", "FAST_CYC"]:
+        if name not in cycles:
+            raise BenchError(f"rtl/fouref_seq.sv has no parameter {name}")
+    period = 1e-6 / mhz
+    first_edge = (math.ceil(en_rise / period - 0.5) + 0.5) * period
+    times = {"dis": first_edge + cycles["SYNC"] * period}
+    times["bias"] = times["dis"] + cycles["DIS_CYC"] * period
+    times["por"] = times["bias"] + cycles["BIAS_CYC"] * period
+    times["fast"] = times["por"] + cycles["POR_CYC"] * period
+    times["ready"] = times["fast"] + cycles["FAST_CYC"] * period
+    return times
+
+
+def control(name, rise, fall, vdd):
+    """A control through a kit buffer, high from rise to fall; one high from the start follows the rail's
+    ramp. Voltage sources, not B-sources, so that the simulator steps onto every edge."""
+    if rise == 0:
+        points = [(0.0, 0.0), (1e-6, 0.0), (1e-6 + STARTUP_RAMP, vdd)]
+    else:
+        points = [(0.0, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
+    points += [(fall, vdd), (fall + EDGE, 0.0)]
+    pairs = " ".join(f"{t:.9e} {v:g}" for t, v in points)
+    return f"V{name} {name}_i 0 pwl({pairs})\nX{name} {name} {name}_i vdd 0 sg13g2_buf_1"
+
+
+def startup_deck(env):
+    """The whole circuit as it starts from 0 V, with the sequencer's phases at 1 MHz; returns the record."""
+    times = sequence(STARTUP_MHZ, 1e-6 + STARTUP_RAMP * 1.0 / env["vdd"])
+    write_top(env)
+    cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not cells.is_file():
+        raise BenchError(f"no standard cells at {cells} (PDK_ROOT)")
+    stop = times["ready"] + STARTUP_AFTER
+    progress(f"start-up: por {times['por'] * 1e6:.1f} us, fast {times['fast'] * 1e6:.1f} us, "
+             f"release {times['ready'] * 1e6:.1f} us, record to {stop * 1e6:.0f} us")
+    deck = f"""* model bench: the whole circuit as it starts, for the start-up fit
+{header(env)}.include {env['SIGNOFF_NETLIST']}
+.include {env['work']}/top.spice
+.include {ROOT}/benches/loads.inc
+
+* ramp the rail in 10 us from 1 us, through 10 ohm
+vsup vs 0 pwl(0 0 1u 0 {1e-6 + STARTUP_RAMP:.9e} {{vdd}})
+rsup vs vdd 10
+
+* drive the controls through the kit's buffers, as the sequencer does at {STARTUP_MHZ} MHz
+.include {cells}
+{control("pd", 0, times["bias"], env["vdd"])}
+{control("dis", times["dis"], times["bias"], env["vdd"])}
+{control("por", times["por"], times["fast"], env["vdd"])}
+{control("fast", times["fast"], times["ready"], env["vdd"])}
+
+xf vdd 0 vref ibias pd dis por fast fouref
+xload vdd vref ibias ldo_load
+
+* start with CS charged, as the startup bench does
+.ic v(xf.xo.xb.k)={{vdd}}
+.include {ROOT}/benches/transient.inc
+.tran 20n {stop:.9e} 0 0.5u uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vref) v(xf.xo.vraw) v(pd) v(dis) v(por) v(fast)
+.endc
+.end
+"""
+    ngspice(env, "startup", deck, ["startup.dat"])
+    try:
+        return fit.read_record(env["work"] / "startup.dat")
+    except fit.FitError as exc:
+        raise BenchError(f"startup.dat: {exc}")
 
 
 # ---- the model ----
@@ -362,6 +457,16 @@ def main():
              f"{bands['F_ROLL'] / 1e3:.1f} kHz, {bands['F_COUPLE'] / 1e3:.1f} kHz, fit within {band_error:.2f} dB, "
              f"least rejection {worst_model:.2f} dB (core {worst_core:.2f} dB)")
 
+    # fit the start-up to the whole circuit's record
+    record = startup_deck(env)
+    startup, quality = fit.fit_startup(record)
+    params.update(startup)
+    progress(f"start-up: por to {startup['POR_LEVEL']:.3f} of final in {startup['TAU_POR'] * 1e6:.2f} us "
+             f"(rms {quality['por_rms'] * 1e3:.2f} mV), core {startup['TAU_CORE'] * 1e6:.2f} us "
+             f"(rms {quality['core_rms'] * 1e3:.2f} mV), pre-charge {startup['TAU_FAST'] * 1e6:.2f} us to "
+             f"{startup['PRE_ERR'] * 100:+.3f}% (rms {quality['fast_rms'] * 1e3:.2f} mV), "
+             f"release {startup['REL_STEP'] * 1e3:+.2f} mV, final {quality['final'] * 1e3:.2f} mV")
+
     # run the model and compare
     points = run_model(env, params, "final")
     for column, array in [(6, "Q1"), (7, "Q2")]:
@@ -386,6 +491,13 @@ def main():
     print(f"psrr_fit_db = {band_error:.2f}")
     print(f"psrr_model_db = {worst_model:.2f}")
     print(f"psrr_core_db = {worst_core:.2f}")
+    print(f"tau_por_us = {startup['TAU_POR'] * 1e6:.3f}")
+    print(f"por_level = {startup['POR_LEVEL']:.4f}")
+    print(f"tau_core_us = {startup['TAU_CORE'] * 1e6:.3f}")
+    print(f"tau_fast_us = {startup['TAU_FAST'] * 1e6:.3f}")
+    print(f"pre_err_pct = {startup['PRE_ERR'] * 100:.4f}")
+    print(f"release_mv = {startup['REL_STEP'] * 1e3:.3f}")
+    print(f"fast_fit_mv = {quality['fast_rms'] * 1e3:.3f}")
     print(f"err_mv = {err * 1e3:.4f}")
 
 

@@ -206,3 +206,140 @@ def worst_difference(temps_a, values_a, temps_b, values_b):
                 if abs(x - y) > worst:
                     worst, where = abs(x - y), t
     return float(worst), float(where)
+
+
+# ---- start-up ----
+
+RECORD = ["time", "v(vref)", "v(xf.xo.vraw)", "v(pd)", "v(dis)", "v(por)", "v(fast)"]
+LAG_POINTS = 2000
+RELEASE_BEFORE = 0.2e-6   # s, where the landing is read before fast falls
+RELEASE_AFTER = (1e-6, 2e-6)   # s, the span after the fall over which the stepped VREF is averaged
+FINAL_SPAN = 10e-6   # s, the end of the record that gives the final VREF
+
+
+def read_record(path):
+    """A start-up record (time, vref, vraw and the four controls); time must rise throughout."""
+    names, data = read_table(path, "time", minimum=100)
+    if names != RECORD:
+        raise FitError(f"{path}: columns {' '.join(names)}, expected {' '.join(RECORD)}")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise FitError(f"{path}: time does not rise throughout")
+    return {name: data[:, k] for name, k in [("time", 0), ("vref", 1), ("vraw", 2), ("pd", 3), ("dis", 4),
+                                              ("por", 5), ("fast", 6)]}
+
+
+def crossings(time, signal, name):
+    """Rising and falling crossings of half the signal's highest level."""
+    signal = np.asarray(signal, dtype=float)
+    high = np.max(signal)
+    if high < 0.5:
+        raise FitError(f"{name} never rises above 0.5 V")
+    above = signal > high / 2
+    steps = np.nonzero(np.diff(above.astype(int)))[0]
+    rises, falls = [], []
+    for k in steps:
+        t = time[k] + (high / 2 - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+        (rises if above[k + 1] else falls).append(float(t))
+    return rises, falls
+
+
+def one_pulse(time, signal, name):
+    """(rise, fall) of a control that is high exactly once."""
+    rises, falls = crossings(time, signal, name)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise FitError(f"{name} rises {len(rises)} and falls {len(falls)} times, not once each")
+    return rises[0], falls[0]
+
+
+def lag_response(drive, y0, a):
+    """Zero-state response of y[k+1] = a y[k] + (1 - a) (x[k] + x[k+1]) / 2, and the decay of y0."""
+    mean = 0.5 * (drive[1:] + drive[:-1])
+    forced = np.zeros_like(drive)
+    for k in range(len(mean)):
+        forced[k + 1] = a * forced[k] + (1 - a) * mean[k]
+    return forced, y0 * a ** np.arange(len(drive))
+
+
+def fit_lag(time, drive, response, start, stop, gain=None):
+    """Fit response = a first-order lag of gain x drive over [start, stop], from the response at start.
+
+    Returns the time constant (s), the gain (fitted when gain is None) and the rms residual (V)."""
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise FitError(f"window {start * 1e6:.2f} to {stop * 1e6:.2f} us is not inside the record")
+    grid = np.linspace(start, stop, LAG_POINTS + 1)
+    x = np.interp(grid, time, drive)
+    y = np.interp(grid, time, response)
+    dt = grid[1] - grid[0]
+
+    def solve(tau):
+        forced, free = lag_response(x, y[0], math.exp(-dt / tau))
+        g = gain
+        if g is None:
+            denom = float(np.dot(forced, forced))
+            g = float(np.dot(forced, y - free) / denom) if denom > 0 else 0.0
+        rest = y - free - g * forced
+        return float(np.sqrt(np.mean(rest ** 2))), g
+
+    # scan the logs of tau, then refine about the best by golden section
+    lo, hi = math.log(dt), math.log(10 * (stop - start))
+    scan = np.linspace(lo, hi, 80)
+    errors = [solve(math.exp(v))[0] for v in scan]
+    best = int(np.argmin(errors))
+    if best == 0 or best == len(scan) - 1:
+        raise FitError(f"no time constant between {dt * 1e9:.0f} ns and {10 * (stop - start) * 1e6:.0f} us "
+                       f"fits the window at {start * 1e6:.2f} us")
+    a, b = scan[best - 1], scan[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+        if solve(math.exp(c))[0] < solve(math.exp(d))[0]:
+            b = d
+        else:
+            a = c
+    tau = math.exp(0.5 * (a + b))
+    rms, g = solve(tau)
+    return tau, g, rms
+
+
+def fit_startup(record):
+    """The model's start-up parameters from a record of the circuit.
+
+    TAU_POR and POR_LEVEL: vraw under por, a lag toward POR_LEVEL times the final VREF.
+    TAU_CORE: vraw from por's fall to the release, a lag toward the final VREF.
+    TAU_FAST: vref while fast, a lag toward a fitted multiple of vraw.
+    PRE_ERR: where that lag lands as fast falls, against the final VREF, because vraw under the
+    pre-charge can sit apart from its final value (1.2 mV low at ff).
+    REL_STEP: vref just after fast falls less vref just before (V)."""
+    time, vref, vraw = record["time"], record["vref"], record["vraw"]
+    # pd rises with the rail, then falls once
+    pd_rises, pd_falls = crossings(time, record["pd"], "pd")
+    if len(pd_falls) != 1 or [t for t in pd_rises if t > pd_falls[0]]:
+        raise FitError(f"pd falls {len(pd_falls)} times, not once for good")
+    por_rise, por_fall = one_pulse(time, record["por"], "por")
+    fast_rise, fast_fall = one_pulse(time, record["fast"], "fast")
+    if not pd_falls[0] < por_rise < por_fall <= fast_rise:
+        raise FitError("the phases are not in the order pd, por, fast")
+    if time[-1] < fast_fall + RELEASE_AFTER[1] + FINAL_SPAN:
+        raise FitError(f"the record ends {(time[-1] - fast_fall) * 1e6:.1f} us after the release, too soon")
+
+    tail = time >= time[-1] - FINAL_SPAN
+    final = float(np.mean(vraw[tail]))
+    if final <= 0:
+        raise FitError(f"final VREF {final:.4f} V is not positive")
+    steady = np.full_like(time, final)
+
+    tau_por, por_level, por_rms = fit_lag(time, steady, vraw, por_rise, por_fall)
+    tau_core, _, core_rms = fit_lag(time, steady, vraw, por_fall, fast_fall, gain=1.0)
+    tau_fast, fast_gain, fast_rms = fit_lag(time, vraw, vref, fast_rise, fast_fall - RELEASE_BEFORE)
+
+    before = float(np.interp(fast_fall - RELEASE_BEFORE, time, vref))
+    landing = fast_gain * float(np.interp(fast_fall - RELEASE_BEFORE, time, vraw))
+    after_span = (time >= fast_fall + RELEASE_AFTER[0]) & (time <= fast_fall + RELEASE_AFTER[1])
+    if np.count_nonzero(after_span) < 2:
+        raise FitError("fewer than two points just after the release")
+    after = float(np.mean(vref[after_span]))
+    return {
+        "TAU_POR": tau_por, "POR_LEVEL": por_level, "TAU_CORE": tau_core,
+        "TAU_FAST": tau_fast, "PRE_ERR": landing / final - 1.0, "REL_STEP": after - before,
+    }, {"final": final, "por_rms": por_rms, "core_rms": core_rms, "fast_rms": fast_rms, "landing": before}

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "model_records.sv", ROOT / "rtl" / "fouref_model.sv", ROOT / "rtl" / "fouref_seq.sv"]
 DECADES = [10.0 ** k for k in range(0, 8)]
 CLOCKS_MHZ = [0.8, 1.2]
+STARTUP = ["TAU_POR", "POR_LEVEL", "TAU_CORE", "TAU_FAST", "PRE_ERR", "REL_STEP"]
 
 
 class RecordError(Exception):
@@ -101,6 +102,11 @@ def main():
         print(f"psrr_{int(round(math.log10(freq)))}_db = {psrr:.2f}")
 
     # record the start-up at the clock's ends
+    fitted = [name for name in STARTUP if name in params]
+    if fitted and len(fitted) != len(STARTUP):
+        raise RecordError(f"the parameters hold only part of the start-up fit: {', '.join(fitted)}")
+    progress("start-up with " + (", ".join(f"{name} {params[name]:.4g}" for name in STARTUP) if fitted
+                                 else "the model's default start-up"))
     for mhz in CLOCKS_MHZ:
         progress(f"start-up with the clock at {mhz} MHz")
         wave = fields(run(out, params, 100e-9, ["+mode=startup", f"+clk_mhz={mhz}"], "startup"), "wave", 7)

@@ -151,3 +151,67 @@ def test_bench_failed_simulation(tmp_path):
     assert code != 0
     assert "err_mv" not in out
     assert "ngspice" in err
+
+
+# start-up records typed by tests/cases/model/make_startup.py from closed forms
+STARTUP = {
+    "startup_low.dat": {"TAU_POR": 1.5e-6, "POR_LEVEL": 1.4, "TAU_CORE": 4e-6, "TAU_FAST": 5.8e-6,
+                        "PRE_ERR": -0.005, "REL_STEP": 3.5e-3},
+    "startup_high.dat": {"TAU_POR": 0.8e-6, "POR_LEVEL": 1.25, "TAU_CORE": 7e-6, "TAU_FAST": 3e-6,
+                         "PRE_ERR": 0.004, "REL_STEP": -2e-3},
+    # vraw 1.2 mV below its final 500 mV while fast, vref 0.5% below vraw: lands 0.739% below final
+    "startup_sag.dat": {"TAU_POR": 1.5e-6, "POR_LEVEL": 1.4, "TAU_CORE": 4e-6, "TAU_FAST": 5.8e-6,
+                        "PRE_ERR": 0.995 * 0.4988 / 0.5 - 1, "REL_STEP": 3.5e-3},
+}
+
+
+@pytest.mark.parametrize("case", sorted(STARTUP))
+def test_startup_known_answer(case):
+    print(f"fit_startup on {case}")
+    known = STARTUP[case]
+    found, quality = fit.fit_startup(fit.read_record(CASES / case))
+    for name in ["TAU_POR", "TAU_CORE", "TAU_FAST"]:
+        # the core's fit aims at the final value, so the sag pulls its time constant by about 2%
+        tolerance = 0.03 if name == "TAU_CORE" and case == "startup_sag.dat" else 0.01
+        assert found[name] == pytest.approx(known[name], rel=tolerance), name
+    assert found["POR_LEVEL"] == pytest.approx(known["POR_LEVEL"], abs=1e-3)
+    assert found["PRE_ERR"] == pytest.approx(known["PRE_ERR"], abs=2e-5)
+    assert found["REL_STEP"] == pytest.approx(known["REL_STEP"], abs=2e-5)
+    assert quality["final"] == pytest.approx(0.5, abs=1e-6)
+    assert quality["fast_rms"] < 1e-4
+
+
+def test_startup_signs_not_swapped():
+    print("fit_startup: the two records' landing errors and release steps have opposite signs")
+    low, _ = fit.fit_startup(fit.read_record(CASES / "startup_low.dat"))
+    high, _ = fit.fit_startup(fit.read_record(CASES / "startup_high.dat"))
+    assert low["PRE_ERR"] < 0 < high["PRE_ERR"]
+    assert high["REL_STEP"] < 0 < low["REL_STEP"]
+    assert high["TAU_FAST"] < low["TAU_FAST"]
+
+
+def test_lag_known_answer():
+    print("fit_lag on a step response with a 2 us time constant and a gain of 0.9")
+    time = np.linspace(0, 40e-6, 4001)
+    response = 0.1 + (0.9 * 0.5 - 0.1) * (1 - np.exp(-time / 2e-6))
+    tau, gain, rms = fit.fit_lag(time, np.full_like(time, 0.5), response, 0.0, 40e-6)
+    assert tau == pytest.approx(2e-6, rel=0.005)
+    assert gain == pytest.approx(0.9, rel=1e-4)
+    assert rms < 1e-5
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(time, np.full_like(time, 0.5), response, 0.0, 50e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(time, np.full_like(time, 0.5), np.full_like(time, 0.45), 0.0, 40e-6)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("startup_no_release.dat", "fast rises 1 and falls 0 times"),
+    ("startup_no_fast.dat", "columns"),
+    ("startup_time_back.dat", "time does not rise"),
+    ("text.dat", "not 'time'"),
+    ("missing.dat", "no such file"),
+])
+def test_startup_garbled(case, reason):
+    print(f"a garbled start-up record must fail: {case}")
+    with pytest.raises(fit.FitError, match=reason):
+        fit.fit_startup(fit.read_record(CASES / case))

@@ -18,12 +18,14 @@ PATCH = ROOT / "tests" / "faults" / "seq_sync_one_flop.patch"
 
 
 def copy(tmp_path, edits=(), model=True):
-    """A copy of the bench's sources with the fake model; each edit is (file, old, new)."""
+    """A copy of the bench's sources with the fake model (model "real": rtl/fouref_model.sv itself);
+    each edit is (file, old, new)."""
     for source in SOURCES:
         (tmp_path / source).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / source, tmp_path / source)
     if model:
-        shutil.copy(FAKE_MODEL, tmp_path / "rtl" / "fouref_model.sv")
+        shutil.copy(ROOT / "rtl" / "fouref_model.sv" if model == "real" else FAKE_MODEL,
+                    tmp_path / "rtl" / "fouref_model.sv")
     for name, old, new in edits:
         text = (tmp_path / name).read_text()
         assert old in text, f"{old!r} is not in {name}"
@@ -121,6 +123,26 @@ def test_ready_band(tmp_path, precharge, dip, caught):
     assert (figures["failures"] > 0) == caught
     assert ("while ready was high" in err) == caught
     assert figures["unknown_outputs"] == 0
+
+
+# ready against the model itself: a pre-charge too short, or landing 1.2% low, must be caught
+@pytest.mark.parametrize("edit", [
+    ("rtl/fouref_seq.sv", "FAST_CYC = 96", "FAST_CYC = 3"),
+    ("rtl/fouref_model.sv", "PRE_ERR   = ", "PRE_ERR   = -0.012 + 0.0 * "),
+])
+def test_model_ready_early(tmp_path, edit):
+    code, figures, err = run(copy(tmp_path, [edit], model="real"))
+    assert code == 0, err
+    assert figures["failures"] > 0
+    assert "while ready was high" in err
+
+
+def test_model_real_clean(tmp_path):
+    code, figures, err = run(copy(tmp_path, model="real"))
+    assert code == 0, err
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+    band = float(re.search(r"ready high: ([0-9.]+)% of final", err).group(1))
+    assert 0.0 < band < 1.0
 
 
 def test_model_not_a_number(tmp_path):

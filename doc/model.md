@@ -14,6 +14,9 @@ and in any simulator that takes `real` ports.
 
 The defaults are the fit at tt, typed from the model bench's model_params.txt of a run by hand on
 signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214 fits the same values.
+The start-up defaults (TAU_POR to REL_STEP) are the fit at tt from
+`signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 --out build/runs/model`, run on the
+sources that brought the start-up fit (extracted core, "Start-up fit" below).
 For another corner, override the parameters with the values that the model bench wrote for it
 (model_params.txt in the bench's run folder, one `NAME value` per line), for example with `defparam`
 lines, as scripts/model_bench.py and scripts/model_records.py do.
@@ -49,19 +52,29 @@ crossover and the filter roll it off; and above F_COUPLE the capacitive coupling
 The model applies H to vdd - VDD0 while pd is low, so VDD0 must be the corner's supply for its DC value.
 A_LOOP is then the line regulation (about 1.1 mV/V at tt).
 
+The start-up follows the sequencer's phases:
+
 | phase | vraw (the core) | vref |
 |---|---|---|
-| pd = 1 | falls to 0 with TAU_OFF | follows vraw through the output filter (F_FILTER) |
-| dis = 1 | as above | discharged with TAU_DIS |
-| pd = 0 (BIAS, POR) | settles to VREF with TAU_CORE | follows vraw through the output filter |
-| fast = 1 | as above | pre-charged to vraw (1 + PRE_ERR) with TAU_FAST |
-| ready | as above | follows vraw through the output filter |
+| pd = 1 (reset, DIS) | falls to 0 with TAU_OFF | follows vraw through the output filter (F_FILTER) |
+| BIAS | settles toward the final VREF with TAU_CORE | as above |
+| POR | pulled up toward POR_LEVEL times the final VREF with TAU_POR | as above |
+| FAST | settles toward the final VREF with TAU_CORE | pre-charged toward (1 + PRE_ERR) vraw with TAU_FAST |
+| fall of fast | as above | steps by REL_STEP |
+| READY | as above | follows vraw through the output filter |
+
+In the circuit, por pulls the mirror's gate down through about 99 kohm, so vraw overshoots to POR_LEVEL
+times its final value within a fraction of a microsecond and settles under the loop once por falls.
+The pre-charge copies then drive vref into R3/4 with the time constant TAU_FAST, and their channel
+charge steps vref by REL_STEP as fast falls. dis changes nothing in the model, because in the circuit
+it only discharges the bias generator's start-up capacitor CS while pd still holds the core off, and
+the model does not carry CS. Nothing forces vref to 0.
 
 ## Where the parameters come from
 
 The command bench `model` (scripts/model_bench.py, with the fits in scripts/model_fit.py) makes every
-parameter but the start-up constants from block simulations at the corner that it runs at, with
-signoff's model libraries and netlist:
+parameter but TAU_OFF from simulations at the corner that it runs at, with signoff's model libraries
+and netlist:
 
 | parameters | block simulation |
 |---|---|
@@ -70,31 +83,76 @@ signoff's model libraries and netlist:
 | VOS, M9, M10, IBL | the op-amp, the mirror, the bias generator and the switches, with nodes a and b held where the model puts them and a servo on the op-amp's input that sets M8's current; run twice, each time about the model's latest operating point |
 | F_FILTER | the same deck, a current into vraw and the transfer to vref |
 | A_LOOP, A_MID, F_LOOP, F_ROLL, A_COUPLE, F_COUPLE | the whole circuit with the extracted core, .ac of the rail from 1 Hz to 10 MHz, fitted by least squares on the log of the gain |
-| TAU_CORE, TAU_OFF, TAU_DIS, TAU_FAST, PRE_ERR | typed from the startup bench's records (rtl/fouref_model.sv names them) |
+| TAU_POR, POR_LEVEL, TAU_CORE, TAU_FAST, PRE_ERR, REL_STEP | the whole circuit with the extracted core as it starts, in the bench's own transient ("Start-up fit") |
+| TAU_OFF | typed (2 us), because the start-up record holds no power-down |
 
 The bench then sweeps the whole circuit with the extracted core from 0 to 100 C, runs the model at the
 same temperatures, and prints the largest difference as model.err_mv. It fails when a simulation fails,
 when the core is not alive at every temperature, or when the model's currents leave the range that the
 arrays were simulated over.
 
+## Start-up fit
+
+The bench's start-up deck ramps the rail from 0 V in 10 us through 10 ohm, starts with CS charged, and
+drives pd, dis, por and fast through the kit's buffers at the times that rtl/fouref_seq.sv gives them
+with a 1 MHz clock and en raised as the rail passes 1.0 V. It records vref and vraw to 100 us after the
+release, with the default load on vref (cload 0). The fits then take, each over its own window:
+
+| parameter | window | fit |
+|---|---|---|
+| POR_LEVEL, TAU_POR | por high | vraw as a first-order lag toward POR_LEVEL times the final VREF |
+| TAU_CORE | por's fall to the release | vraw as a first-order lag toward the final VREF |
+| TAU_FAST | fast high | vref as a first-order lag of a fitted multiple of the recorded vraw |
+| PRE_ERR | end of fast | that lag's landing 0.2 us before the release, against the final VREF |
+| REL_STEP | the release | vref 1 to 2 us after fast falls, less vref 0.2 us before |
+
+The final VREF is vraw's mean over the record's last 10 us. PRE_ERR is taken against it and not
+against vraw under the pre-charge, because at ff vraw sits 1.2 mV below its final value while fast is
+high. The fit fails when a control does not switch exactly once in the expected order, when the record
+ends within 12 us of the release, or when no time constant between one step of its grid and ten times
+its window fits.
+
+These are the fitted values of the run named above (extracted core):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| POR_LEVEL (model.por_level) | 1.6955 | 1.4947 | 1.8569 |
+| TAU_POR (us, model.tau_por_us) | 0.387 | 0.289 | 0.340 |
+| TAU_CORE (us, model.tau_core_us) | 1.903 | 1.737 | 1.785 |
+| TAU_FAST (us, model.tau_fast_us) | 2.643 | 3.596 | 1.822 |
+| PRE_ERR (%, model.pre_err_pct) | -0.483 | -0.370 | -0.592 |
+| REL_STEP (mV, model.release_mv) | 2.834 | 2.631 | 3.593 |
+| rms error of the pre-charge's fit (mV, model.fast_fit_mv) | 2.48 | 1.11 | 4.37 |
+| final VREF of the record (mV) | 500.83 | 502.12 | 502.36 |
+
+So the model lands at final (1 + PRE_ERR) + REL_STEP, 0.08% above the final VREF at tt, 0.15% at ss and
+0.12% at ff, inside the 1% band that ready promises.
+
+The core's settling after por is not first-order in the circuit. In the same records vraw undershoots
+to 377 mV at tt, 450 mV at ss and 308 mV at ff, and stays within 1% of final only 19 to 24 us after por
+falls. TAU_CORE's fit leaves 15 to 50 mV rms, and the model's vref enters the 1% band earlier in FAST
+than the circuit's does. Against 80 us of FAST at 1.2 MHz that still leaves more than 50 us. TAU_FAST
+and REL_STEP hold for cload 0. A larger load on vref slows the pre-charge and shrinks the step, so use
+the startup bench with its cload for a loaded vref.
+
 ## Agreement with the extracted core
 
-These figures come from the model bench of the CI run of commit 8069214, at each corner.
+These figures come from the run named in "Start-up fit" (extracted core), at each corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| model.err_mv, largest difference of VREF over 0 to 100 C (at most 1 mV) | 0.135 | 0.094 | 0.435 |
+| model.err_mv, largest difference of VREF over 0 to 100 C (at most 1 mV) | 0.103 | 0.095 | 0.359 |
 | largest VBE residual of the array fits (uV) | 57.1 | 62.7 | 51.5 |
-| op-amp offset VOS at 27 C (uV) | 124.9 | 240.8 | -76.7 |
-| mirror ratio M10 at 27 C | 1.00048 | 1.00076 | 1.00044 |
+| op-amp offset VOS at 27 C (uV) | 124.8 | 240.6 | -76.8 |
+| mirror ratio M10 at 27 C | 1.00048 | 1.00076 | 1.00053 |
 | bleed IBL at 27 C (nA) | 10.11 | 8.69 | 11.70 |
-| output filter corner (Hz) | 119.6 | 81.7 | 292.4 |
-| largest error of the rejection fit (dB) | 6.44 | 8.06 | 3.34 |
-| least rejection, model against the extracted core (dB) | 46.55 / 43.87 | 49.27 / 46.48 | 42.73 / 40.57 |
+| output filter corner (Hz) | 120.7 | 81.9 | 378.4 |
+| largest error of the rejection fit (dB) | 5.77 | 6.48 | 1.88 |
+| least rejection, model against the extracted core (dB) | 45.04 / 41.95 | 47.39 / 44.29 | 39.08 / 38.45 |
 
-The largest difference at ff lies at 95 to 100 C, where the extracted core's VREF bends down by about
-0.4 mV. The model does not carry that bend. The rejection fit misses a notch and a peak near the loop's
-crossover (30 and 80 kHz at tt), so the model's least rejection is 2 to 3 dB better than the circuit's.
+The largest difference at ff lies at 100 C, where the extracted core's VREF bends down. The model
+does not carry that bend. The rejection fit misses a notch and a peak near the loop's crossover, so the
+model's least rejection is 1 to 3 dB better than the circuit's.
 Use the psrr bench, not the model, for the worst-case rejection.
 
 The planted fault tests/faults/r0_one_unit_short.patch (R0 of 10 units for 11) moves the model's VREF at
