@@ -58,7 +58,8 @@ module fouref_model #(
 
     // start-up: vraw toward POR_LEVEL x final while por, then toward final; vref toward
     // (1 + PRE_ERR) x vraw while fast, stepped by REL_STEP as fast falls
-    // Fitted at tt by signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 (extracted core).
+    // Fitted at tt by signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 on commit cfcc5eb
+    // (extracted core).
     parameter real TAU_POR   = 3.86683e-07, // s
     parameter real POR_LEVEL = 1.69548,
     parameter real TAU_CORE  = 1.90281e-06, // s

@@ -215,6 +215,7 @@ LAG_POINTS = 2000
 RELEASE_BEFORE = 0.2e-6   # s, where the landing is read before fast falls
 RELEASE_AFTER = (1e-6, 2e-6)   # s, the span after the fall over which the stepped VREF is averaged
 FINAL_SPAN = 10e-6   # s, the end of the record that gives the final VREF
+EDGE_SKEW = 0.1e-6
 
 
 def read_record(path):
@@ -318,7 +319,8 @@ def fit_startup(record):
         raise FitError(f"pd falls {len(pd_falls)} times, not once for good")
     por_rise, por_fall = one_pulse(time, record["por"], "por")
     fast_rise, fast_fall = one_pulse(time, record["fast"], "fast")
-    if not pd_falls[0] < por_rise < por_fall <= fast_rise:
+    # por's fall and fast's rise share a clock edge, so allow their buffers' skew
+    if not pd_falls[0] < por_rise < por_fall <= fast_rise + EDGE_SKEW:
         raise FitError("the phases are not in the order pd, por, fast")
     if time[-1] < fast_fall + RELEASE_AFTER[1] + FINAL_SPAN:
         raise FitError(f"the record ends {(time[-1] - fast_fall) * 1e6:.1f} us after the release, too soon")

@@ -207,6 +207,7 @@ def test_lag_known_answer():
 @pytest.mark.parametrize("case, reason", [
     ("startup_no_release.dat", "fast rises 1 and falls 0 times"),
     ("startup_no_fast.dat", "columns"),
+    ("startup_swapped.dat", "not in the order pd, por, fast"),
     ("startup_time_back.dat", "time does not rise"),
     ("text.dat", "not 'time'"),
     ("missing.dat", "no such file"),

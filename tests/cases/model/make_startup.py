@@ -90,12 +90,14 @@ def main():
         vref, vraw = record(p, t)
         write(name, [t, vref, vraw, *controls])
 
-    # garbled, on every fifth point: fast never falls, the fast column missing, and time stepping back
+    # garbled, on every fifth point: fast never falls, the fast column missing, por and fast swapped,
+    # and time stepping back
     t = t[::5]
     controls = [c[::5] for c in controls]
     vref, vraw = record(CASES["startup_low.dat"], t)
     write("startup_no_release.dat", [t, vref, vraw, *controls[:3], pulse(t, PHASES["fast"], 2 * STOP)])
     write("startup_no_fast.dat", [t, vref, vraw, *controls[:3]], NAMES[:-1])
+    write("startup_swapped.dat", [t, vref, vraw, controls[0], controls[1], controls[3], controls[2]])
     back = t.copy()
     back[200] = back[150]
     write("startup_time_back.dat", [back, vref, vraw, *controls])

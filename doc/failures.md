@@ -415,3 +415,25 @@
   and deletes it after loading. signoff builds its fault copies side by side, so one build deleted the
   file that the other was loading.
 - Fix: the layout rule gives each build its own TMPDIR (build/tmp), which the library honours.
+
+## Model bench: the filter's operating point failed in the second pass
+- Seen: on commit fcc5276 the model bench stopped in loop_second.sp at tt, on the schematic and on the
+  extracted core. The temperature sweep of the deck converged, but the operating point at 27 C for the
+  output filter's transfer failed after gmin and source stepping, with NaN in the op-amp. The first
+  pass, about its own operating point a fraction of a mV away, had converged, so the row model could
+  not be judged.
+- Cause: the nodeset left the op-amp's inverting input, its first stage and its tail to Newton, which
+  diverged from there.
+- Fix: the nodeset also starts inm, d1 and the tail at 0.28, 0.27 and 0.47 V, the live levels that
+  benches/fixture.inc uses. Both passes then converged at tt, ss and ff (model bench on commit cfcc5eb,
+  extracted core).
+
+## Model bench: the start-up deck stopped before pd fell
+- Seen: the first draft of the start-up deck drove the controls with B-sources, v(vdd) times a pwl of
+  time. Past their last point the controls ran off along their last slope, to -8 kV. With a flat last
+  point added, trap stopped with "timestep too small" in a Q2 unit at 15.4 us, just before pd fell (tt,
+  schematic), and gear stopped there at ff.
+- Cause: a B-source's pwl carries its last slope on, and its edges are no breakpoints, so the step ran
+  into pd's 5 ns edge.
+- Fix: each control is a voltage source's pwl, which gives breakpoints, through a kit buffer, as the
+  sequencer's cosimulation drives them. The deck then ran with trap at tt, ss and ff.

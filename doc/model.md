@@ -12,14 +12,14 @@ and in any simulator that takes `real` ports.
 | pd, dis, por, fast | in | logic | the sequencer's controls (datasheet, "Start-up") |
 | vref | out | real | VREF (V), updated every STEP (100 ns unless you override it) |
 
-The defaults are the fit at tt, typed from the model bench's model_params.txt of a run by hand on
-signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214 fits the same values.
-The start-up defaults (TAU_POR to REL_STEP) are the fit at tt from
+The defaults outside the start-up are the fit at tt, typed from the model bench's model_params.txt of
+a run by hand on signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214
+fits the same values. The start-up defaults (TAU_POR to REL_STEP) are the fit at tt from
 `signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 --out build/runs/model`, run on the
-sources that brought the start-up fit (extracted core, "Start-up fit" below).
-For another corner, override the parameters with the values that the model bench wrote for it
-(model_params.txt in the bench's run folder, one `NAME value` per line), for example with `defparam`
-lines, as scripts/model_bench.py and scripts/model_records.py do.
+sources of commit cfcc5eb (extracted core, "Start-up fit" below). For another corner, override the
+parameters with the values that the model bench wrote for it (model_params.txt in the bench's run
+folder, one `NAME value` per line), for example with `defparam` lines, as scripts/model_bench.py and
+scripts/model_records.py do.
 
 ## Equations
 
@@ -112,7 +112,7 @@ high. The fit fails when a control does not switch exactly once in the expected 
 ends within 12 us of the release, or when no time constant between one step of its grid and ten times
 its window fits.
 
-These are the fitted values of the run named above (extracted core):
+These are the fitted values of the run that gave the defaults (extracted core):
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -128,16 +128,18 @@ These are the fitted values of the run named above (extracted core):
 So the model lands at final (1 + PRE_ERR) + REL_STEP, 0.08% above the final VREF at tt, 0.15% at ss and
 0.12% at ff, inside the 1% band that ready promises.
 
-The core's settling after por is not first-order in the circuit. In the same records vraw undershoots
-to 377 mV at tt, 450 mV at ss and 308 mV at ff, and stays within 1% of final only 19 to 24 us after por
-falls. TAU_CORE's fit leaves 15 to 50 mV rms, and the model's vref enters the 1% band earlier in FAST
-than the circuit's does. Against 80 us of FAST at 1.2 MHz that still leaves more than 50 us. TAU_FAST
+The core's settling after por is not first-order in the circuit. In the same records (startup.dat in
+each corner's run folder) vraw undershoots to 377 mV at tt, 450 mV at ss and 308 mV at ff, and stays
+within 1% of final only 19 to 24 us after por falls. TAU_CORE's fit leaves 15 to 50 mV rms, and the
+model's vref enters the 1% band earlier in FAST than the circuit's does. The circuit's vref is in the
+band for good 18 to 26 us after fast rises, which leaves more than 50 us of the 80 us that FAST lasts
+at 1.2 MHz. TAU_FAST
 and REL_STEP hold for cload 0. A larger load on vref slows the pre-charge and shrinks the step, so use
 the startup bench with its cload for a loaded vref.
 
 ## Agreement with the extracted core
 
-These figures come from the run named in "Start-up fit" (extracted core), at each corner.
+These figures come from the same run of the model bench (extracted core), at each corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -167,21 +169,28 @@ corner's fit. It records VREF from 0 to 100 C at 1 C steps, the rejection of a 1
 decade from 1 Hz to 10 MHz, and the start-up through rtl/fouref_seq.sv with the clock at 0.8 and
 1.2 MHz, into build/runs/records_CORNER/.
 
-These are the records of one run of `make model-records` on commit 4631139, each corner with its own fit
-(model):
+These are the records of scripts/model_records.py run on commit cfcc5eb with each corner's
+model_params.txt from the model bench run above, as the second half of `make model-records` does
+(`python3 scripts/model_records.py --params build/runs/model/spec/model/CORNER/model_params.txt --out
+build/runs/records_CORNER`, model):
 
 | record | tt | ss | ff |
 |---|---|---|---|
-| VREF over 0 to 100 C at 1 C steps (mV) | 500.465 to 500.834 | 502.032 to 502.178 | 501.238 to 502.091 |
-| box TC over the same (ppm/C) | 7.37 | 2.92 | 17.00 |
-| rejection at 1, 10, 100 Hz (dB) | 59.2, 59.0, 53.0 | 55.5, 55.5, 53.6 | 47.8, 47.8, 47.8 |
-| rejection at 1, 10, 100 kHz (dB) | 49.3, 49.1, 46.9 | 52.0, 51.8, 49.5 | 47.4, 43.2, 43.5 |
-| rejection at 1, 10 MHz (dB) | 50.7, 54.0 | 53.4, 58.2 | 50.0, 50.8 |
-| start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 52.5 / 98.0 | 52.5 / 98.0 | 53.0 / 98.0 |
-| start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 41.5 / 65.5 | 41.5 / 65.5 | 42.5 / 65.5 |
+| VREF over 0 to 100 C at 1 C steps (mV) | 500.606 to 500.839 | 502.079 to 502.179 | 501.319 to 502.582 |
+| box TC over the same (ppm/C) | 4.65 | 2.00 | 25.15 |
+| rejection at 1, 10, 100 Hz (dB) | 58.9, 58.6, 51.8 | 55.5, 55.4, 52.3 | 46.7, 46.7, 46.6 |
+| rejection at 1, 10, 100 kHz (dB) | 48.1, 47.8, 45.1 | 50.6, 50.3, 47.4 | 46.3, 40.4, 41.7 |
+| rejection at 1, 10 MHz (dB) | 49.9, 51.6 | 52.5, 54.9 | 48.7, 49.0 |
+| start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 63.0 / 178.0 | 74.5 / 178.0 | 67.5 / 178.0 |
+| start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 44.0 / 118.5 | 55.5 / 118.5 | 48.5 / 118.5 |
 
-The box TC from the model's 1 C steps differs from the tc bench's 5 C steps on the extracted core
-(8.76 / 3.75 / 16.04 ppm/C) by the model's error, at most 0.44 mV.
+The box TC from the model's 1 C steps carries the model's error against the extracted core
+(model.err_mv above), so use the tc bench for the TC.
 
-The start-up constants are typed, not fitted, so the start-up records show the sequence's timing and
-not the circuit's. Use the startup bench for the start-up time.
+The start-up records follow each corner's fitted start-up. Because the model does not carry the core's
+undershoot after por, its VREF enters the 1% band earlier than the circuit's ("Start-up fit"), so use
+the startup bench for the start-up time. What the model does give is the level at the release, which
+the sequencer's testbench judges ready against. With the model's defaults, `python3 scripts/seq_bench.py`
+ends with failures = 0 over 54 scenarios and 61 windows of ready, including starts with the clock at
+0.8 and 1.2 MHz at each of its three conditions, and VREF stays within 0.487% of final while ready is
+high (model).
