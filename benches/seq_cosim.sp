@@ -30,7 +30,7 @@ Xlready ready 0 cparasitic c=20f
 
 .control
 set num_threads=1
-tran 1n 100u 0 20n
+tran 1n 200u 0 20n
 
 * time each edge at half the rail
 * A measure that finds no edge stops the run, so a missing edge never prints a figure.

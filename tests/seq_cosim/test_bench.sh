@@ -17,10 +17,10 @@ deck() {
 value() { sed -n "s/^$2 = \([-0-9.e+]*\)$/\1/p" "$work/$1.log" | tail -1; }
 verdict() { if [ "$2" = ok ]; then echo "pass: $1"; else echo "FAIL: $1: $2"; failures=$((failures + 1)); fi; }
 
-# time each edge against the clock edge the RTL puts it on (edges 3, 7, 23, 31 and 79 after en)
+# time each edge against the clock edge the RTL puts it on (edges 3, 7, 39, 47 and 143 after en)
 deck known "$root" ""
 result=ok
-for pair in t_dis_us:10.5 t_pd_fall_us:14.5 t_por_us:30.5 t_fast_us:38.5 t_ready_us:86.5 order_ok:1; do
+for pair in t_dis_us:10.5 t_pd_fall_us:14.5 t_por_us:46.5 t_fast_us:54.5 t_ready_us:150.5 order_ok:1; do
     name=${pair%%:*} want=${pair#*:} got=$(value known "${pair%%:*}")
     [ -n "$got" ] && python3 -c "import sys; sys.exit(not abs($got - $want) <= 0.02)" || result="$name = '$got', expected $want"
 done

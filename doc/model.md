@@ -12,11 +12,14 @@ and in any simulator that takes `real` ports.
 | pd, dis, por, fast | in | logic | the sequencer's controls (datasheet, "Start-up") |
 | vref | out | real | VREF (V), updated every STEP (100 ns unless you override it) |
 
-The defaults are the fit at tt, typed from the model bench's model_params.txt of a run by hand on
-signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214 fits the same values.
-For another corner, override the parameters with the values that the model bench wrote for it
-(model_params.txt in the bench's run folder, one `NAME value` per line), for example with `defparam`
-lines, as scripts/model_bench.py and scripts/model_records.py do.
+The defaults outside the start-up are the fit at tt, typed from the model bench's model_params.txt of
+a run by hand on signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214
+fits the same values. The start-up defaults (TAU_POR to REL_STEP) are the fit at tt from
+`signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 --out build/runs/model`, run on the
+sources of commit cfcc5eb (extracted core, "Start-up fit" below). For another corner, override the
+parameters with the values that the model bench wrote for it (model_params.txt in the bench's run
+folder, one `NAME value` per line), for example with `defparam` lines, as scripts/model_bench.py and
+scripts/model_records.py do.
 
 ## Equations
 
@@ -49,19 +52,29 @@ crossover and the filter roll it off; and above F_COUPLE the capacitive coupling
 The model applies H to vdd - VDD0 while pd is low, so VDD0 must be the corner's supply for its DC value.
 A_LOOP is then the line regulation (about 1.1 mV/V at tt).
 
+The start-up follows the sequencer's phases:
+
 | phase | vraw (the core) | vref |
 |---|---|---|
-| pd = 1 | falls to 0 with TAU_OFF | follows vraw through the output filter (F_FILTER) |
-| dis = 1 | as above | discharged with TAU_DIS |
-| pd = 0 (BIAS, POR) | settles to VREF with TAU_CORE | follows vraw through the output filter |
-| fast = 1 | as above | pre-charged to vraw (1 + PRE_ERR) with TAU_FAST |
-| ready | as above | follows vraw through the output filter |
+| pd = 1 (reset, DIS) | falls to 0 with TAU_OFF | follows vraw through the output filter (F_FILTER) |
+| BIAS | settles toward the final VREF with TAU_CORE | as above |
+| POR | pulled up toward POR_LEVEL times the final VREF with TAU_POR | as above |
+| FAST | settles toward the final VREF with TAU_CORE | pre-charged toward (1 + PRE_ERR) vraw with TAU_FAST |
+| fall of fast | as above | steps by REL_STEP |
+| READY | as above | follows vraw through the output filter |
+
+In the circuit, por pulls the mirror's gate down through about 99 kohm, so vraw overshoots to POR_LEVEL
+times its final value within a fraction of a microsecond and settles under the loop once por falls.
+The pre-charge copies then drive vref into R3/4 with the time constant TAU_FAST, and their channel
+charge steps vref by REL_STEP as fast falls. dis changes nothing in the model, because in the circuit
+it only discharges the bias generator's start-up capacitor CS while pd still holds the core off, and
+the model does not carry CS. Nothing forces vref to 0.
 
 ## Where the parameters come from
 
 The command bench `model` (scripts/model_bench.py, with the fits in scripts/model_fit.py) makes every
-parameter but the start-up constants from block simulations at the corner that it runs at, with
-signoff's model libraries and netlist:
+parameter but TAU_OFF from simulations at the corner that it runs at, with signoff's model libraries
+and netlist:
 
 | parameters | block simulation |
 |---|---|
@@ -70,31 +83,78 @@ signoff's model libraries and netlist:
 | VOS, M9, M10, IBL | the op-amp, the mirror, the bias generator and the switches, with nodes a and b held where the model puts them and a servo on the op-amp's input that sets M8's current; run twice, each time about the model's latest operating point |
 | F_FILTER | the same deck, a current into vraw and the transfer to vref |
 | A_LOOP, A_MID, F_LOOP, F_ROLL, A_COUPLE, F_COUPLE | the whole circuit with the extracted core, .ac of the rail from 1 Hz to 10 MHz, fitted by least squares on the log of the gain |
-| TAU_CORE, TAU_OFF, TAU_DIS, TAU_FAST, PRE_ERR | typed from the startup bench's records (rtl/fouref_model.sv names them) |
+| TAU_POR, POR_LEVEL, TAU_CORE, TAU_FAST, PRE_ERR, REL_STEP | the whole circuit with the extracted core as it starts, in the bench's own transient ("Start-up fit") |
+| TAU_OFF | typed (2 us), because the start-up record holds no power-down |
 
 The bench then sweeps the whole circuit with the extracted core from 0 to 100 C, runs the model at the
 same temperatures, and prints the largest difference as model.err_mv. It fails when a simulation fails,
 when the core is not alive at every temperature, or when the model's currents leave the range that the
 arrays were simulated over.
 
+## Start-up fit
+
+The bench's start-up deck ramps the rail from 0 V in 10 us through 10 ohm, starts with CS charged, and
+drives pd, dis, por and fast through the kit's buffers at the times that rtl/fouref_seq.sv gives them
+with a 1 MHz clock and en raised as the rail passes 1.0 V. It records vref and vraw to 100 us after the
+release, with the default load on vref (cload 0). The fits then take, each over its own window:
+
+| parameter | window | fit |
+|---|---|---|
+| POR_LEVEL, TAU_POR | por high | vraw as a first-order lag toward POR_LEVEL times the final VREF |
+| TAU_CORE | por's fall to the release | vraw as a first-order lag toward the final VREF |
+| TAU_FAST | fast high | vref as a first-order lag of a fitted multiple of the recorded vraw |
+| PRE_ERR | end of fast | that lag's landing 0.2 us before the release, against the final VREF |
+| REL_STEP | the release | vref 1 to 2 us after fast falls, less vref 0.2 us before |
+
+The final VREF is vraw's mean over the record's last 10 us. PRE_ERR is taken against it and not
+against vraw under the pre-charge, because at ff vraw sits 1.2 mV below its final value while fast is
+high. The fit fails when a control does not switch exactly once in the expected order, when the record
+ends within 12 us of the release, or when no time constant between one step of its grid and ten times
+its window fits.
+
+These are the fitted values of the run that gave the defaults (extracted core):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| POR_LEVEL (model.por_level) | 1.6955 | 1.4947 | 1.8569 |
+| TAU_POR (us, model.tau_por_us) | 0.387 | 0.289 | 0.340 |
+| TAU_CORE (us, model.tau_core_us) | 1.903 | 1.737 | 1.785 |
+| TAU_FAST (us, model.tau_fast_us) | 2.643 | 3.596 | 1.822 |
+| PRE_ERR (%, model.pre_err_pct) | -0.483 | -0.370 | -0.592 |
+| REL_STEP (mV, model.release_mv) | 2.834 | 2.631 | 3.593 |
+| rms error of the pre-charge's fit (mV, model.fast_fit_mv) | 2.48 | 1.11 | 4.37 |
+| final VREF of the record (mV) | 500.83 | 502.12 | 502.36 |
+
+So the model lands at final (1 + PRE_ERR) + REL_STEP, 0.08% above the final VREF at tt, 0.15% at ss and
+0.12% at ff, inside the 1% band that ready promises.
+
+The core's settling after por is not first-order in the circuit. In the same records (startup.dat in
+each corner's run folder) vraw undershoots to 377 mV at tt, 450 mV at ss and 308 mV at ff, and stays
+within 1% of final only 19 to 24 us after por falls. TAU_CORE's fit leaves 15 to 50 mV rms, and the
+model's vref enters the 1% band earlier in FAST than the circuit's does. The circuit's vref is in the
+band for good 18 to 26 us after fast rises, which leaves more than 50 us of the 80 us that FAST lasts
+at 1.2 MHz. TAU_FAST
+and REL_STEP hold for cload 0. A larger load on vref slows the pre-charge and shrinks the step, so use
+the startup bench with its cload for a loaded vref.
+
 ## Agreement with the extracted core
 
-These figures come from the model bench of the CI run of commit 8069214, at each corner.
+These figures come from the same run of the model bench (extracted core), at each corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| model.err_mv, largest difference of VREF over 0 to 100 C (at most 1 mV) | 0.135 | 0.094 | 0.435 |
+| model.err_mv, largest difference of VREF over 0 to 100 C (at most 1 mV) | 0.103 | 0.095 | 0.359 |
 | largest VBE residual of the array fits (uV) | 57.1 | 62.7 | 51.5 |
-| op-amp offset VOS at 27 C (uV) | 124.9 | 240.8 | -76.7 |
-| mirror ratio M10 at 27 C | 1.00048 | 1.00076 | 1.00044 |
+| op-amp offset VOS at 27 C (uV) | 124.8 | 240.6 | -76.8 |
+| mirror ratio M10 at 27 C | 1.00048 | 1.00076 | 1.00053 |
 | bleed IBL at 27 C (nA) | 10.11 | 8.69 | 11.70 |
-| output filter corner (Hz) | 119.6 | 81.7 | 292.4 |
-| largest error of the rejection fit (dB) | 6.44 | 8.06 | 3.34 |
-| least rejection, model against the extracted core (dB) | 46.55 / 43.87 | 49.27 / 46.48 | 42.73 / 40.57 |
+| output filter corner (Hz) | 120.7 | 81.9 | 378.4 |
+| largest error of the rejection fit (dB) | 5.77 | 6.48 | 1.88 |
+| least rejection, model against the extracted core (dB) | 45.04 / 41.95 | 47.39 / 44.29 | 39.08 / 38.45 |
 
-The largest difference at ff lies at 95 to 100 C, where the extracted core's VREF bends down by about
-0.4 mV. The model does not carry that bend. The rejection fit misses a notch and a peak near the loop's
-crossover (30 and 80 kHz at tt), so the model's least rejection is 2 to 3 dB better than the circuit's.
+The largest difference at ff lies at 100 C, where the extracted core's VREF bends down. The model
+does not carry that bend. The rejection fit misses a notch and a peak near the loop's crossover, so the
+model's least rejection is 1 to 3 dB better than the circuit's.
 Use the psrr bench, not the model, for the worst-case rejection.
 
 The planted fault tests/faults/r0_one_unit_short.patch (R0 of 10 units for 11) moves the model's VREF at
@@ -109,21 +169,28 @@ corner's fit. It records VREF from 0 to 100 C at 1 C steps, the rejection of a 1
 decade from 1 Hz to 10 MHz, and the start-up through rtl/fouref_seq.sv with the clock at 0.8 and
 1.2 MHz, into build/runs/records_CORNER/.
 
-These are the records of one run of `make model-records` on commit 4631139, each corner with its own fit
-(model):
+These are the records of scripts/model_records.py run on commit cfcc5eb with each corner's
+model_params.txt from the model bench run above, as the second half of `make model-records` does
+(`python3 scripts/model_records.py --params build/runs/model/spec/model/CORNER/model_params.txt --out
+build/runs/records_CORNER`, model):
 
 | record | tt | ss | ff |
 |---|---|---|---|
-| VREF over 0 to 100 C at 1 C steps (mV) | 500.465 to 500.834 | 502.032 to 502.178 | 501.238 to 502.091 |
-| box TC over the same (ppm/C) | 7.37 | 2.92 | 17.00 |
-| rejection at 1, 10, 100 Hz (dB) | 59.2, 59.0, 53.0 | 55.5, 55.5, 53.6 | 47.8, 47.8, 47.8 |
-| rejection at 1, 10, 100 kHz (dB) | 49.3, 49.1, 46.9 | 52.0, 51.8, 49.5 | 47.4, 43.2, 43.5 |
-| rejection at 1, 10 MHz (dB) | 50.7, 54.0 | 53.4, 58.2 | 50.0, 50.8 |
-| start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 52.5 / 98.0 | 52.5 / 98.0 | 53.0 / 98.0 |
-| start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 41.5 / 65.5 | 41.5 / 65.5 | 42.5 / 65.5 |
+| VREF over 0 to 100 C at 1 C steps (mV) | 500.606 to 500.839 | 502.079 to 502.179 | 501.319 to 502.582 |
+| box TC over the same (ppm/C) | 4.65 | 2.00 | 25.15 |
+| rejection at 1, 10, 100 Hz (dB) | 58.9, 58.6, 51.8 | 55.5, 55.4, 52.3 | 46.7, 46.7, 46.6 |
+| rejection at 1, 10, 100 kHz (dB) | 48.1, 47.8, 45.1 | 50.6, 50.3, 47.4 | 46.3, 40.4, 41.7 |
+| rejection at 1, 10 MHz (dB) | 49.9, 51.6 | 52.5, 54.9 | 48.7, 49.0 |
+| start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 63.0 / 178.0 | 74.5 / 178.0 | 67.5 / 178.0 |
+| start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 44.0 / 118.5 | 55.5 / 118.5 | 48.5 / 118.5 |
 
-The box TC from the model's 1 C steps differs from the tc bench's 5 C steps on the extracted core
-(8.76 / 3.75 / 16.04 ppm/C) by the model's error, at most 0.44 mV.
+The box TC from the model's 1 C steps carries the model's error against the extracted core
+(model.err_mv above), so use the tc bench for the TC.
 
-The start-up constants are typed, not fitted, so the start-up records show the sequence's timing and
-not the circuit's. Use the startup bench for the start-up time.
+The start-up records follow each corner's fitted start-up. Because the model does not carry the core's
+undershoot after por, its VREF enters the 1% band earlier than the circuit's ("Start-up fit"), so use
+the startup bench for the start-up time. What the model does give is the level at the release, which
+the sequencer's testbench judges ready against. With the model's defaults, `python3 scripts/seq_bench.py`
+ends with failures = 0 over 54 scenarios and 61 windows of ready, including starts with the clock at
+0.8 and 1.2 MHz at each of its three conditions, and VREF stays within 0.487% of final while ready is
+high (model).
