@@ -91,20 +91,20 @@ machine's signoff).
 
 ## Figures
 The table has the schematic buffers and the Verilator model of the RTL. It comes from
-`signoff sim signoff/fouref.toml seq_cosim --corner C --samples 0`, one run at each corner.
+`signoff sim signoff/fouref.toml seq_cosim --corner tt,ss,ff --samples 0` on commit fef7d54, one run at each corner.
 Times are in us from t = 0, at the 50% point of each edge. en rises when the rail passes 1.0 V.
 
 | corner | t_dis_us | t_pd_fall_us | t_por_us | t_fast_us | t_ready_us | order_ok |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C)  | 10.505 | 14.505 | 30.504 | 38.504 | 86.504 | 1 |
-| ss (1.08 V, 0 C)  | 11.503 | 15.505 | 31.504 | 39.505 | 87.503 | 1 |
-| ff (1.32 V, 100 C)| 10.504 | 14.504 | 30.504 | 38.504 | 86.504 | 1 |
+| tt (1.2 V, 27 C)  | 10.505 | 14.505 | 46.505 | 54.504 | 150.5 | 1 |
+| ss (1.08 V, 0 C)  | 11.503 | 15.505 | 47.505 | 55.503 | 151.5 | 1 |
+| ff (1.32 V, 100 C)| 10.504 | 14.504 | 46.504 | 54.505 | 150.5 | 1 |
 
-These are the RTL's clock edges 3, 7, 23, 31 and 79 after en, each a few ns late:
+These are the RTL's clock edges 3, 7, 39, 47 and 143 after en, each a few ns late:
 - at ss, en passes at 9.26 us, after the 8.5 us edge, so every edge is one period later;
 - at ff, en passes at 7.58 us, after the 7.5 us edge, so ff lands on the same edges as tt.
 
-The phase lengths (4, 16, 8, 48 periods) are the same at every corner, as they must be for a
+The phase lengths (4, 32, 8, 96 periods) are the same at every corner, as they must be for a
 clocked sequencer with one model at all corners.
 
 ## Tests of the bench
