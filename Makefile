@@ -12,7 +12,7 @@
 #   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
 #   make test       all of it: build, unit tests, signoff (the README's test command)
 #   make droop      outside CI: design review finding 5, the droop bench with the op-amp's offset forced
-#                   to +1 mV and -1 mV, tt ss ff
+#                   to +1 mV and -1 mV, tt ss ff, on the schematic (the offset is forced on a device by name)
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 #   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
 #   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
@@ -89,22 +89,25 @@ RUNS := build/runs
 droop: all
 	@mkdir -p $(RUNS)
 	@for c in tt ss ff; do for o in 1m -1m; do \
-		$(SIM) droop --corner $$c --samples 0 --at offset=$$o -j 1 --out $(RUNS)/droop_$${c}_$$o \
+		$(SIM) droop --corner $$c --schematic --samples 0 --at offset=$$o -j 1 --out $(RUNS)/droop_$${c}_$$o \
 			| tee -a $(RUNS)/droop.log | grep '^droop' || exit 1; done; done
 
 # Each block's shortest bench: op (whole circuit), tc, psrr, stab, noise (core), bias_start (PTAT
-# generator), coldstart (switches and start-up sensor), startup (sequencer and pre-charge, with the rows'
-# clocks, ramps and loads). The passive crossings are corners of benches/crossings.toml; supply and
-# temperature crossings are --at on a locked corner.
-CROSS_BENCHES := op tc psrr stab noise bias_start coldstart startup
+# generator), coldstart (switches and start-up sensor), and startup (sequencer and pre-charge) at the
+# fast clock with 50 pF on vref, both ramps. The passive crossings are corners of benches/crossings.toml;
+# supply and temperature crossings are --at on a locked corner.
+CROSS_BENCHES := op tc psrr stab noise bias_start coldstart
 CROSS_SIM := signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 -j 2
+CROSS_START := signoff sim benches/crossings.toml startup --samples 0 -j 2 --at fclk=1.2meg --at cload=50p
+cross = $(CROSS_SIM) $(1) --out $(RUNS)/cross_$(2) | tee $(RUNS)/cross_$(2).log && \
+	$(CROSS_START) $(1) --out $(RUNS)/start_$(2) | tee $(RUNS)/start_$(2).log
 crossings: all
 	@mkdir -p $(RUNS)
-	$(CROSS_SIM) --corner ss --at temp=100 --out $(RUNS)/cross_ss_hot | tee $(RUNS)/cross_ss_hot.log
-	$(CROSS_SIM) --corner ff --at temp=0 --out $(RUNS)/cross_ff_cold | tee $(RUNS)/cross_ff_cold.log
-	$(CROSS_SIM) --corner ff --at vdd=1.08 --out $(RUNS)/cross_ff_low | tee $(RUNS)/cross_ff_low.log
-	$(CROSS_SIM) --corner ss_bcs --out $(RUNS)/cross_ss_bcs | tee $(RUNS)/cross_ss_bcs.log
-	$(CROSS_SIM) --corner ff_wcs --out $(RUNS)/cross_ff_wcs | tee $(RUNS)/cross_ff_wcs.log
+	$(call cross,--corner ss --at temp=100,ss_hot)
+	$(call cross,--corner ff --at temp=0,ff_cold)
+	$(call cross,--corner ff --at vdd=1.08,ff_low)
+	$(call cross,--corner ss_bcs,ss_bcs)
+	$(call cross,--corner ff_wcs,ff_wcs)
 
 sigma-parts: all
 	@mkdir -p $(RUNS)

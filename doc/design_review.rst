@@ -330,9 +330,14 @@ Review of the drawn core
      - The model's start-up was typed by hand and did not act like the circuit, so the sequencer's bench
        judged ready against a model that could not miss.
      - medium
-     - @@
-     - model, seq_bench
-     - @@
+     - The model bench runs its own start-up transient at each corner and fits POR's level and time
+       constant, the core's settling, the pre-charge's time constant and landing, and the release step
+       (doc/model.md). dis no longer acts on vref, and por drives vraw as in the circuit. The model's
+       defaults are the tt fit, and the sequencer's bench judges ready against them at both clock ends.
+       A single time constant does not follow the core's ringing after POR, so the model's VREF enters
+       the band earlier than the circuit's.
+     - model (its start-up figures), seq_bench, tests/test_model_fit.py, tests/test_seq_bench.py
+     - fixed
    * - 25
      - Two recorded runs named as covering had no record: ``make clock-ends`` and ``make droop`` with the
        offset forced to ±1 mV.

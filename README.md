@@ -47,6 +47,8 @@ comes from the extracted core.
 | scripts/layout_core.py, scripts/layout_png.py | the core's layout (`make layout`, KLayout with the kit's PCells) and its picture |
 | scripts/check_rules.py | LU.b and the wide-metal spacing measured on the core's layout (`make rules`, tests in tests/test_check_rules.py) |
 | benches/crossings.toml | the crossings of the ranges for `make crossings` (doc/crossings.md) |
+| signoff/fouref_cross.toml | the start-up and the loop at the passives crossings (ss MOS with bcs passives, ff MOS with wcs passives), both clock ends, 50 pF on vref |
+| doc/records/ | recorded runs outside CI, each with its command and commit |
 | doc/design_review.rst | the design review: each failing case with its severity, fix and covering test |
 | doc/ | datasheet, the model (doc/model.md), design failures, measurement definitions, bias, flow and cosim notes |
 
