@@ -7,11 +7,14 @@ vsup vs 0 dc {vdd} ac 0
 rsup vs vdd 10
 
 * hold the controls at their running state, through 1 kohm
+* Set fast_high = 1 to hold fast at vdd, as during the pre-charge (copies on `gate`, T-switch closed).
+.param fast_high = 0
 vctl ctl 0 0
+vfast fctl 0 {fast_high * vdd}
 rpd ctl pd 1k
 rdis ctl dis 1k
 rpor ctl por 1k
-rfast ctl fast 1k
+rfast fctl fast 1k
 
 * load each output with its next stage
 xload vdd vref ibias ldo_load

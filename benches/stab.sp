@@ -3,6 +3,8 @@
 .include ../spice/fouref.spice
 .include ../benches/fixture.inc
 
+* Run with fast_high = 1 (fixture.inc) for the loop during the pre-charge, when the copies' gates load `gate`.
+
 * probe the loop at gate with a voltage and a current injection (Tian's method), which breaks nothing at DC
 .param vi = 1
 .param ii = 0
@@ -24,8 +26,10 @@ let vr = v(vref)
 let idd = -i(vsup)
 let vr_mv = vr * 1000
 let idd_ua = idd * 1e6
+let fast_mv = v(fast) * 1000
 echo "op_vref_mv = $&vr_mv"
 echo "op_idd_ua = $&idd_ua"
+echo "op_fast_mv = $&fast_mv"
 let alive = (vr gt 0.45) and (vr lt 0.55) and (idd gt 3e-6)
 set live = 0
 if alive

@@ -54,8 +54,9 @@ def swap_include(text, where, fake):
     return text
 
 
-def run_bench(tmp_path, bench, fake, params, lines=()):
-    """Run benches/<bench>.sp with the fake in place of the circuit; return (figures, whole output)."""
+def run_bench(tmp_path, bench, fake, params, lines=(), tail=()):
+    """Run benches/<bench>.sp with the fake in place of the circuit; return (figures, whole output).
+    tail is written after the deck, where signoff repeats a parameter set with --at."""
     work = tmp_path / "benches"
     work.mkdir()
     init = tmp_path / "init"
@@ -76,7 +77,7 @@ def run_bench(tmp_path, bench, fake, params, lines=()):
         deck = swap_include(deck, f"{bench}.sp", fake)
     header = [f"* benches/{bench}.sp on tests/cases/{fake}"] + MODEL_LINES
     header += [f".param {k}={v!r}" for k, v in params.items()] + list(lines)
-    (work / f"{bench}.sp").write_text("\n".join(header) + "\n" + deck)
+    (work / f"{bench}.sp").write_text("\n".join(header) + "\n" + deck + "".join(f"{line}\n" for line in tail))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
     out = subprocess.run([NGSPICE, "-b", f"{bench}.sp"], cwd=work, env=env, capture_output=True, text=True)
     text = out.stdout + out.stderr
@@ -340,6 +341,18 @@ def test_stab_bilateral_matters():
     a, b = st_expected(p), st_expected(uni)
     assert abs(a["pm_deg"] - b["pm_deg"]) > 5 and abs(a["fu_khz"] / b["fu_khz"] - 1) > 0.1
     assert abs(a["dc_loop_gain_db"] - b["dc_loop_gain_db"]) > 10
+
+
+@pytest.mark.parametrize("tail,fast_mv", [((), 0.0), ((".param fast_high=1",), 1200.0)],
+                         ids=["running", "precharge"])
+def test_stab_fast_level(tmp_path, tail, fast_mv):
+    """fast sits at 0 V by default and at vdd with fast_high = 1, and the loop's figures do not move."""
+    p = dict(ST_BASE, st_p3=3e6)
+    fig, text = run_bench(tmp_path, "stab", "fake_stab.spice", p, tail=tail)
+    exp = st_expected(p)
+    assert "op_fast_mv" in fig, text[-2000:]
+    assert fig["op_fast_mv"] == pytest.approx(fast_mv, abs=1.0)
+    assert fig["pm_deg"] == pytest.approx(exp["pm_deg"], abs=1.0)
 
 
 @pytest.mark.parametrize("name,change", [("vref_low", dict(st_v0=0.3)), ("idd_low", dict(st_idd=1e-6))],
