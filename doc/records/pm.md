@@ -8,7 +8,7 @@ was 43.80 deg.
 
 ## How the figures were made
 
-Every figure comes from `signoff sim` on the extracted fouref_core, with fouref_bias and
+Unless a section says otherwise, every figure comes from `signoff sim` on the extracted fouref_core, with fouref_bias and
 fouref_switches from their schematics. "Before" is commit fcc5276 with its layout rebuilt by
 `make layout`. "After" is commit aeaeca3, which adds this change, with its own `make layout`. Both trees had
 the fast_high parameter of benches/fixture.inc, whose default (0) is the circuit of fcc5276.
