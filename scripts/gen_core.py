@@ -72,6 +72,14 @@ PM_W, PM_L = 5.0, 7.5
 # R3/N, 0.5% short: the copies land low by that much and their channel charge at release makes up the
 # rest (+1 mV with 50 pF on vref, +3.4 to +4.4 mV with none, schematic, startup at tt, ss, ff)
 R3F_UNITS = N_R3 / N_COPY * (1 - 0.005)
+# T-switch from R3/N's foot rfb to vss: MTA, then MTB and MTD in series, all on `fast`. On, they add 56 ohm
+# at tt and 69 ohm at ss to R3/N (0.05 to 0.06%, as the single 20 um pair did). Off, an lv NMOS at ff,
+# 100 C leaks ~8 nA/um as one 20 um finger but ~3 nA/um in 1 um fingers, and the stack halves it again:
+# 40 nA from vdd where one 20 um MTB with tm at vdd drew 162 nA. MTA keeps its 20 um of drain on rfb,
+# because its junction leakage (~10 pA at ff, 100 C) flows through Rf and sets VREF there.
+TA_W, TA_NG = 20.0, 10
+TB_W, TB_NG = 62.0, 62   # 31 drain strips: with an even count the drain pin landed between two strips (M2.b)
+TC_W = 0.5          # tm's follower: supplies only the stack's leakage
 GS_W = 0.5          # the copies' gate switches: minimum, only leakage and gate charge flow through them
 SW_W, SW_L = 1.0, 0.5   # supply switches: small, so that off at ff, 100 C one leaks < 1 nA (into vraw,
                         # 0.4 mV through R3); their on-drop is matched by a twin in every branch
@@ -81,11 +89,12 @@ N_DEG = 14           # source degeneration of M8, M9, M10 and the copies: 14 rpp
                      # match as the resistors do. Headroom at 1.08 V, ss, 0 C: VSD(M8) = 1.08 - 0.15 - 0.62 ~ 0.3 V
 
 
-def mos(name, d, g, s, b, kind, w, l):
+def mos(name, d, g, s, b, kind, w, l, ng=1):
     """One MOS line with junction areas for 0.29 um of diffusion beside the gate."""
     a = w * 0.29
     p = 2 * (w + 0.29)
-    return (f"X{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u "
+    fingers = f" ng={ng}" if ng > 1 else ""
+    return (f"X{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u{fingers} "
             f"as={a:.4g}p ad={a:.4g}p ps={p:.4g}u pd={p:.4g}u")
 
 
@@ -138,14 +147,16 @@ def mirror():
     n_full = int(R3F_UNITS)
     part = R3F_UNITS - n_full
     w(f"* R3/N: {R3F_UNITS:g} units from vref to rfb ({n_full} units and a {part:g} unit), then a T-switch to")
-    w("* vss; the T-switch's middle node goes to vdd when off, so the device on rfb sees VGS = -0.5 V")
+    w("* vss; its middle node tm follows fastb less a threshold when off (0.8 to 1 V), so MTA on rfb sees")
+    w("* VGS = -0.5 V while neither the stack nor the follower holds the whole rail")
     rstring("R3F", n_full, "vref", "rfb0", lines)
     lines.append(f"XR3F_part rfb0 rfb vss rppd w={RU_W}u l={RU_L * part:.3g}u b=0")
     out.extend(lines)
-    w("* T-switch: TA and TB wide and short (on-resistance ~ 30 ohm each against R3/N ~ 220 kohm)")
-    w(mos("MTA", "rfb", "fast", "tm", "vss", "nmos", 20.0, 0.13))
-    w(mos("MTB", "tm", "fast", "vss", "vss", "nmos", 20.0, 0.13))
-    w(mos("MTC", "tm", "fast", "vdd", "vdd", "pmos", 1.0, 0.13))
+    w("* T-switch: MTA on rfb, the stack MTB and MTD in 1 um fingers, the follower MTC (see TA_W in the script)")
+    w(mos("MTA", "rfb", "fast", "tm", "vss", "nmos", TA_W, 0.13, TA_NG))
+    w(mos("MTB", "tm", "fast", "tb", "vss", "nmos", TB_W, 0.13, TB_NG))
+    w(mos("MTD", "tb", "fast", "vss", "vss", "nmos", TB_W, 0.13, TB_NG))
+    w(mos("MTC", "vdd", "fastb", "tm", "vss", "nmos", TC_W, 0.13))
     w(".ends fouref_mirror")
     return "\n".join(out) + "\n"
 

@@ -583,7 +583,8 @@ def opamp_blocks():
 
 def mirror_block():
     """M8, M9, M10 and the pre-charge copies in one row (MC1 M8 M10 M9 MC2 for two copies), the
-    supply, source and gate switches, the fast inverter and the T-switch (spice/fouref_mirror.spice)."""
+    supply, source and gate switches, the fast inverter and the T-switch with its follower
+    (spice/fouref_mirror.spice)."""
     mr = devices("spice/fouref_mirror.spice")
     m = Block("mirror")
     copies = list(range(1, core.N_COPY + 1))
@@ -594,8 +595,9 @@ def mirror_block():
     for k in copies:
         nmos += [mos_size(mr, f"XMG{k}N", (f"g{k}", "fast", "gate")),
                  mos_size(mr, f"XMG{k}T", (f"g{k}", "fastb", f"s{k}"))]
-    nmos += [mos_size(mr, "XMIF_N", ("fastb", "fast", "vss")), mos_size(mr, "XMTA", ("rfb", "fast", "tm")),
-             mos_size(mr, "XMTB", ("tm", "fast", "vss"))]
+    nmos += [mos_size(mr, "XMIF_N", ("fastb", "fast", "vss")), mos_size(mr, "XMTC", ("vdd", "fastb", "tm")),
+             mos_size(mr, "XMTA", ("rfb", "fast", "tm")), mos_size(mr, "XMTB", ("tm", "fast", "tb")),
+             mos_size(mr, "XMTD", ("tb", "fast", "vss"))]
     x = mos_row(m, 0.0, nmos)
 
     # copies on either side of M8 M10 M9, each in its own well on its source switch's node
@@ -610,7 +612,7 @@ def mirror_block():
     pmos = [mos_size(mr, f"XMW{k}", (f"w{k}", "vss", "vdd")) for k in (8, 9, 10)]
     pmos += [mos_size(mr, f"XMS{k}P", (f"s{k}", "fastb", "vdd")) for k in copies]
     pmos += [mos_size(mr, f"XMG{k}P", (f"g{k}", "fastb", "gate")) for k in copies]
-    pmos += [mos_size(mr, "XMIF_P", ("fastb", "fast", "vdd")), mos_size(mr, "XMTC", ("tm", "fast", "vdd"))]
+    pmos += [mos_size(mr, "XMIF_P", ("fastb", "fast", "vdd"))]
     mos_row(m, x, pmos, well="vdd")
     return m
 
@@ -672,7 +674,7 @@ def cap_block():
 # and the mirror's gate each sit between quiet nets (static supplies of the degeneration strings,
 # vss, the idle copies' sources), not beside one another
 NETS = ["vdd", "pbias", "w8", "tail", "w9", "d1", "w10", "x1", "sm8", "oa", "sm9", "cz", "sm10", "inm",
-        "q2", "inp", "vss", "a", "c1", "b", "c2", "c3", "c4", "gate", "s1", "g1", "s3", "g3", "fast", "s2", "g2", "s4", "g4", "fastb", "tm", "rfb",
+        "q2", "inp", "vss", "a", "c1", "b", "c2", "c3", "c4", "gate", "s1", "g1", "s3", "g3", "fast", "s2", "g2", "s4", "g4", "fastb", "tm", "tb", "rfb",
         "vraw", "vref"]
 PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "d1", "a", "b", "pbias", "fast"]
 GAP = 4.0
