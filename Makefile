@@ -15,7 +15,8 @@
 #                   to +1 mV and -1 mV, tt ss ff
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
 #   make clock-ends outside CI: start-up and ready_early with the clock at 0.8 and 1.2 MHz, tt ss ff
-#   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
+#   make sigma-parts    outside CI: VREF's sigma from the op bench and its split by source, three fixed seeds
+#                   of 30 samples at tt on the schematic (the datasheet's table)
 #   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
 #                   corner's fit (scripts/model_records.py: VREF at 1 C steps, PSRR per decade, start-up)
 #   make clean      removes what these rules built
@@ -111,11 +112,17 @@ clock-ends: all
 	@for f in 0.8meg 1.2meg; do \
 		$(SIM) startup --corner tt,ss,ff --at fclk=$$f -j 2 --out $(RUNS)/clock_$$f | tee $(RUNS)/clock_$$f.log; done
 
+# Seed set 1 is the default one, the sigma row's own 30 samples.
+SIGMA_SEEDS := 1 2 3
 sigma-parts: all
 	@mkdir -p $(RUNS)
-	signoff sim benches/sigma_parts.toml sigma_parts --corner tt --schematic --samples 30 -j 3 \
-		--out $(RUNS)/sigma_parts | tee $(RUNS)/sigma_parts.log
-	$(PYTHON) scripts/sigma_table.py $(RUNS)/sigma_parts/spec/sigma_parts | tee $(RUNS)/sigma_table.md
+	@for s in $(SIGMA_SEEDS); do seed=$$([ $$s = 1 ] || echo "--seed $$s"); \
+		$(SIM) op --corner tt --schematic --samples 30 $$seed -j 2 --out $(RUNS)/sigma_seed$$s \
+			| tee $(RUNS)/sigma_seed$$s.log; \
+		signoff sim benches/sigma_parts.toml sigma_parts --corner tt --schematic --samples 30 $$seed -j 2 \
+			--out $(RUNS)/sigma_parts_seed$$s | tee $(RUNS)/sigma_parts_seed$$s.log; done
+	$(PYTHON) scripts/sigma_table.py $(foreach s,$(SIGMA_SEEDS),$(RUNS)/sigma_parts_seed$(s)/spec/sigma_parts) \
+		--op $(foreach s,$(SIGMA_SEEDS),$(RUNS)/sigma_seed$(s)/spec/op) | tee $(RUNS)/sigma_table.md
 
 model-records: all
 	@mkdir -p $(RUNS)

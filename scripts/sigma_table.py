@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sigma breakdown table from a sigma_parts run"""
+"""Sigma breakdown table from sigma_parts runs"""
 import argparse
 import math
 import pathlib
@@ -8,6 +8,7 @@ import statistics
 import sys
 
 LINE = re.compile(r"^vref_(\w+)_mv = (\S+)$")
+OP_LINE = re.compile(r"^vref_mv = (\S+)$", re.M)
 MIN_SAMPLES = 10
 
 
@@ -34,31 +35,59 @@ def read_sample(path):
     return values
 
 
-def breakdown(folder):
-    """(samples used, samples found, {group: sigma}, rss of the groups) over the complete samples."""
-    logs = sorted(folder.glob("*_sample_*/command.log"))
-    if not logs:
-        raise TableError(f"{folder}: no sample folders with a command.log")
+def breakdown(folders):
+    """(samples used, samples found, {group: sigma}, rss of the groups) over the complete samples of
+    every folder; each folder must hold samples."""
+    logs = []
+    for folder in folders:
+        found = sorted(folder.glob("*_sample_*/command.log"))
+        if not found:
+            raise TableError(f"{folder}: no sample folders with a command.log")
+        logs += found
     samples = [read_sample(p) for p in logs]
     groups = sorted({g for s in samples for g in s})
     if "all" not in groups:
-        raise TableError(f"{folder}: no sample prints vref_all_mv")
+        raise TableError(f"{', '.join(map(str, folders))}: no sample prints vref_all_mv")
     complete = [s for s in samples if all(g in s for g in groups)]
     if len(complete) < MIN_SAMPLES:
-        raise TableError(f"{folder}: {len(complete)} complete samples, fewer than {MIN_SAMPLES}")
+        raise TableError(f"{len(complete)} complete samples, fewer than {MIN_SAMPLES}")
     sigma = {g: statistics.stdev(s[g] for s in complete) for g in groups}
     rss = math.sqrt(sum(v * v for g, v in sigma.items() if g != "all"))
     return len(complete), len(samples), sigma, rss
 
 
+def op_values(folder):
+    """VREF in mV of every sample of an op bench folder; a sample without its figure fails."""
+    logs = sorted(folder.glob("*_sample_*/run.log"))
+    if not logs:
+        raise TableError(f"{folder}: no sample folders with a run.log")
+    values = []
+    for path in logs:
+        match = OP_LINE.search(path.read_text())
+        if not match:
+            raise TableError(f"{path}: no vref_mv line")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise TableError(f"{path}: not a number: {match.group(1)!r}")
+        if not math.isfinite(value):
+            raise TableError(f"{path}: not finite")
+        values.append(value)
+    if len(values) < MIN_SAMPLES:
+        raise TableError(f"{folder}: {len(values)} samples, fewer than {MIN_SAMPLES}")
+    return values
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Sigma breakdown table from a sigma_parts run folder")
-    ap.add_argument("folder", help="the bench's folder, e.g. build/runs/sigma_parts/spec/sigma_parts")
+    ap = argparse.ArgumentParser(description="Sigma breakdown table from sigma_parts run folders")
+    ap.add_argument("folders", nargs="+", help="the bench's folders, e.g. build/runs/sigma_parts/spec/sigma_parts")
+    ap.add_argument("--op", nargs="+", default=[], help="op bench folders of the same draws, e.g. build/runs/sigma/spec/op")
     args = ap.parse_args(argv)
-    folder = pathlib.Path(args.folder)
-    print(f"sigma_table.py: reading {folder}", file=sys.stderr)
+    folders = [pathlib.Path(f) for f in args.folders]
+    print(f"sigma_table.py: reading {', '.join(map(str, folders))}", file=sys.stderr)
     try:
-        used, found, sigma, rss = breakdown(folder)
+        used, found, sigma, rss = breakdown(folders)
+        op = {f: op_values(pathlib.Path(f)) for f in args.op}
     except (TableError, OSError) as exc:
         print(f"sigma_table.py: error: {exc}", file=sys.stderr)
         return 1
@@ -71,6 +100,21 @@ def main(argv=None):
         print(f"| {group} | {sigma[group]:.2f} | {100 * sigma[group] ** 2 / rss ** 2:.0f}% |")
     print(f"| root sum of squares | {rss:.2f} | |")
     print(f"| all sources together | {sigma['all']:.2f} | |")
+    if not op:
+        return 0
+
+    # give the op bench's sigma of each folder and of all together
+    pooled = [v for values in op.values() for v in values]
+    total = statistics.stdev(pooled)
+    print()
+    print("| op bench | samples | sigma (mV) |")
+    print("|---|---|---|")
+    for folder, values in op.items():
+        print(f"| {folder} | {len(values)} | {statistics.stdev(values):.2f} |")
+    print(f"| all | {len(pooled)} | {total:.2f} |")
+    print()
+    print(f"root sum of squares {rss:.2f} mV against {total:.2f} mV from {len(pooled)} op bench samples "
+          f"({100 * (rss / total - 1):+.0f}%)")
     return 0
 
 

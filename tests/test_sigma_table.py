@@ -90,3 +90,75 @@ def test_missing_folder_fails(tmp_path):
     result = run(tmp_path / "none")
     assert result.returncode == 1
     assert "no sample folders" in result.stderr
+
+
+def make_op(folder, values, first=1):
+    """An op bench folder: one sample folder a value, each run.log with the bench's vref_mv line."""
+    for i, v in enumerate(values):
+        d = folder / f"tt_sample_{first + i}"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(f"vref_mv = {v}\nvref_pin_mv = {v + 2}\nready_ok = 1\n")
+    (folder / "tt").mkdir()
+    (folder / "tt" / "run.log").write_text("vref_mv = 999\n")   # nominal run, not a sample
+    return folder
+
+
+def op_rows(result):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    start = lines.index("| op bench | samples | sigma (mV) |")
+    out = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        out[cells[0]] = (int(cells[1]), float(cells[2]))
+    return out, lines[-1]
+
+
+def test_op_folders_each_and_pooled(tmp_path):
+    parts = make_run(tmp_path / "parts", {"all": [500 + 2 * s for s in SIGN], "npn": [500 + 2 * s for s in SIGN]})
+    one = make_op(tmp_path / "one", [500 + s for s in SIGN])
+    two = make_op(tmp_path / "two", [506 + 3 * s for s in SIGN], first=20001)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(parts), "--op", str(one), str(two)],
+                            capture_output=True, text=True)
+    got, last = op_rows(result)
+    assert got[str(one)] == (12, pytest.approx(1 * S_KNOWN, abs=0.01))
+    assert got[str(two)] == (12, pytest.approx(3 * S_KNOWN, abs=0.01))
+    pooled = [500 + s for s in SIGN] + [506 + 3 * s for s in SIGN]
+    mean = sum(pooled) / 24
+    expected = math.sqrt(sum((v - mean) ** 2 for v in pooled) / 23)
+    assert got["all"] == (24, pytest.approx(expected, abs=0.01))
+    assert f"against {expected:.2f} mV from 24 op bench samples" in last
+
+
+def test_parts_folders_are_pooled(tmp_path):
+    a = make_run(tmp_path / "a", {"all": [500 + s for s in SIGN], "npn": [500 + s for s in SIGN]})
+    b = make_run(tmp_path / "b", {"all": [500 + s for s in SIGN], "npn": [500 + 4 * s for s in SIGN]})
+    result = subprocess.run([sys.executable, str(SCRIPT), str(a), str(b)], capture_output=True, text=True)
+    assert rows(result)["npn"] == pytest.approx(math.sqrt((12 + 16 * 12) / 23), abs=0.01)
+    assert "24 of 24 samples complete" in result.stderr
+
+
+def test_empty_parts_folder_among_others_fails(tmp_path):
+    a = make_run(tmp_path / "a", {"all": [500 + s for s in SIGN], "npn": [500 + s for s in SIGN]})
+    (tmp_path / "b").mkdir()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(a), str(tmp_path / "b")], capture_output=True, text=True)
+    assert result.returncode == 1 and "no sample folders" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [("ready_ok = 1\n", "no vref_mv"), ("vref_mv = nan\n", "not finite"),
+                                           ("vref_mv = 5x0\n", "not a number")])
+def test_op_sample_without_figure_fails(tmp_path, text, message):
+    parts = make_run(tmp_path / "parts", {"all": [500 + s for s in SIGN], "npn": [500 + s for s in SIGN]})
+    op = make_op(tmp_path / "op", [500 + s for s in SIGN])
+    (op / "tt_sample_4" / "run.log").write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(parts), "--op", str(op)], capture_output=True, text=True)
+    assert result.returncode == 1 and message in result.stderr
+
+
+def test_op_folder_without_samples_fails(tmp_path):
+    parts = make_run(tmp_path / "parts", {"all": [500 + s for s in SIGN], "npn": [500 + s for s in SIGN]})
+    result = subprocess.run([sys.executable, str(SCRIPT), str(parts), "--op", str(tmp_path / "none")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "no sample folders" in result.stderr
