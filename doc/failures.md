@@ -415,3 +415,10 @@
   and deletes it after loading. signoff builds its fault copies side by side, so one build deleted the
   file that the other was loading.
 - Fix: the layout rule gives each build its own TMPDIR (build/tmp), which the library honours.
+
+## fouref_mirror: the T-switch's stack failed M2.b with an even number of fingers
+- Seen: `signoff run signoff/fouref_core.toml --only drc,lvs` after MTB and MTD were made 60 fingers of
+  1 um each. M2.b (Metal2 space or notch, 0.21 um) failed at four places in the mirror's NMOS row.
+- Cause: the layout script puts a device's drain pin halfway along its drain bar. With 30 drain strips
+  the middle falls between two strips, and the pin's 0.4 um pad left a 0.17 um notch to each of them.
+- Fix: 62 fingers (31 drain strips), so the pin lands on a strip. DRC and LVS pass.
