@@ -53,12 +53,12 @@ The operating current is the circuit's own branches. The T-switch's share is its
 ## The change
 
 The T-switch is now MTA on rfb, then a stack of MTB and MTD to vss, all gated by fast, and the follower
-MTC (an NMOS from vdd with its gate on fastb) holds tm at about 1.0 V at ff and 0.8 V at ss while fast is
-low. MTB and MTD are drawn as 1 um fingers, because the kit's lv NMOS leaks less than half as much per
-micrometre in narrow fingers, and the stack halves the rest. No device sees the whole rail, and MTA still
-sees VGS = -0.5 V, so its channel carries 0.1 pA into rfb in operation (0.3 pA before). MTA keeps its
-20 um of drain on rfb, so the junction leakage into rfb is unchanged. scripts/gen_core.py gives the sizes
-and the on-resistance.
+MTC (an NMOS from vdd with its gate on fastb) holds tm about a threshold below vdd while fast is low. MTB
+and MTD are drawn as 1 um fingers, because the kit's lv NMOS leaks less per micrometre in narrow fingers,
+and the stack cuts the rest. They carry 39.6 nA at ff in power-down. No device sees the whole rail, and
+MTA still has its gate 0.5 V below rfb, so its channel carries 0.1 pA into rfb in operation (0.3 pA
+before). MTA keeps its 20 um of drain on rfb, so the junction leakage into rfb is unchanged.
+scripts/gen_core.py gives the sizes and the on-resistance.
 
 The T-switch is still the second largest draw in power-down. The largest is now S1 with the op-amp's M6
 behind it, and S5 with the MB2 units is third.
