@@ -14,7 +14,8 @@
 #   make droop      outside CI: design review finding 5, the droop bench with the op-amp's offset forced
 #                   to +1 mV and -1 mV, tt ss ff, on the schematic (the offset is forced on a device by name)
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
-#   make sigma-parts    outside CI: VREF's mismatch split by source, 30 samples at tt (the datasheet's table)
+#   make sigma-parts    outside CI: VREF's sigma from the op bench and its split by source, three fixed seeds
+#                   of 30 samples at tt on the schematic (the datasheet's table)
 #   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
 #                   corner's fit (scripts/model_records.py: VREF at 1 C steps, PSRR per decade, start-up)
 #   make clean      removes what these rules built
@@ -109,11 +110,17 @@ crossings: all
 	$(call cross,--corner ss_bcs,ss_bcs)
 	$(call cross,--corner ff_wcs,ff_wcs)
 
+# Seed set 1 is the default one, the sigma row's own 30 samples.
+SIGMA_SEEDS := 1 2 3
 sigma-parts: all
 	@mkdir -p $(RUNS)
-	signoff sim benches/sigma_parts.toml sigma_parts --corner tt --schematic --samples 30 -j 3 \
-		--out $(RUNS)/sigma_parts | tee $(RUNS)/sigma_parts.log
-	$(PYTHON) scripts/sigma_table.py $(RUNS)/sigma_parts/spec/sigma_parts | tee $(RUNS)/sigma_table.md
+	@for s in $(SIGMA_SEEDS); do seed=$$([ $$s = 1 ] || echo "--seed $$s"); \
+		$(SIM) op --corner tt --schematic --samples 30 $$seed -j 2 --out $(RUNS)/sigma_seed$$s \
+			| tee $(RUNS)/sigma_seed$$s.log; \
+		signoff sim benches/sigma_parts.toml sigma_parts --corner tt --schematic --samples 30 $$seed -j 2 \
+			--out $(RUNS)/sigma_parts_seed$$s | tee $(RUNS)/sigma_parts_seed$$s.log; done
+	$(PYTHON) scripts/sigma_table.py $(foreach s,$(SIGMA_SEEDS),$(RUNS)/sigma_parts_seed$(s)/spec/sigma_parts) \
+		--op $(foreach s,$(SIGMA_SEEDS),$(RUNS)/sigma_seed$(s)/spec/op) | tee $(RUNS)/sigma_table.md
 
 model-records: all
 	@mkdir -p $(RUNS)

@@ -323,9 +323,13 @@ Review of the drawn core
      - The loop has no phase margin left at the fast, cold end: 45.54 deg at ff, 1.32 V, 0 C, and 45.46
        to 45.99 deg over 8 mismatch samples. The stab bench never ran with the pre-charge on.
      - medium
-     - @@
-     - pm_ends, pm_fast, pm_cross
-     - @@
+     - The nulling resistor grew from 8 to 40 rppd units (about 395 kohm), which puts the left-half-plane
+       zero near 330 kHz, about five times the unity-gain frequency. Cc and the stages' currents are
+       unchanged, so the unity gain stays at 53 to 88 kHz. More second-stage current gave only 46.6 deg,
+       and a larger Cc cost bandwidth (doc/records/pm.md). The least margin is 55.07 deg, at ff, 0 C
+       with fast held high, and 54.85 to 55.25 deg over 8 mismatch samples there (stab, extracted).
+     - pm_ends (0 and 100 C), pm_fast (fast held high), pm_cross (signoff/fouref_cross.toml), pm
+     - fixed
    * - 24
      - The model's start-up was typed by hand and did not act like the circuit, so the sequencer's bench
        judged ready against a model that could not miss.
