@@ -81,8 +81,9 @@ TA_W, TA_NG = 20.0, 10
 TB_W, TB_NG = 62.0, 62   # 31 drain strips: with an even count the drain pin landed between two strips (M2.b)
 TC_W = 0.5          # tm's follower: supplies only the stack's leakage
 GS_W = 0.5          # the copies' gate switches: minimum, only leakage and gate charge flow through them
-SW_W, SW_L = 1.0, 0.5   # supply switches: small, so that off at ff, 100 C one leaks < 1 nA (into vraw,
-                        # 0.4 mV through R3); their on-drop is matched by a twin in every branch
+SW_W, SW_L = 1.0, 2.0   # supply switches: narrow and long, because the four idle ones leak from vdd into
+                        # vraw (at ff, 100 C +0.97 mV of VREF at L = 0.5u, +0.25 mV at 2u, schematic .op);
+                        # their on-drop (~30 mV) is matched by a twin in every branch
 N_DEG = 14           # source degeneration of M8, M9, M10 and the copies: 14 rppd units ~ 139 kohm, I Rs ~
                      # 0.15 V. It lowers the mirror's transconductance by 1 + gm Rs ~ 2.4, so the supply ripple
                      # that reaches vraw above the loop's unity gain falls by ~8 dB, and the branch currents

@@ -210,6 +210,17 @@ def collision(stubs):
                 break
             if (net2 != net or x2 - x > 0.001) and lo2 < hi + 0.5 and lo < hi2 + 0.5:
                 return f"stubs of {net} ({cell}) and {net2} ({cell2}) collide at x = {x:.2f}"
+
+    # check pads on a net's track from both rows
+    # A Metal3 stub from below and a Metal5 stub from above land their via pads on the same Metal4 track,
+    # and two pads of one net that overlap in part leave a notch (M4.b).
+    by_x = sorted((x, net, cell) for _, x, _, _, net, cell in stubs)
+    for i, (x, net, cell) in enumerate(by_x):
+        for x2, net2, cell2 in by_x[i + 1:]:
+            if x2 - x >= 0.62:
+                break
+            if net2 == net and x2 - x > 0.001:
+                return f"pads of {net} ({cell} and {cell2}) overlap in part at x = {x:.2f}"
     return None
 
 
