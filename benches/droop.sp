@@ -5,7 +5,7 @@
 .param ripple = 0
 .param trip = 1
 .param droop = 0.1
-.param tdroop = 95u
+.param tdroop = 175u
 .param enoff = 1
 .param enon = 2
 .param fclk = 1meg

@@ -1,13 +1,13 @@
 * reenable: VREF after en is toggled
 
-* set a 10 us ramp and lower en from 100 us to 200 us, after the first start
+* set a 10 us ramp and lower en from 175 us to 275 us, after the first start
 .param tramp = 10u
 .param ripple = 0
 .param trip = 1
 .param droop = 0
 .param tdroop = 1
-.param enoff = 100u
-.param enon = 200u
+.param enoff = 175u
+.param enon = 275u
 .param fclk = 1meg
 .param cload = 0
 

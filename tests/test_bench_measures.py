@@ -393,7 +393,7 @@ def test_op_ready_late(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------------
-# droop: the largest deviation of VREF from its value at the droop's start (95 us) over the next 300 us
+# droop: the largest deviation of VREF from its value at the droop's start (175 us) over the next 300 us
 
 DROOP_BASE = dict(dr_v0=0.5, dr_g1=0.0, dr_g2=0.0, dr_td=50e-6, dr_bump=0.0, dr_vraw=0.5, dr_i0=4e-6,
                   dr_tready=80e-6)
@@ -425,7 +425,7 @@ def test_droop_window(tmp_path):
 
 
 @pytest.mark.parametrize("name, change", [
-    ("ready_late", dict(dr_tready=100e-6)),  # ready rises after the droop's start
+    ("ready_late", dict(dr_tready=200e-6)),  # ready rises after the droop's start
     ("vraw_dead", dict(dr_vraw=0.01)),       # the core is off at the end
     ("supply_low", dict(dr_i0=1e-6)),        # under 3 uA at the end
 ])
