@@ -84,8 +84,8 @@ Review of the plan
      - POR fires 0 to 8 us after the kick, while the PTAT generator can take up to 50 us, and a
        kicked second stage defeats POR's pull.
      - high
-     - The sequencer holds a BIAS phase of 16 cycles between dis and por. The kick ends 0.3 to 2.1 us
-       after pd falls (doc/bias.md).
+     - The sequencer holds a BIAS phase between dis and por, 32 cycles since the drawn core's review
+       (finding 21). The kick ends 0.3 to 2.1 us after pd falls (doc/bias.md).
      - bias_startup, startup at ss
      - fixed
    * - 7
@@ -135,7 +135,7 @@ Second review of the plan
      - high
      - The copies are switched at their sources, not at their gates. Switched that way, the release
        put +3 mV (about 75 fC) on Cf (startup at tt, schematic). Gate switches now hold an idle
-       copy off, and R3/N is exactly R3/2.
+       copy off. With four copies R3/4 is 0.5% short for their release step (finding 28).
      - startup (vref_release_mv), ready_early
      - fixed (finding 14)
    * - 2
@@ -361,9 +361,14 @@ Review of the drawn core
      - The power-down and hot supply current was not understood: 332 nA with en low at ff, 1.32 V,
        100 C. The T-switch's middle node sat at vdd outside FAST, so MTB held the whole rail.
      - medium
-     - @@
-     - idd_pd, doc/records/idd.md
-     - @@
+     - The idd bench splits both currents by device (scripts/idd_split.py, doc/records/idd.md). The
+       T-switch is now MTA, then a stack of MTB and MTD, with tm held a threshold below vdd by the
+       follower MTC, so no device sees the whole rail. Power-down at ff fell from 307 to 180 nA (idd,
+       schematic), and the operating current from 7.96 to 7.84 uA. The largest leak left is S1 with
+       the op-amp's M6 behind it (62 nA). The four idle copies' supply switches leaked 0.97 mV of VREF
+       into vraw at ff, 100 C, and are now 1u x 2u (0.25 mV, schematic .op).
+     - idd_pd (at most 250 nA, every corner), doc/records/idd.md
+     - fixed
    * - 28
      - With mismatch, ready rises before VREF is within 1%. At ff, 1.32 V, 100 C, 1 ms ramp, 1.2 MHz, one
        of 8 samples has ready_early = 1. VREF at the release spreads by 2.46 mV (sigma) against a margin

@@ -253,19 +253,20 @@ doc/measurements.md defines each figure.
 | bench | what it runs | figures |
 |---|---|---|
 | op | whole circuit with the sequencer, 10 us ramp, 30 mV 1 MHz square ripple from 120 us, averages over 180 to 240 us (VREF's DC value at vraw, the filter's input) | vref_mv, vref_pin_mv, ibias_na, idd_ua, ready_ok |
-| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail; the final value from vraw | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
-| droop | a 100 mV, 20 us rail droop with 1 us edges at 95 us, after ready, and 300 us after it | droop_mv, droop_up_mv, droop_down_mv, vref_pre_mv, vraw_end_mv |
-| reenable | en low from 100 us to 200 us after the first start, and 250 us after it rises again | settle_us, ready_us, ready_early, vref_final_mv |
+| startup | start from 0 V with a ramp of tramp (10 us and 1 ms), 300 us past the final rail, the clock at fclk and cload on vref; the final value from vraw | settle_us, ready_us, ready_early, vref_final_mv, vref_release_mv, t_release_us |
+| droop | a 100 mV, 20 us rail droop with 1 us edges at 175 us, after ready, and 300 us after it | droop_mv, droop_up_mv, droop_down_mv, vref_pre_mv, vraw_end_mv |
+| reenable | en low from 175 us to 275 us after the first start, and 250 us after it rises again | settle_us, ready_us, ready_early, vref_final_mv |
 | coldstart | whole analog circuit without the sequencer, por and fast held at 0, values at 150 us, and vraw's dips below 450 mV once it has reached it | alive, vraw_mv, vref_mv, idd_ua, dips |
 | bias_start | fouref_bias alone, 10 us ramp, dis falls at 13 us and pd at 15 us through kit inverter pairs | settle_us, ibias_na, idd_ua, iown_na |
 | tc | .dc from the corner's temperature (on the 5 C grid) up to 100 C and down to 0 C in 5 C steps | tc_ppm, vref_min_mv, vref_max_mv, idd_min_ua |
 | psrr | .ac of 1 V on the rail's source, 10 Hz to 10 MHz | psrr_db, psrr_1k_db, psrr_100k_db, psrr_5meg_db |
 | noise | .noise of vref, 1 Hz to 100 kHz, split by kit cell (scripts/noise_share.py) | vn_uv, vn_res_uv, vn_rppd_uv, vn_rhigh_uv, vn_nmos_uv, vn_pmos_uv, vn_npn_uv, vn_other_uv |
-| stab | loop gain at `gate` by a voltage and a current injection, 10 Hz to 100 MHz | pm_deg, fu_khz, gm_db, dc_loop_gain_db |
+| stab | loop gain at `gate` by a voltage and a current injection, 10 Hz to 100 MHz, fast low or held high (fast_high) | pm_deg, fu_khz, gm_db, dc_loop_gain_db, op_fast_mv |
+| idd | two operating points of fouref without its sequencer, in operation and in power-down, with each MOS device's channel current (scripts/idd_split.py, doc/records/idd.md) | idd_run_ua, idd_pd_na |
 | seq_cosim | the sequencer with its output buffers alone, 10 us ramp, 1 MHz clock | t_dis_us, t_pd_fall_us, t_por_us, t_fast_us, t_ready_us, order_ok |
 | core_op | .op of fouref with the configuration's fouref_core (extracted in signoff/fouref_core.toml) and the other blocks' schematics, on the linear benches' fixture | vref_mv, core_idd_ua |
 | sigma_parts | .op with the mismatch of one group of devices at a time (scripts/sigma_parts.py) | vref_GROUP_mv |
-| model | command (scripts/model_bench.py): the npn arrays, the resistor units, the op-amp with the mirror, bias and switches, then the whole circuit over 0 to 100 C and .ac of the rail; the model's fit and run (doc/model.md) | err_mv, vbe_fit_uv, vos_uv, mirror_out, bleed_na, filter_hz, psrr_fit_db, psrr_model_db, psrr_core_db |
+| model | command (scripts/model_bench.py): the npn arrays, the resistor units, the op-amp with the mirror, bias and switches, then the whole circuit over 0 to 100 C, .ac of the rail and a start-up from a 10 us ramp; the model's fit and run (doc/model.md) | err_mv, vbe_fit_uv, vos_uv, mirror_out, bleed_na, filter_hz, psrr_fit_db, psrr_model_db, psrr_core_db, tau_por_us, por_level, tau_core_us, tau_fast_us, pre_err_pct, release_mv |
 | seq | command (scripts/seq_bench.py): the sequencer's self-checking bench around the model and its reset test, in Icarus | failures, unknown_outputs |
 | flow | command (scripts/flow.sh): the sequencer through the kit's stock OpenROAD flow (doc/flow.md) | violations, setup_slack_ns, hold_slack_ns |
 
@@ -273,10 +274,11 @@ The transient benches (op, startup, droop, reenable) include benches/startup.inc
 include benches/transient.inc, their shared solver settings. It ramps the rail from
 0 V at 1 us over tramp through 10 ohm and adds the ripple and the droop that the bench asks for. en (the
 chip's power-good) rises with a 20 ns edge through 1 kohm when the rail passes 1.0 V. clk runs at fclk
-(1 MHz unless a recorded run takes 0.8 or 1.2 MHz) with 5 ns edges through 1 kohm. Each output carries its
-next stage, and ready carries 20 fF. CS starts charged to the final rail, as after a short supply dip, so
+(1 MHz, or 0.8 and 1.2 MHz in the rows at the clock's ends) with 5 ns edges through 1 kohm. Each output
+carries its next stage, ready carries 20 fF, and vref carries cload (0, or 50 pF in the rows at the
+clock's ends). CS starts charged to the final rail, as after a short supply dip, so
 the sequence must discharge it for its kick to act. A bench sets tramp, ripple, trip, droop, tdroop,
-enoff, enon and fclk before it includes the file.
+enoff, enon, fclk and cload before it includes the file.
 
 The linear benches (tc, psrr, noise, stab) include benches/fixture.inc. It feeds the rail through 10 ohm,
 holds pd, dis, por and fast at 0 through 1 kohm, and loads each output with its next stage. Each of these

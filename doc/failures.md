@@ -496,3 +496,12 @@
 - Cause: the layout script puts a device's drain pin halfway along its drain bar. With 30 drain strips
   the middle falls between two strips, and the pin's 0.4 um pad left a 0.17 um notch to each of them.
 - Fix: 62 fingers (31 drain strips), so the pin lands on a strip. DRC and LVS pass.
+
+## fouref_mirror: four idle copies leaked into vraw at 100 C
+- Seen: tc at ff rose from 16.0 to 22.7 ppm/C with four copies (signoff sim tc --corner ff, extracted),
+  and the model bench found vraw 1.2 mV below its final value while fast was high at ff.
+- Cause: an idle copy's source node is tied to vraw, and its off supply switch MSkP (1u x 0.5u) has
+  the whole rail across it. Four of them put about 2 nA into vraw at ff, 100 C, +0.97 mV of VREF (.op
+  at ff with and without the switches, schematic).
+- Fix: the supply switches and their twins are 1u x 2u, which leaves +0.25 mV. The matched on-drop
+  grows to about 30 mV in every branch, and VREF at ss, 1.08 V, 0 C moved by 7 uV.

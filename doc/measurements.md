@@ -106,7 +106,7 @@ failed check adds 1 to `failures` and prints a `FAIL:` line with the scenario an
 |---|---|
 | order | the outputs step RESET, DIS, BIAS, POR, FAST, READY (codes as in the datasheet), never to another code, X or Z |
 | release | dis rises on the 3rd rising clock edge after en rises (SYNC + 1), or on the 2nd when en rises at the same instant as an edge |
-| phase lengths | DIS, BIAS, POR and FAST last 4, 16, 8 and 48 rising edges |
+| phase lengths | DIS, BIAS, POR and FAST last 4, 32, 8 and 96 rising edges |
 | stopped clock | no output moves while the clock is stopped |
 | power-down | 1 ps after en falls the outputs are RESET (pd = 1, all others 0), with or without a clock, and they leave RESET only with en high |
 | ready | while ready is high, the model's VREF stays within 1% of its final value at the same temperature and supply |
