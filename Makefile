@@ -93,11 +93,11 @@ droop: all
 		$(SIM) droop --corner $$c --schematic --samples 0 --at offset=$$o -j 1 --out $(RUNS)/droop_$${c}_$$o \
 			| tee -a $(RUNS)/droop.log | grep '^droop' || exit 1; done; done
 
-# Each block's shortest bench: op (whole circuit), tc, psrr, stab, noise (core), bias_start (PTAT
+# Each block's shortest bench: op (whole circuit), tc, psrr, stab, noise (core), idd (supply current), bias_start (PTAT
 # generator), coldstart (switches and start-up sensor), and startup (sequencer and pre-charge) at the
 # fast clock with 50 pF on vref, both ramps. The passive crossings are corners of benches/crossings.toml;
 # supply and temperature crossings are --at on a locked corner.
-CROSS_BENCHES := op tc psrr stab noise bias_start coldstart
+CROSS_BENCHES := op tc psrr stab noise bias_start coldstart idd
 CROSS_SIM := signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 -j 2
 CROSS_START := signoff sim benches/crossings.toml startup --samples 0 -j 2 --at fclk=1.2meg --at cload=50p
 cross = $(CROSS_SIM) $(1) --out $(RUNS)/cross_$(2) | tee $(RUNS)/cross_$(2).log && \

@@ -256,8 +256,8 @@ Review of the first cut
      - XCSX, about 2.4 pF of cap_cmim on the sensor's node sx, lets the sensor go only once the core
        holds. The same capacitor had once been taken back, because the slowed sensor then missed the
        collapse as POR released (records in doc/records/). That collapse is gone, because XMJ now
-       joins x1 to d1 while por is high (finding 21). The coldstart bench gave 0 dips in all 91 runs
-       of its rows at tt, ss and ff (extracted core, signoff sim coldstart). Longer RU, a clamp on x1 and
+       joins x1 to d1 while por is high (finding 21). The coldstart bench gave 0 dips in all 93 runs
+       of its rows at tt, ss and ff (extracted core, signoff sim coldstart on commit 1db4f23). Longer RU, a clamp on x1 and
        a follower that lifts x1 were tried before (doc/failures.md).
      - start_nopor (30 samples at tt), start_nopor_ends (10 samples at ss and at ff),
        start_nopor_corners, start_nopor_clean (the dips), ``make crossings``
