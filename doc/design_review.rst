@@ -78,7 +78,8 @@ Review of the plan
      - A sensor on node b pulls ``gate`` down whenever the core carries no current, in every phase
        but power-down. The 10 nA bleed into node a holds the taps' sign above the sensor's threshold.
        Without POR the start relaxes before it locks (finding 18).
-     - start_nopor, start_nopor_corners, start_nopor_ends, ``make droop`` (offset forced to ±1 mV)
+     - start_nopor, start_nopor_corners, start_nopor_ends, ``make droop`` (offset forced to ±1 mV,
+       doc/records/droop_offset.md)
      - fixed
    * - 6
      - POR fires 0 to 8 us after the kick, while the PTAT generator can take up to 50 us, and a
@@ -304,11 +305,13 @@ Review of the drawn core
        VREF at +1.0%, and the bias generator takes 19.8 us against a BIAS phase of 13.3 us.
      - high
      - XMJ joins x1 to d1 while por is high, so the op-amp takes over from balance when POR lets go
-       (doc/failures.md). BIAS lasts 32 and FAST 96 clock periods. The startup bench sets chgtol =
-       1e-13 C, with which the runs that stopped pass.
+       (doc/failures.md). BIAS lasts 32 clock periods, 26.7 us at 1.2 MHz against the bias generator's
+       19.8 us, and FAST 96. The startup bench sets chgtol = 1e-13 C, with which the runs that stopped
+       pass. At the crossings with the fast clock and 50 pF, VREF is within 1% 71 to 91 us after the
+       10 us ramp (doc/crossings.md).
      - startup_ends, ready_early_ends (every corner, 0.8 and 1.2 MHz, both ramps, 50 pF), startup_cross,
        ready_early_cross, pm_cross (signoff/fouref_cross.toml: ss_bcs and ff_wcs), ``make crossings``
-     - @@
+     - fixed
    * - 22
      - A capacitor on vref breaks the start-up, though the datasheet allowed any. At tt and 1.0 MHz,
        25 or 100 pF leave VREF outside 1% at the end of the record, because the pre-charge drives Cf and
@@ -318,7 +321,7 @@ Review of the drawn core
        The datasheet states 0 to 50 pF. benches/loads.inc takes the load as cload.
      - startup_ends, ready_early_ends and the rows of signoff/fouref_cross.toml, all at 50 pF; startup and
        ready_early at no load
-     - @@
+     - fixed
    * - 23
      - The loop has no phase margin left at the fast, cold end: 45.54 deg at ff, 1.32 V, 0 C, and 45.46
        to 45.99 deg over 8 mismatch samples. The stab bench never ran with the pre-charge on.
@@ -347,9 +350,11 @@ Review of the drawn core
        offset forced to ±1 mV.
      - low
      - The clock's ends are rows in CI now (finding 21), and ``make clock-ends`` is gone. ``make droop``
-       was rerun on the final design and recorded in doc/records/droop_offset.md.
+       runs on the schematic, because the offset is forced on a device by name, which the extracted core
+       renumbers. Its record (doc/records/droop_offset.md, commit a11cff4) gives 0.19 to 3.24 mV with
+       either offset, against the row's 5 mV.
      - startup_ends, ready_early_ends, doc/records/droop_offset.md
-     - @@
+     - fixed
    * - 26
      - The datasheet's sigma was the low end of its draws: 2.64 mV from the row's 30 samples, where
        another fixed seed gave 3.76 mV.
@@ -379,4 +384,4 @@ Review of the drawn core
        average their own mismatch. R3/4 is 0.5% short, so the landing plus the release step stays
        within -1.8 to +1.2 mV of the final value from 50 pF to no load (startup, schematic).
      - ready_early_mismatch (8 samples at ff, 1.2 MHz, 1 ms ramp, no load)
-     - @@
+     - fixed

@@ -215,7 +215,11 @@ BM inm 0 V = v(inp) - 0.05 * tanh({SERVO_GAIN / 0.05} * (-i(vam) - {pwl(i8)}))
 
 .control
 set num_threads=1
-dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
+
+* sweep down from the hot end
+* From 0 C the first operating point failed at tt with the nodeset above (gmin, source stepping and the
+* transient operating point), while from 100 C it converged at tt, ss and ff.
+dc temp {TEMPS[-1]} {TEMPS[0]} {TEMPS[0] - TEMPS[1]}
 let ia = -i(vam)
 let ib = -i(vbm)
 let ibleed = -i(vblm)
@@ -234,8 +238,9 @@ wrdata filter_{tag}.dat hf
 """
     ngspice(env, f"loop_{tag}", deck, [f"loop_{tag}.dat", f"filter_{tag}.dat"])
     names, data = fit.read_table(env["work"] / f"loop_{tag}.dat", "temp-sweep")
-    if len(data) != len(TEMPS):
-        raise BenchError(f"loop_{tag}.dat has {len(data)} temperatures, expected {len(TEMPS)}")
+    data = data[np.argsort(data[:, 0])]
+    if len(data) != len(TEMPS) or not np.allclose(data[:, 0], TEMPS):
+        raise BenchError(f"loop_{tag}.dat does not hold the {len(TEMPS)} temperatures of the sweep")
     ia = fit.column(names, data, "ia")
     worst = np.max(np.abs(ia / i8 - 1))
     if worst > 1e-3:
@@ -365,6 +370,10 @@ xload vdd vref ibias ldo_load
 * start with CS charged, as the startup bench does
 .ic v(xf.xo.xb.k)={{vdd}}
 .include {ROOT}/benches/transient.inc
+
+* loosen the charge tolerance, as the startup bench does
+* Without it the run stopped with "timestep too small" in an npn13G2 unit at ss as pd fell.
+.option chgtol=1e-13
 .tran 20n {stop:.9e} 0 0.5u uic
 
 .control

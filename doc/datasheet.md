@@ -125,11 +125,14 @@ vdd=V` on commit 7cf40b9, whose circuit is the same.
 | ff | 1.08 V | 6.67 to 7.71 uA |
 | ff | 1.32 V | 6.88 to 7.96 uA |
 
-At the corners' own temperatures the op bench gives 6.28, 5.35 and 8.02 uA (the specification's limit
-of 8 uA holds at tt). In power-down (en low) the circuit draws 9.7 nA at tt, 2.1 nA at ss and 332 nA at
-ff, 100 C (reenable, idd_pd_na, CI run, extracted core); no run splits that current by device. The
-current splits into three core branches of about 1.1 uA, the op-amp's 0.5 + 2 uA, and the bias
-generator's 0.43 uA with ibias and the 10 nA bleed into node a.
+At the corners' own temperatures the op bench gives @@IDD uA (the specification's limit of 8 uA holds
+at tt). In power-down (en low) fouref alone draws @@PD nA at tt, ss and ff (row idd_pd, at most
+250 nA, extracted core), and the re-enable bench, which adds the sequencer's buffers, reads
+28.4 / 20.4 / 236.2 nA (signoff sim reenable, commit a11cff4, extracted core). At ff, 100 C the
+power-down current goes mostly to the T-switch's follower (47 nA), S1 with the op-amp's M6 behind it
+(62 nA) and S5 with the PTAT loop's MB2 units (33 nA), and in operation to the op-amp's second stage
+(2.83 uA), the three core branches (1.20 uA each) and the op-amp's tail (0.71 uA). doc/records/idd.md
+gives the whole split (idd bench, schematic).
 
 ## Start-up
 
@@ -326,7 +329,7 @@ The plots are drawn by scripts/plots.py from the CI run of commit 8069214.
 - doc/startup_tt.png: the start-up at tt with the 10 us ramp (startup, extracted core).
 - doc/noise_tt.png: VREF's noise density at tt (noise, extracted core).
 - doc/loop_tt.png: loop gain at `gate` at tt (stab, extracted core).
-- doc/layout.png: the drawn core, 559 x 375 um.
+- doc/layout.png: the drawn core, 633 x 383 um.
 
 ![VREF against temperature](tc.png)
 ![Supply rejection](psrr.png)

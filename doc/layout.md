@@ -42,8 +42,9 @@ inputs, nodes a and b and the mirror's gate.
   matches the schematic's chain of units.
 - Input pair: each of M1 and M2 is drawn as two halves of three fingers, in the order
   M1 M2 M2 M1. LVS merges the halves.
-- Mirror: M8, M9, M10 and the two pre-charge copies stand in one row, MC1 M8 M10 M9 MC2. The
-  copies' n-wells are their own (s1, s2), 1.8 um from the vdd well.
+- Mirror: M8, M9, M10 and the four pre-charge copies stand in one row, MC1 MC2 M8 M10 M9 MC3 MC4.
+  Each device has its own n-well on its own switch node (w8, w10, w9 and s1 to s4), 3 um from the
+  next, so that the copies and M10 see the same body bias.
 
 ## Ties
 
