@@ -359,9 +359,12 @@ Review of the drawn core
      - The datasheet's sigma was the low end of its draws: 2.64 mV from the row's 30 samples, where
        another fixed seed gave 3.76 mV.
      - low
-     - @@
+     - The datasheet gives the op bench's sigma from 60 schematic samples of two seed sets, 2.66 mV (2.58
+       and 2.78 mV for each), beside the row's 2.99 mV (extracted, CI). The third set of 30 was stopped
+       before it finished. The split by source cannot use the op bench's own draws, because ngspice draws
+       in each netlist's order, and its own estimate reads higher than the op bench's (doc/records/sigma.md).
      - sigma, doc/records/sigma.md
-     - @@
+     - open: the third seed set and a split that agrees with the op bench
    * - 27
      - The power-down and hot supply current was not understood: 332 nA with en low at ff, 1.32 V,
        100 C. The T-switch's middle node sat at vdd outside FAST, so MTB held the whole rail.

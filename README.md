@@ -54,79 +54,85 @@ comes from the extracted core.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 8069214, 34 minutes on 8
-cores with other simulations running beside it; the run on commit 4631139, alone, took 26 minutes and gave
-the same figures, with verdicts SIGNOFF OPEN for fouref, because start_nopor_clean is pending, and SIGNOFF
-PASS for fouref_core), which ran `signoff run signoff/fouref.toml` (verdict
-SIGNOFF PASS, with the trim and the start without POR's relaxation then listed as pending items) and
-`signoff run signoff/fouref_core.toml` (verdict SIGNOFF PASS). Every whole-circuit bench simulates the
-extracted fouref_core with fouref_bias and fouref_switches as schematics, because only the core is drawn.
-signoff's tables say "on the schematic" for these runs; its notes name fouref_bias, fouref_switches and the
-kit's buffers as simulated from their SPICE netlists with no layout extracted, and its values list the
-vref_core rows as "layout". Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V,
-100 C, bcs). "Worst" is the corner named. The datasheet (doc/datasheet.md) gives each row at every corner.
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a, @@MIN minutes on
+8 cores), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF OPEN, because the trim is
+pending), signoff/fouref_core.toml (verdict @@CORE) and signoff/fouref_cross.toml (verdict @@CROSS).
+Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and fouref_switches as
+schematics, because only the core is drawn. signoff's tables say "on the schematic" for these runs; its
+notes name fouref_bias, fouref_switches and the kit's buffers as simulated from their SPICE netlists
+with no layout extracted. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V,
+100 C, bcs), and in signoff/fouref_cross.toml ss_bcs (ss MOS, 1.08 V, 0 C, bcs passives) and ff_wcs (ff
+MOS, 1.32 V, 100 C, wcs passives). "Worst" is the corner named. The datasheet (doc/datasheet.md) gives
+each row at every corner.
 
 | row | limit | worst | where | range over the corners | state |
 |---|---|---|---|---|---|
-| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.58 mV | tt | - | met |
-| vref: VREF with rail ripple (op) | 485..515 mV | 501.84 mV | ss | 500.58..501.84 | met |
+| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.28 mV | tt | - | met |
+| vref: VREF with rail ripple (op) | 485..515 mV | 501.43 mV | ff | 500.28..501.43 | met |
 | ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..284.9 | met |
 | idd: supply current (op, tt only) | <= 8 uA | 6.28 uA | tt | - | met |
-| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 2.64 mV | tt | - | met |
-| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps) | <= 200 us | 61.3 us | tt, 10 us | 0..61.3 | met |
+| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 2.99 mV | tt | - | met |
+| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 65.5 us | ss, 10 us | 0..65.5 | met |
 | bias_startup: PTAT generator within 5% | <= 50 us | 8.1 us | ff | 2.2..8.1 | met |
-| tc: box TC 0..100 C | <= 60 ppm/C | 16.0 ppm/C | ff | 3.7..16.0 | met |
-| tc_stretch | <= 35 ppm/C | 16.0 ppm/C | ff | | met (stretch) |
-| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 40.57 dB | ff | 40.57..46.48 | met |
-| psrr_stretch | >= 40 dB | 40.57 dB | ff | | met (stretch) |
-| noise: 1 Hz..100 kHz rms (.noise, tt only) | <= 400 uV | 50.0 uV | tt | - | met |
-| pm: phase margin at `gate` | >= 45 deg | 47.3 deg | ff | 47.3..50.8 | met |
-| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 40.45 dB | ff, 100 C, 1.08 V | 40.45..46.59 | met |
-| ready_early (project): ready only once VREF is within 1%, both ramps | = 0 | 0 | all | - | met |
-| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 2.52 mV | ff | 0.37..2.52 | met |
-| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 62.9 us | tt | 53.9..62.9 | met |
-| reenable_ready_early (project) | = 0 | 0 | all | - | met |
-| start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
-| start_nopor_corners (project) | = 1 | 1 | all | - | met |
-| start_nopor_ends (project): 10 samples at ss and at ff | = 1 | 1 | ss, ff | - | met |
-| noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
-| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.66 mV | ff, 1.08 V | - | met |
-| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.10 mV | ss | 500.77..502.10 | met |
-| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | 0.435 mV | ff | 0.094..0.435 | met |
+| tc: box TC 0..100 C | <= 60 ppm/C | 15.2 ppm/C | ff | 4.2..15.2 | met |
+| tc_stretch | <= 35 ppm/C | 15.2 ppm/C | ff | | met (stretch) |
+| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 39.18 dB | ff | 39.18..45.76 | met |
+| psrr_stretch | >= 40 dB | 39.18 dB | ff | | missed (stretch, gates nothing) |
+| noise: 1 Hz..100 kHz rms (.noise, tt only) | <= 400 uV | 50.4 uV | tt | - | met |
+| pm: phase margin at `gate` | >= 45 deg | 57.1 deg | ff | 57.1..62.3 | met |
+| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | @@MODEL mV | ff | @@MODELR | met |
 | seq_bench: failed checks of the sequencer's bench around the model | = 0 | 0 | - | - | met |
 | seq_reset: outputs unknown after reset (Icarus) | = 0 | 0 | - | - | met |
-| flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.85 ns, 0.149 ns | slow and fast | - | met |
-| start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 4 | ss | 2..4 | unmet, out of reach (signoff/pending) |
+| flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.84 ns, 0.139 ns | slow and fast | - | met |
+| startup_ends (project): startup at 0.8 and 1.2 MHz, both ramps, 50 pF on vref | <= 200 us | 110.6 us | ss, 0.8 MHz, 10 us | 0..110.6 | met |
+| ready_early, ready_early_ends (project): ready only once VREF is within 1% | = 0 | 0 | all | - | met |
+| ready_early_mismatch (project): 8 samples at ff, 1.2 MHz, 1 ms ramp | = 0 | 0 | ff | - | met |
+| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 38.93 dB | ff, 100 C, 1.08 V | 38.93..46.34 | met |
+| pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.7 deg | ff, 0 C | 56.7..62.3 | met |
+| pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 55.1 deg | ff, 0 C | 55.1..61.1 | met |
+| idd_pd (project): supply current in power-down | <= 250 nA | 180.0 nA | ff | 7.6..180.0 | met |
+| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.30 mV | ff | 0.35..3.30 | met |
+| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 65.0 us | ss | 62.1..65.0 | met |
+| reenable_ready_early (project) | = 0 | 0 | all | - | met |
+| start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
+| start_nopor_corners, start_nopor_ends (project) | = 1 | 1 | all | - | met |
+| start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 0 | all | - | met |
+| noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
+| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.36 mV | ff, 1.08 V | - | met |
+| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | @@VC | @@VCW | @@VCR | met |
+| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | @@SCW | @@SCWW | @@SCR | met |
+| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | @@PCW | @@PCWW | @@PCR | met |
 
-start_nopor_clean was added after that run: its figures (3 / 4 / 2 dips at tt / ss / ff, extracted core)
-come from the CI run of commit 4aee1b0, which gave every other figure unchanged. doc/records/ holds the
-three attempts that did not remove the dips. doc/flow.md gives
-the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
+doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
-doc/crossings.md; the one at ff, 1.08 V, 100 C is also the row start_ff_low.
+doc/crossings.md; the one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives crossings
+are also signoff/fouref_cross.toml.
 
 Plots of that run, extracted core: doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
 against temperature at tt, ss and ff, with the model's), doc/loop_tt.png (loop gain at `gate`, tt),
-doc/psrr.png (supply rejection at tt, ss and ff) and doc/noise_tt.png (noise density at tt); doc/layout.png shows the drawn core. The datasheet is doc/datasheet.md, and the
-design review with the state of each finding is doc/design_review.rst. To redraw the plots, run `python3
-scripts/plots.py` (it needs matplotlib) after `signoff run signoff/fouref.toml`.
+doc/psrr.png (supply rejection at tt, ss and ff) and doc/noise_tt.png (noise density at tt); doc/layout.png
+shows the drawn core. The datasheet is doc/datasheet.md, and the design review with the state of each
+finding is doc/design_review.rst. To redraw the plots, run `python3 scripts/plots.py` (it needs
+matplotlib) after `signoff run signoff/fouref.toml`.
 
 ## Tools and how to run
 You need the sign-off command `signoff` (installed on the project's machines, read `signoff help`), ngspice 45
 with its vlnggen script, Verilator, Icarus Verilog 13 (iverilog, vvp), make, g++, Python 3 with pytest, numpy and the klayout module, and the IHP
 SG13G2 kit under `$PDK_ROOT`. The sequencer's flow needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts
 under `$FLOW_HOME`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` is
-signed off. signoff/pending lists, each with its reason, every row that is not met (start_nopor_clean,
-out of reach with its best figure) and every part not built yet (the trim); while a row is on that list the
-verdict is at best `SIGNOFF OPEN`.
+signed off. signoff/pending lists, each with its reason, every row that is not met and every part not
+built yet (today only the trim); while a row is on that list the verdict is at best `SIGNOFF OPEN`.
 
 On a fresh machine you can run these targets:
 - `make op` runs the main job, the op bench at tt (VREF, ibias and supply current).
 - `make flow` runs the sequencer through the kit's stock OpenROAD flow and prints its three figures.
 - `make seq` runs the sequencer's testbench around the model and its reset test in Icarus.
 - `make model-records` runs the model bench at tt, ss and ff and then the model's long records (doc/model.md).
+- `make crossings` runs each block's shortest bench and the start-up at the crossings of the ranges
+  (doc/crossings.md), and `make droop` the droop bench with the op-amp's offset forced to +1 and -1 mV
+  (doc/records/droop_offset.md).
 - `make test-unit` runs the project's own tests and prints one line a case.
 - `make test` is the README's test command, which CI runs. It builds everything from source, runs the
   project's own tests, then runs `signoff run` whole on each configuration in signoff/ and prints

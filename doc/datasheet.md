@@ -9,7 +9,7 @@ sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-number mod
 (doc/model.md).
 
 Every figure here names its run. "Extracted" figures come from a whole-circuit bench of the CI run of
-commit 8069214 (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
+commit fd0ed1a (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
 fouref_bias and fouref_switches as schematics, because only the core is drawn. "Schematic" figures come
 from the schematics alone, and "model" figures from rtl/fouref_model.sv. Nothing here is measured
 silicon.
@@ -77,56 +77,64 @@ text as signoff prints it.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.58 | 501.84 | 501.66 | op, extracted |
+| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.28 | 501.42 | 501.43 | op, extracted |
 | ibias (nA) | 140 to 320 | 203.1 | 159.2 | 284.9 | op, extracted |
-| idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 8.02 | op, extracted |
-| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 2.64 | | | op, extracted |
-| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp (us) | at most 200 | 61.3 / 0 | 59.3 / 0 | 58.3 / 0 | startup, extracted |
-| ready_early: ready before VREF is within 1%, both ramps | 0 | 0 | 0 | 0 | startup, extracted |
+| idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 7.90 | op, extracted |
+| idd_pd: supply current in power-down (nA) | at most 250 | 7.6 | 23.5 | 180.0 | idd, extracted |
+| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 2.99 | | | op, extracted |
+| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp, 1 MHz, no load (us) | at most 200 | 61.8 / 0 | 65.5 / 20.3 | 60.1 / 0 | startup, extracted |
+| startup_ends: the same at 0.8 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 100.3 / 0 | 110.6 / 44.7 | 93.0 / 0 | startup, extracted |
+| startup_ends: the same at 1.2 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 80.9 / 0 | 90.5 / 29.2 | 73.2 / 0 | startup, extracted |
+| ready_early, ready_early_ends: ready before VREF is within 1%, every run above | 0 | 0 | 0 | 0 | startup, extracted |
+| ready_early_mismatch: 8 samples, 1.2 MHz, 1 ms ramp, no load | 0 | | | 0 in every sample | startup, extracted |
 | bias_startup: PTAT generator within 5% (us) | at most 50 | 7.35 | 2.23 | 8.13 | bias_start, schematic |
-| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 8.76 | 3.75 | 16.04 | tc, extracted |
-| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 43.83 | 46.48 | 40.57 | psrr, extracted |
-| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 43.50 | 44.40 | 40.45 | psrr, extracted |
-| noise: 1 Hz to 100 kHz rms (uV) | at most 400, tt only | 50.0 | | | noise, extracted |
+| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 9.35 | 4.20 | 15.20 | tc, extracted |
+| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 43.24 | 45.76 | 39.18 (stretch missed) | psrr, extracted |
+| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 42.69 | 43.77 | 38.93 | psrr, extracted |
+| noise: 1 Hz to 100 kHz rms (uV) | at most 400, tt only | 50.4 | | | noise, extracted |
 | noise_res: the poly resistors' share (uV) | at least 1 | 18.1 | | | noise, extracted |
-| pm: phase margin at `gate` (deg) | at least 45 | 48.6 | 50.8 | 47.3 | stab, extracted |
-| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.53 | 0.37 | 2.52 | droop, extracted |
-| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 62.9 | 53.9 | 59.2 | reenable, extracted |
+| pm: phase margin at `gate` (deg) | at least 45 | 59.7 | 62.3 | 57.1 | stab, extracted |
+| pm_ends: pm at 0 and 100 C (deg) | at least 50 | 59.6 | 61.9 | 56.7 | stab, extracted |
+| pm_fast: pm at 0 and 100 C with fast held high (deg) | at least 50 | 58.2 | 60.7 | 55.1 | stab, extracted |
+| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.47 | 0.35 | 3.30 | droop, extracted |
+| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 63.5 | 65.0 | 62.1 | reenable, extracted |
 | reenable_ready_early | 0 | 0 | 0 | 0 | reenable, extracted |
-| start_nopor: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (10 samples) | 1 (10 samples) | coldstart, extracted |
+| start_nopor: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (30 samples) | 1 (30 samples) | coldstart, extracted |
 | start_nopor_corners | 1 | 1 | 1 | 1 | coldstart, extracted |
-| start_nopor_clean: dips of vraw below 450 mV without POR | 0 | 3 | 4 | 2 | coldstart, extracted; unmet (out of reach, signoff/pending) |
-| start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.66 | op, extracted |
-| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.135 | 0.094 | 0.435 | model, model against extracted |
+| start_nopor_clean: dips of vraw below 450 mV without POR | 0 | 0 | 0 | 0 | coldstart, extracted |
+| start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.36 | op, extracted |
+| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.120 | 0.086 | 0.430 | model, model against extracted |
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | seq, logic with the model |
 | seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
-| flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.85, 0.149 | | | flow, OpenROAD |
-| vref_core: VREF of the core alone (mV) | 485 to 515 | 500.77 | 502.10 | 501.64 | core_op, extracted (signoff/fouref_core.toml) |
+| flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.84, 0.139 | | | flow, OpenROAD |
+| vref_core: VREF of the core alone (mV) | 485 to 515 | @@VT | @@VS | @@VF | core_op, extracted (signoff/fouref_core.toml) |
+| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | @@SC | @@FC | startup, extracted (signoff/fouref_cross.toml) |
+| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | @@PS | @@PF | stab, extracted (signoff/fouref_cross.toml) |
 
-The start_nopor_clean figures come from the CI run of commit 4aee1b0, which added that row and gave
-every other figure in this table unchanged (extracted). The
-start_nopor samples are at tt (30) and at ss and ff (10 each). The psrr_ends figure at each corner is
-the least of its four ends.
+The start_nopor rows ran 30 mismatch samples at each of tt, ss and ff. The psrr_ends,
+pm_ends and pm_fast figures at each corner are the least of their runs. Each startup cell gives the
+10 us ramp's figure, then the 1 ms ramp's. A figure of 0 means that VREF was within 1% already when
+the rail became final.
 
 ## Supply current
 
 The whole circuit with its sequencer's buffers and loads draws the currents below over 0 to 100 C, from
 the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run; the
 rows at the other end of the supply range come from `signoff sim signoff/fouref.toml tc --corner C --at
-vdd=V` on commit 7cf40b9, whose circuit is the same.
+vdd=V` on commit fd0ed1a, and ff at 1.08 V from `make crossings` (doc/crossings.md).
 
 | corner | supply | supply current over 0 to 100 C |
 |---|---|---|
-| tt | 1.08 V | 5.94 to 6.83 uA |
-| tt | 1.2 V | 6.04 to 6.94 uA |
-| tt | 1.32 V | 6.15 to 7.05 uA |
+| tt | 1.08 V | 5.94 to 6.80 uA |
+| tt | 1.2 V | 6.04 to 6.91 uA |
+| tt | 1.32 V | 6.15 to 7.02 uA |
 | ss | 1.08 V | 5.34 to 6.13 uA |
-| ss | 1.32 V | 5.55 to 6.34 uA |
-| ff | 1.08 V | 6.67 to 7.71 uA |
-| ff | 1.32 V | 6.88 to 7.96 uA |
+| ss | 1.32 V | 5.55 to 6.33 uA |
+| ff | 1.08 V | 6.67 to 7.61 uA |
+| ff | 1.32 V | 6.88 to 7.84 uA |
 
-At the corners' own temperatures the op bench gives @@IDD uA (the specification's limit of 8 uA holds
-at tt). In power-down (en low) fouref alone draws @@PD nA at tt, ss and ff (row idd_pd, at most
+At the corners' own temperatures the op bench gives 6.28, 5.35 and 7.90 uA (the specification's limit of 8 uA holds
+at tt). In power-down (en low) fouref alone draws 7.6, 23.5 and 180.0 nA at tt, ss and ff (row idd_pd, at most
 250 nA, extracted core), and the re-enable bench, which adds the sequencer's buffers, reads
 28.4 / 20.4 / 236.2 nA (signoff sim reenable, commit a11cff4, extracted core). At ff, 100 C the
 power-down current goes mostly to the T-switch's follower (47 nA), S1 with the op-amp's M6 behind it
@@ -243,9 +251,24 @@ samples. Each sigma from 30 samples carries about 13% of its own uncertainty, so
 areas give half of the variance, because the kit's card gives every npn13G2 instance a 10% area sigma
 whatever its size, and only the number of units averages it.
 
-The sigma row itself is judged on the op bench, a start-up transient whose vraw is averaged from 180 to 240 us, with the
-extracted core: 2.64 mV over the same 30 seeds in the CI run (commit 8069214). That figure and the .op
-breakdown above are different benches and netlists; they are not meant to agree to the digit.
+The sigma row itself is judged on the op bench, a start-up transient whose vraw is averaged from 180
+to 240 us. It gives the figures below at tt.
+
+| run | samples | sigma (mV) | source |
+|---|---|---|---|
+| the row, CI run of commit fd0ed1a | 30 (seeds 1 to 30) | 2.99 | extracted |
+| `signoff sim ... op --schematic --samples 30`, commit 9921d2a | 30 (seeds 1 to 30) | 2.58 | schematic |
+| the same with `--seed 2` | 30 (seeds 20001 to 20030) | 2.78 | schematic |
+| both sets | 60 | 2.66 | schematic |
+
+A third set of 30 was started and stopped before it finished, so the datasheet's figure rests on 60
+samples, not the 90 that were planned (doc/records/sigma.md). The table of sources above was made with
+`make sigma-parts` before this release's changes to the mirror and was not rerun in full. A rerun on
+commit 9921d2a finished 21 samples and gave a root sum of squares of 3.07 mV with the same order of
+sources. Its .op bench draws other device values than the op bench for the same seed, because ngspice
+draws in the order of each netlist's instances, so the split is a separate estimate of the spread and
+not a split of the op bench's own samples. With all sources it reads 3.7 to 4.0 mV, above the op
+bench's 2.66 mV, and the cause of that gap is not found.
 
 ## Benches
 

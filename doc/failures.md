@@ -505,3 +505,15 @@
   at ff with and without the switches, schematic).
 - Fix: the supply switches and their twins are 1u x 2u, which leaves +0.25 mV. The matched on-drop
   grows to about 30 mV in every branch, and VREF at ss, 1.08 V, 0 C moved by 7 uV.
+
+## Model bench: the loop deck's sweep failed at its cold end
+- Seen: CI on a clean clone of commit 10672c0: the model bench at tt stopped in loop_first, whose first
+  operating point of the .dc sweep over 0 to 100 C failed (gmin and source stepping, then the transient
+  operating point), and its start-up deck at ss stopped with "timestep too small" in an npn13G2 unit as
+  pd fell. The row model could not be judged.
+- Cause: the nodeset that helps the filter's operating point at 27 C misleads the first point at 0 C
+  (the same deck without it, or swept from 100 C down, converged at tt, ss and ff in plain ngspice on
+  signoff's decks). The start-up deck stopped in the same way as the startup bench's mismatch samples.
+- Fix: the loop deck sweeps from 100 C down and sorts its rows, and the start-up deck sets chgtol =
+  1e-13 C as the startup bench does. `signoff sim signoff/fouref.toml model --corner tt,ss,ff` then gave
+  err_mv 0.120 / 0.086 / 0.430 (extracted).
