@@ -55,8 +55,8 @@ comes from the extracted core.
 ## Results
 
 All figures below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a, @@MIN minutes on
-8 cores), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF OPEN, because the trim is
-pending), signoff/fouref_core.toml (verdict @@CORE) and signoff/fouref_cross.toml (verdict @@CROSS).
+8 cores), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF PASS, with the trim listed in
+signoff/pending as a part not built yet), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml (verdict @@CROSS).
 Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and fouref_switches as
 schematics, because only the core is drawn. signoff's tables say "on the schematic" for these runs; its
 notes name fouref_bias, fouref_switches and the kit's buffers as simulated from their SPICE netlists
@@ -80,7 +80,7 @@ each row at every corner.
 | psrr_stretch | >= 40 dB | 39.18 dB | ff | | missed (stretch, gates nothing) |
 | noise: 1 Hz..100 kHz rms (.noise, tt only) | <= 400 uV | 50.4 uV | tt | - | met |
 | pm: phase margin at `gate` | >= 45 deg | 57.1 deg | ff | 57.1..62.3 | met |
-| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | @@MODEL mV | ff | @@MODELR | met |
+| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | 0.430 mV | ff | 0.086..0.430 | met |
 | seq_bench: failed checks of the sequencer's bench around the model | = 0 | 0 | - | - | met |
 | seq_reset: outputs unknown after reset (Icarus) | = 0 | 0 | - | - | met |
 | flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.84 ns, 0.139 ns | slow and fast | - | met |
@@ -99,7 +99,7 @@ each row at every corner.
 | start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 0 | all | - | met |
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
 | start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.36 mV | ff, 1.08 V | - | met |
-| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | @@VC | @@VCW | @@VCR | met |
+| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.11 mV | ss | 500.75..502.11 | met |
 | startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | @@SCW | @@SCWW | @@SCR | met |
 | pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | @@PCW | @@PCWW | @@PCR | met |
 

@@ -107,7 +107,7 @@ text as signoff prints it.
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | seq, logic with the model |
 | seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
 | flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.84, 0.139 | | | flow, OpenROAD |
-| vref_core: VREF of the core alone (mV) | 485 to 515 | @@VT | @@VS | @@VF | core_op, extracted (signoff/fouref_core.toml) |
+| vref_core: VREF of the core alone (mV) | 485 to 515 | 500.75 | 502.11 | 501.51 | core_op, extracted (signoff/fouref_core.toml) |
 | startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | @@SC | @@FC | startup, extracted (signoff/fouref_cross.toml) |
 | pm_cross: the same two corners, fast low and high (deg) | at least 50 | | @@PS | @@PF | stab, extracted (signoff/fouref_cross.toml) |
 
@@ -344,7 +344,7 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
 
 ## Curves
 
-The plots are drawn by scripts/plots.py from the CI run of commit 8069214.
+The plots are drawn by scripts/plots.py from the CI run of commit fd0ed1a.
 
 - doc/tc.png: VREF against temperature at tt, ss and ff, from the extracted core (tc) and from the model
   with each corner's own fit (model).

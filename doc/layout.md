@@ -55,24 +55,24 @@ four rows of units. No N+ diffusion lies more than about 15 um from a substrate 
 
 ## Results
 
-All rows below come from one CI run on a clean clone (`bash .ci/run`, commit 6be10e3).
+All rows below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a).
 
 | check | result | run |
 |---|---|---|
 | DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, 0 errors | `signoff run signoff/fouref_core.toml` |
-| LVS | passed: the layout matches spice/fouref_core.spice | the same run |
+| LVS | passed: 806 devices and 12 ports match spice/fouref_core.spice | the same run |
 | planted fault (tests/faults/npn_dummy_untied.patch) | caught | the same run |
-| extraction (capacitance only; wire resistance is not extracted) | 7140 fF of wiring capacitance | the same run |
+| extraction (capacitance only; wire resistance is not extracted) | 7857 fF of wiring capacitance | the same run |
 | LU.b and wide-metal spacing (scripts/check_rules.py) | 0 violations | `make rules` in the same CI run |
-| area | 559 x 375 um (209,584 um2) | `make layout`, and signoff's figure |
+| area | 633.1 x 383.4 um (242,720 um2) | `make layout`, and signoff's figure |
 
 The rows below come from the extracted core with fouref_bias and fouref_switches as schematics.
 
 | row | tt | ss | ff | run |
 |---|---|---|---|---|
-| vref_core: VREF at the operating point | 500.77 mV | 502.10 mV | 501.64 mV | `signoff run signoff/fouref_core.toml` |
-| psrr: least rejection 10 Hz to 10 MHz | 43.83 dB | 46.48 dB | 40.57 dB | `signoff run signoff/fouref.toml` |
-| pm: phase margin at `gate` | 48.6 deg | 50.8 deg | 47.3 deg | the same run |
-| tc: box TC 0 to 100 C | 8.8 ppm/C | 3.7 ppm/C | 16.0 ppm/C | the same run |
+| vref_core: VREF at the operating point | 500.75 mV | 502.11 mV | 501.51 mV | `signoff run signoff/fouref_core.toml` |
+| psrr: least rejection 10 Hz to 10 MHz | 43.24 dB | 45.76 dB | 39.18 dB | `signoff run signoff/fouref.toml` |
+| pm: phase margin at `gate` | 59.7 deg | 62.3 deg | 57.1 deg | the same run |
+| tc: box TC 0 to 100 C | 9.4 ppm/C | 4.2 ppm/C | 15.2 ppm/C | the same run |
 
 The README's "Results" gives every row of that run.
