@@ -54,9 +54,9 @@ comes from the extracted core.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a, @@MIN minutes on
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a, 47 minutes on
 8 cores), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF PASS, with the trim listed in
-signoff/pending as a part not built yet), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml (verdict @@CROSS).
+signoff/pending as a part not built yet), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml (verdict SIGNOFF PASS).
 Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and fouref_switches as
 schematics, because only the core is drawn. signoff's tables say "on the schematic" for these runs; its
 notes name fouref_bias, fouref_switches and the kit's buffers as simulated from their SPICE netlists
@@ -100,8 +100,8 @@ each row at every corner.
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
 | start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.36 mV | ff, 1.08 V | - | met |
 | vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.11 mV | ss | 500.75..502.11 | met |
-| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | @@SCW | @@SCWW | @@SCR | met |
-| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | @@PCW | @@PCWW | @@PCR | met |
+| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | 111.0 us | ff_wcs, 0.8 MHz, 10 us | 0..111.0 | met |
+| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | 56.3 deg | ss_bcs, fast high | 56.3..61.6 | met |
 
 doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
 

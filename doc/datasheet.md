@@ -108,10 +108,10 @@ text as signoff prints it.
 | seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
 | flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.84, 0.139 | | | flow, OpenROAD |
 | vref_core: VREF of the core alone (mV) | 485 to 515 | 500.75 | 502.11 | 501.51 | core_op, extracted (signoff/fouref_core.toml) |
-| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | @@SC | @@FC | startup, extracted (signoff/fouref_cross.toml) |
-| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | @@PS | @@PF | stab, extracted (signoff/fouref_cross.toml) |
+| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 92.9 / 27.2 at 0.8 MHz, 71.3 / 0 at 1.2 MHz; ready_early 0 | 111.0 / 0 at 0.8 MHz, 91.1 / 0 at 1.2 MHz; ready_early 0 | startup, extracted (signoff/fouref_cross.toml) |
+| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.7 / 56.3 | 61.6 / 60.3 | stab, extracted (signoff/fouref_cross.toml) |
 
-The start_nopor rows ran 30 mismatch samples at each of tt, ss and ff. The psrr_ends,
+The start_nopor rows ran 30 mismatch samples at each of tt, ss and ff. In the last two rows the ss column holds ss_bcs and the ff column ff_wcs. The psrr_ends,
 pm_ends and pm_fast figures at each corner are the least of their runs. Each startup cell gives the
 10 us ramp's figure, then the 1 ms ramp's. A figure of 0 means that VREF was within 1% already when
 the rail became final.
