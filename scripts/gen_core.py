@@ -87,7 +87,7 @@ SW_W, SW_L = 1.0, 2.0   # supply switches: narrow and long, because the four idl
 N_DEG = 14           # source degeneration of M8, M9, M10 and the copies: 14 rppd units ~ 139 kohm, I Rs ~
                      # 0.15 V. It lowers the mirror's transconductance by 1 + gm Rs ~ 2.4, so the supply ripple
                      # that reaches vraw above the loop's unity gain falls by ~8 dB, and the branch currents
-                     # match as the resistors do. Headroom at 1.08 V, ss, 0 C: VSD(M8) = 1.08 - 0.15 - 0.62 ~ 0.3 V
+                     # match as the resistors do. Headroom at 1.08 V, ss, 0 C: VSD(M8) = 1.08 - 0.03 - 0.15 - 0.62 ~ 0.28 V
 
 
 def mos(name, d, g, s, b, kind, w, l, ng=1):
@@ -106,7 +106,7 @@ def mirror():
     w(".subckt fouref_mirror gate a b vraw vref fast vdd vss")
     lines = []
     w("* each branch's supply switch: the copies' source switch MSkP has a twin here, held on, so the")
-    w("* on-resistance drop (a few mV) is the same in every branch and cancels; each device's n-well sits on")
+    w("* on-resistance drop (~30 mV) is the same in every branch and cancels; each device's n-well sits on")
     w("* its switch's node, as a copy's does, because the drop as body bias moved a copy's current by 0.45%")
     for m, d in (("M8", "a"), ("M9", "b"), ("M10", "vraw")):
         n = m[1:]

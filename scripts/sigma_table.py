@@ -16,6 +16,17 @@ class TableError(Exception):
     """A reason why no table can be given."""
 
 
+def number(text, where):
+    """A finite float from text, or TableError naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: not a number: {text!r}")
+    if not math.isfinite(value):
+        raise TableError(f"{where}: not finite")
+    return value
+
+
 def read_sample(path):
     """{group: VREF in mV} from one sample's command.log; every figure line must parse."""
     values = {}
@@ -25,13 +36,7 @@ def read_sample(path):
         match = LINE.match(line)
         if not match:
             raise TableError(f"{path}: line {num}: not a figure line: {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TableError(f"{path}: line {num}: not a number: {match.group(2)!r}")
-        if not math.isfinite(value):
-            raise TableError(f"{path}: line {num}: not finite")
-        values[match.group(1)] = value
+        values[match.group(1)] = number(match.group(2), f"{path}: line {num}")
     return values
 
 
@@ -66,13 +71,7 @@ def op_values(folder):
         match = OP_LINE.search(path.read_text())
         if not match:
             raise TableError(f"{path}: no vref_mv line")
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise TableError(f"{path}: not a number: {match.group(1)!r}")
-        if not math.isfinite(value):
-            raise TableError(f"{path}: not finite")
-        values.append(value)
+        values.append(number(match.group(1), str(path)))
     if len(values) < MIN_SAMPLES:
         raise TableError(f"{folder}: {len(values)} samples, fewer than {MIN_SAMPLES}")
     return values
