@@ -2,6 +2,7 @@
 
 .include ../spice/fouref.spice
 .include ../benches/loads.inc
+.include ../benches/trim.inc
 
 * ramp the rail through 10 ohm
 vsup vs 0 pwl(0 0 10u {vdd})
@@ -19,7 +20,7 @@ rpor ctl por 1k
 rfast ctl fast 1k
 
 * place the circuit and its loads, CS charged
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 xload vdd vref ibias ldo_load
 .ic v(xf.xo.xb.k)={vdd}
 

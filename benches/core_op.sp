@@ -4,7 +4,7 @@
 .include ../benches/fixture.inc
 
 * take fouref_core from the configuration (extracted in signoff/fouref_core.toml), the rest as schematics
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 .control
 set num_threads=1
 op

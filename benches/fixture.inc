@@ -1,6 +1,7 @@
 * fixture.inc: surroundings of the linear benches
 
 .include ../benches/loads.inc
+.include ../benches/trim.inc
 
 * feed the rail through 10 ohm (psrr sets its ac to 1)
 vsup vs 0 dc {vdd} ac 0

@@ -2,6 +2,7 @@
 
 .include ../spice/fouref.spice
 .include ../benches/loads.inc
+.include ../benches/trim.inc
 
 * feed the rail through 10 ohm
 vsup vs 0 dc {vdd}
@@ -18,7 +19,7 @@ rpor low por 1k
 rfast low fast 1k
 
 xload vdd vref ibias ldo_load
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 
 * shunt every node and start near the live state, as fixture.inc does
 .option rshunt=1e15 pivtol=1e-18

@@ -3,7 +3,7 @@
 .include ../spice/fouref.spice
 .include ../benches/fixture.inc
 
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 
 * Use the sparse solver, because KLU gives wrong .noise results in this ngspice.
 .option sparse

@@ -3,7 +3,7 @@
 .include ../spice/fouref.spice
 .include ../benches/fixture.inc
 
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 .control
 set num_threads=1
 op

@@ -9,7 +9,7 @@
 .param vi = 1
 .param ii = 0
 .subckt fouref_probed vdd vss vref ibias pd dis por fast
-XO vdd vss vref ibias pd dis por fast oa g fouref_open
+XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 oa g fouref_open
 vprb g oa dc 0 ac {vi}
 iprb vss g dc 0 ac {ii}
 .ends fouref_probed

@@ -3,6 +3,7 @@
 .include ../spice/fouref.spice
 .include ../spice/fouref_seq_cosim.spice
 .include ../benches/loads.inc
+.include ../benches/trim.inc
 
 * ramp the rail from 1 us, add the ripple and the droop, through 10 ohm
 vsup vs0 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
@@ -24,7 +25,7 @@ rclk clk_s clk 1k
 
 * place the sequencer, the circuit and the loads
 xseq vdd 0 en clk pd dis por fast ready fouref_seq_cosim
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 xload vdd vref ibias ldo_load cload={cload}
 xlready ready 0 cparasitic c=20f
 

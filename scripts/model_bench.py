@@ -95,7 +95,8 @@ def circuit():
         "R12": instance_lines(core, "XR12_"),
         "R21": instance_lines(core, "XR21_"),
         "R22": instance_lines(core, "XR22_"),
-        "R3": instance_lines(mirror, "XR3_"),
+        # R3 at code 000: its base and the 4-unit trim segment of bit 2, which that code leaves in
+        "R3": instance_lines(mirror, "XR3_") + instance_lines(mirror, "XRT2_"),
     }
     return {
         "q1": len(instance_lines(core, "XQ1_")),
@@ -188,7 +189,7 @@ def loop_deck(env, targets, tag):
 .include {ROOT}/benches/loads.inc
 vsup vdd 0 {{vdd}}
 XOA inp inm gate x1 d1 pbias vdd 0 fouref_opamp
-XMR gate a b vraw vref 0 vdd 0 fouref_mirror
+XMR gate a b vraw vref 0 0 0 0 vdd 0 fouref_mirror
 XB vdd 0 0 0 pbias ibias bleed fouref_bias
 XS gate x1 d1 b 0 0 vdd 0 fouref_switches
 xload vdd vref ibias ldo_load
@@ -264,7 +265,7 @@ def core_deck(env):
 {header(env)}.include {env['SIGNOFF_NETLIST']}
 .include {env['work']}/top.spice
 .include {ROOT}/benches/fixture.inc
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 
 .control
 set num_threads=1
@@ -352,6 +353,7 @@ def startup_deck(env):
 {header(env)}.include {env['SIGNOFF_NETLIST']}
 .include {env['work']}/top.spice
 .include {ROOT}/benches/loads.inc
+.include {ROOT}/benches/trim.inc
 
 * ramp the rail in 10 us from 1 us, through 10 ohm
 vsup vs 0 pwl(0 0 1u 0 {1e-6 + STARTUP_RAMP:.9e} {{vdd}})
@@ -364,7 +366,7 @@ rsup vs vdd 10
 {control("por", times["por"], times["fast"], env["vdd"])}
 {control("fast", times["fast"], times["ready"], env["vdd"])}
 
-xf vdd 0 vref ibias pd dis por fast fouref
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref
 xload vdd vref ibias ldo_load
 
 * start with CS charged, as the startup bench does
