@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
 import model_records as records  # noqa: E402
+from spice_run import BenchError, environment, header, ngspice, progress, write_top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPS = list(range(0, 101, 5))
@@ -23,48 +23,6 @@ STARTUP_MHZ = 1.0
 STARTUP_RAMP = 10e-6
 STARTUP_AFTER = 100e-6
 EDGE = 1e-9
-
-
-class BenchError(Exception):
-    """A reason why no figure can be given."""
-
-
-def progress(text):
-    """One line of progress on stderr, because stdout carries the figures."""
-    print(f"model_bench.py: {text}", file=sys.stderr, flush=True)
-
-
-def environment():
-    """The paths and the corner that signoff passes to a command bench."""
-    env = {}
-    for key in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
-        value = os.environ.get(key, "")
-        if not value:
-            raise BenchError(f"{key} is not set")
-        env[key] = value
-    for key in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(env[key]).is_file():
-            raise BenchError(f"{key} names a missing file {env[key]}")
-    try:
-        env["vdd"] = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}")
-    env["work"] = Path(env["SIGNOFF_DIR"])
-    env["work"].mkdir(parents=True, exist_ok=True)
-    spice_init(env)
-    return env
-
-
-def spice_init(env):
-    """Load the kit's compiled models in the bench's folder, from beside the header's model libraries."""
-    libs = re.findall(r"^\.lib\s+(\S+)", Path(env["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)
-    if not libs:
-        raise BenchError(f"{env['SIGNOFF_HEADER']} names no model library")
-    osdi = sorted((Path(libs[0]).parent.parent / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise BenchError(f"no compiled models beside {libs[0]}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (env["work"] / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 # ---- the circuit as the generator wrote it ----
@@ -111,30 +69,6 @@ def pwl(values):
     """A B-source term that follows values over TEMPS."""
     pairs = ", ".join(f"{t}, {v:.9e}" for t, v in zip(TEMPS, values))
     return f"pwl(temper, {pairs})"
-
-
-def ngspice(env, name, deck, outputs):
-    """Run one deck in the bench's folder; every file in outputs must come back."""
-    work = env["work"]
-    (work / f"{name}.sp").write_text(deck)
-    for out in outputs:
-        (work / out).unlink(missing_ok=True)
-    progress(f"ngspice {name}.sp")
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work,
-                         capture_output=True, text=True)
-    log = (work / f"{name}.log").read_text(errors="replace") if (work / f"{name}.log").is_file() else ""
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if run.returncode != 0 or errors:
-        for line in errors[:5]:
-            progress(f"{name}: {line}")
-        raise BenchError(f"ngspice failed on {name}.sp (exit {run.returncode}, {len(errors)} error lines)")
-    for out in outputs:
-        if not (work / out).is_file():
-            raise BenchError(f"{name}.sp wrote no {out} (see {name}.log)")
-
-
-def header(env):
-    return f".include {env['SIGNOFF_HEADER']}\n"
 
 
 def npn_deck(env, cells, currents, tag):
@@ -249,13 +183,6 @@ wrdata filter_{tag}.dat hf
     filter_names, filter_data = fit.read_table(env["work"] / f"filter_{tag}.dat", "frequency")
     f_filter = fit.corner_frequency(filter_data[:, 0], fit.column(filter_names, filter_data, "hf"))
     return names, data, f_filter
-
-
-def write_top(env):
-    """The analog top without its includes, which signoff's netlist replaces."""
-    top = [line for line in (ROOT / "spice" / "fouref.spice").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    (env["work"] / "top.spice").write_text("\n".join(top) + "\n")
 
 
 def core_deck(env):

@@ -273,6 +273,11 @@ def fit_lag(time, drive, response, start, stop, gain=None):
     y = np.interp(grid, time, response)
     dt = grid[1] - grid[0]
 
+    # refuse a response that does not move: every time constant fits it alike
+    if np.ptp(y) < 1e-6:
+        raise FitError(f"the response moves by {np.ptp(y) * 1e6:.3g} uV over the window at {start * 1e6:.2f} us: "
+                       f"no time constant can be fitted")
+
     def solve(tau):
         forced, free = lag_response(x, y[0], math.exp(-dt / tau))
         g = gain

@@ -62,7 +62,7 @@ def run_bench(tmp_path, bench, fake, params, lines=(), tail=()):
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(SPICEINIT)
-    for name in ("fixture.inc", "loads.inc", "transient.inc"):
+    for name in ("fixture.inc", "loads.inc", "trim.inc", "transient.inc"):
         shutil.copy(BENCHES / name, work / name)
 
     # drop the fixture's nodeset, which names the real circuit's inner nodes that a fake lacks

@@ -3,10 +3,10 @@
 *   VREF = dr_v0 + dr_g1 (vdd - {vdd}) + dr_g2 (vdd - {vdd}) delayed by dr_td (a matched ideal line)
 *          + a pulse of dr_bump from 40 us to 60 us (before the droop)
 *   vraw (xf.xo.vraw) = dr_vraw, supply current dr_i0 from vdd, ready follows vdd from dr_tready on
-.subckt fouref vdd vss vref ibias pd dis por fast
-XO vdd vss vref ibias pd dis por fast fake_droop_open
+.subckt fouref vdd vss vref ibias pd dis por fast trim0 trim1 trim2
+XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 fake_droop_open
 .ends fouref
-.subckt fake_droop_open vdd vss vref ibias pd dis por fast
+.subckt fake_droop_open vdd vss vref ibias pd dis por fast trim0 trim1 trim2
 * vdd's excursion from the nominal rail, and the same delayed
 Vnom nom vss {vdd}
 E1 n1 vss vdd nom 1
@@ -27,6 +27,9 @@ Rpd pd vss 1g
 Rdis dis vss 1g
 Rpor por vss 1g
 Rfast fast vss 1g
+Rtrim0 trim0 vss 1g
+Rtrim1 trim1 vss 1g
+Rtrim2 trim2 vss 1g
 .ends fake_droop_open
 .subckt fake_droop_cs vss
 Ck k vss 1p

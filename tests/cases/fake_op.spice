@@ -6,10 +6,10 @@
 *   supply:  op_i0 at 180 us to 2 op_i0 at 240 us from vdd                    (mean 1.5 op_i0)
 *   ibias:   100 nA at 180 us to 300 nA at 240 us from vdd into ibias        (mean 200 nA)
 *   ready:   follows vdd from op_tready on (the test defines op_i0 and op_tready)
-.subckt fouref vdd vss vref ibias pd dis por fast
-XO vdd vss vref ibias pd dis por fast fake_op_open
+.subckt fouref vdd vss vref ibias pd dis por fast trim0 trim1 trim2
+XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 fake_op_open
 .ends fouref
-.subckt fake_op_open vdd vss vref ibias pd dis por fast
+.subckt fake_op_open vdd vss vref ibias pd dis por fast trim0 trim1 trim2
 Vref vref vss pwl(0 0 100u 0.3 180u 0.48 240u 0.54)
 Vraw vraw vss pwl(0 0 100u 0.52 180u 0.49 240u 0.51)
 Idd vdd vss pwl(0 0 100u 0 180u {op_i0} 240u {2*op_i0})
@@ -21,6 +21,9 @@ Rpd pd vss 1g
 Rdis dis vss 1g
 Rpor por vss 1g
 Rfast fast vss 1g
+Rtrim0 trim0 vss 1g
+Rtrim1 trim1 vss 1g
+Rtrim2 trim2 vss 1g
 .ends fake_op_open
 .subckt fake_op_cs vss
 Ck k vss 1p

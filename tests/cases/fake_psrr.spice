@@ -8,7 +8,7 @@
 *     Hbp = R / (R + s L + 1 / (s C)), R = 1k, L = ps_q R / w0, C = 1 / (w0^2 L),
 *           w0 = 2 pi ps_f0                                  (band pass, 1 at ps_f0, quality ps_q)
 *   supply current = ps_idd from vdd, plus 200 nA from vdd into ibias
-.subckt fouref vdd vss vref ibias pd dis por fast
+.subckt fouref vdd vss vref ibias pd dis por fast trim0 trim1 trim2
 * vdd's excursion from the nominal rail (the 10 ohm drop moves VREF by < 1 uV at DC)
 Vnom nom vss {vdd}
 E1 n1 vss vdd nom 1
@@ -34,4 +34,7 @@ Rpd pd vss 1g
 Rdis dis vss 1g
 Rpor por vss 1g
 Rfast fast vss 1g
+Rtrim0 trim0 vss 1g
+Rtrim1 trim1 vss 1g
+Rtrim2 trim2 vss 1g
 .ends fouref

@@ -7,7 +7,7 @@
 *   y_gg = s Cg + 1/Rb   y_go = -1/Rb   y_og = gm H2 H3 - 1/Rb   y_oo = 1/R1 + s C1 + 1/Rb
 *   Hk = 1 / (1 + s Rk Ck), Rk = 1k, Ck = 1 / (2 pi Rk st_pk), C1 = 1 / (2 pi st_r1 st_p1)
 * DC: oa and gate at 0.5 V; VREF = st_v0; supply current st_idd plus 200 nA into ibias.
-.subckt fouref_open vdd vss vref ibias pd dis por fast oa gate
+.subckt fouref_open vdd vss vref ibias pd dis por fast trim0 trim1 trim2 oa gate
 * the loop's DC level
 Vh h vss 0.5
 * gate's excursion, buffered: gate draws no current but through Cg and Rb
@@ -33,7 +33,10 @@ Rpd pd vss 1g
 Rdis dis vss 1g
 Rpor por vss 1g
 Rfast fast vss 1g
+Rtrim0 trim0 vss 1g
+Rtrim1 trim1 vss 1g
+Rtrim2 trim2 vss 1g
 .ends fouref_open
-.subckt fouref vdd vss vref ibias pd dis por fast
-XO vdd vss vref ibias pd dis por fast g g fouref_open
+.subckt fouref vdd vss vref ibias pd dis por fast trim0 trim1 trim2
+XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 g g fouref_open
 .ends fouref
