@@ -21,6 +21,14 @@ C_A_W = 36.0     # cap_cmim from a to vss, ~1.9 pF: slows node a (the positive-f
                  # time constant, so the difference of the two taps loses less phase near the loop's unity gain
 
 
+GRID = 0.005     # drawing grid, um: a unit's length off it fails the layout's DRC (rule 3.1)
+
+
+def drawn(length):
+    """A length in um on the drawing grid."""
+    return round(length / GRID) * GRID
+
+
 def rstring(name, n, top, bottom, lines):
     """n rppd units in series from top to bottom, inner nodes name_1 .. name_(n-1)."""
     nodes = [top] + [f"{name}_{i}" for i in range(1, n)] + [bottom]
@@ -75,7 +83,7 @@ N_R3_BASE = N_R3 - 4 * TRIM_UNITS   # R3 above the segments at code 000: 45.3 un
 # VREF by < 0.1 mV over 0 to 100 C, and their junctions see no bias to leak with. Off, each 4 um switch
 # passes < 1% of its segment's current at ff, 100 C (subthreshold at < 13 mV of VDS).
 TS_W, TS_NG = 4.0, 4
-# R3/N's own segments (1/N of R3's, 2.84 um units) sit below the T-switch's stack, at vss's side too: when
+# R3/N's own segments (1/N of R3's, 2.835 um units) sit below the T-switch's stack, at vss's side too: when
 # fast is low no current flows there, so their wide switches (20 um, ~35 ohm, needed against R3/N's
 # 740 ohm step) see no bias and leak nothing into vref through R3/N and Rf.
 TF_W, TF_NG = 20.0, 20
@@ -92,7 +100,7 @@ PM_W, PM_L = 5.0, 7.5
 # R3/N, 0.5% short: the copies land low by that much and their channel charge at release makes up the
 # rest (+1 mV with 50 pF on vref, +3.4 to +4.4 mV with none, schematic, startup at tt, ss, ff)
 R3F_UNITS = N_R3 / N_COPY * (1 - 0.005)
-R3F_TRIM = TRIM_UNITS / N_COPY * (1 - 0.005)          # R3/N's trim unit, in rppd units
+R3F_TRIM = drawn(RU_L * TRIM_UNITS / N_COPY * (1 - 0.005)) / RU_L   # R3/N's trim unit, in rppd units
 R3F_BASE = R3F_UNITS - 4 * R3F_TRIM - TF_RON_UNITS    # R3/N above its segments at code 000
 # T-switch from R3/N's foot rfb to vss: MTA, then MTB and MTD in series, all on `fast`. On, they add 56 ohm
 # at tt and 69 ohm at ss to R3/N (0.05 to 0.06%, as the single 20 um pair did). Off, an lv NMOS at ff,
@@ -129,7 +137,7 @@ def trim_segments(w, rname, mname, length, nodes, sw_w, sw_ng):
         n = 1 << bit
         inner = [top] + [f"{rname}{bit}_{i}" for i in range(1, n)] + [bottom]
         for i in range(n):
-            w(f"X{rname}{bit}_{i + 1} {inner[i]} {inner[i + 1]} vss rppd w={RU_W}u l={length:.4g}u b=0")
+            w(f"X{rname}{bit}_{i + 1} {inner[i]} {inner[i + 1]} vss rppd w={RU_W}u l={drawn(length):g}u b=0")
         w(mos(f"{mname}{bit}", top, gate, bottom, "vss", "nmos", sw_w, 0.13, sw_ng))
 
 
@@ -152,7 +160,7 @@ def mirror():
     lines = []
     w(f"* R3: {N_R3_BASE:g} rppd units from vraw to r3a, then the trim segments (see TRIM_UNITS in the script)")
     rstring("R3", int(N_R3_BASE), "vraw", "r3p", lines)
-    lines.append(f"XR3_part r3p r3a vss rppd w={RU_W}u l={RU_L * (N_R3_BASE - int(N_R3_BASE)):.3g}u b=0")
+    lines.append(f"XR3_part r3p r3a vss rppd w={RU_W}u l={drawn(RU_L * (N_R3_BASE - int(N_R3_BASE))):g}u b=0")
     out.extend(lines)
     trim_segments(w, "RT", "MSR", RU_L * TRIM_UNITS, ("r3a", "r3b", "r3c", "vss"), TS_W, TS_NG)
     lines = []
@@ -186,7 +194,7 @@ def mirror():
     w("* vss; its middle node tm follows fastb less a threshold when off (0.8 to 1 V), so MTA on rfb sees")
     w("* VGS = -0.5 V while neither the stack nor the follower holds the whole rail")
     rstring("R3F", n_full, "vref", "rfb0", lines)
-    lines.append(f"XR3F_part rfb0 rfb vss rppd w={RU_W}u l={RU_L * part:.3g}u b=0")
+    lines.append(f"XR3F_part rfb0 rfb vss rppd w={RU_W}u l={drawn(RU_L * part):g}u b=0")
     out.extend(lines)
     w("* T-switch: MTA on rfb, the stack MTB and MTD in 1 um fingers, the follower MTC (see TA_W in the script)")
     w(mos("MTA", "rfb", "fast", "tm", "vss", "nmos", TA_W, 0.13, TA_NG))

@@ -167,10 +167,15 @@ def mos(block, kind, w, l, ng, x, y, nets, stub=0.5):
         box(c, "Metal2", cx - 0.14, dy1, cx + 0.14, d.top - 0.05)
     box(c, "Metal2", drains[0].center().x - 0.14, dy1, drains[-1].center().x + 0.14, dy2)
 
+    # A pin's 0.4 um pad between two close drain strips leaves a notch to each (M2.b), so a pad that
+    # would come within a space of a strip lands on that strip.
     drain, gate, source = nets
     if drain:
-        block.pin(drain, "Metal2", drains[0].center().x + stub * (drains[-1].center().x - drains[0].center().x),
-                  (dy1 + dy2) / 2)
+        px = drains[0].center().x + stub * (drains[-1].center().x - drains[0].center().x)
+        near = min((d.center().x for d in drains), key=lambda cx: abs(cx - px))
+        if abs(near - px) < 0.2 + 0.14 + 0.21:
+            px = near
+        block.pin(drain, "Metal2", px, (dy1 + dy2) / 2)
     if gate:
         block.pin(gate, "Metal1", gx2 + 1.05, (py1 + py2) / 2)
     if source:
@@ -270,15 +275,16 @@ def interleave(strings):
 
 def slots_of(string):
     """Units of a string, its part unit included."""
-    _, n, _, _, part = string
-    return n + (1 if part else 0)
+    return string[1] + (1 if string[4] else 0)
 
 
 def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
-    """One row of vertical resistor units. strings = [(name, units, first net, last net, part)],
-    each a series string whose units are joined in slot order, alternately over Metal2 tracks above
-    and below the row. A string with a part (a length in um) has one more unit of that length, in
-    its middle slot. `dummies` units at each end have both ends on vss. Every pin leaves at the top."""
+    """One row of vertical resistor units. strings = [(name, units, first net, last net, part)] or
+    [(name, units, first net, last net, part, unit length)], each a series string whose units are
+    joined in slot order, alternately over Metal2 tracks above and below the row. Units are `l` long
+    unless the string names its own length. A string with a part (a length in um) has one more unit
+    of that length, in its middle slot. `dummies` units at each end have both ends on vss. Every pin
+    leaves at the top."""
     block = Block(name)
     c = block.cell
     order = ["dummy"] * dummies + interleave(strings) + ["dummy"] * dummies
@@ -286,18 +292,21 @@ def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
     for i, k in enumerate(order):
         slots.setdefault(k, []).append(i)
 
-    # unit lengths: the part unit takes its string's middle slot
+    # unit lengths: a string's own, and the part unit in its string's middle slot
     top_of = {i: l for i in range(len(order))}
     for k, string in enumerate(strings):
+        s = slots[k]
+        for i in s:
+            top_of[i] = string[5] if len(string) > 5 else l
         if string[4]:
-            s = slots[k]
             top_of[s[len(s) // 2]] = string[4]
 
-    # Give a part unit 0.5 um more on each side: its poly head stands beside its neighbours'
-    # SalBlock (Sal.d), and a gap in the SalBlock must be at least 0.42 um (Sal.b).
+    # Give a unit 0.5 um more on each side where its neighbour is of another length: its poly head
+    # stands beside the neighbour's SalBlock (Sal.d), and a gap in the SalBlock must be at least
+    # 0.42 um (Sal.b).
     left, x = [], 0.0
     for i in range(len(order)):
-        if i and (top_of[i] != l or top_of[i - 1] != l):
+        if i and top_of[i] != top_of[i - 1]:
             x += 0.5
         left.append(x)
         x += pitch
@@ -316,7 +325,7 @@ def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
     joints = []
     ends = []
     for k, string in enumerate(strings):
-        _, _, first, last, _ = string
+        first, last = string[2], string[3]
         s = slots[k]
         n = len(s)
         for j in range(n - 1):
@@ -594,21 +603,25 @@ def opamp_blocks():
 
 def mirror_block():
     """M8, M9, M10 and the pre-charge copies in one row (MC1 M8 M10 M9 MC2 for two copies), the
-    supply, source and gate switches, the fast inverter and the T-switch with its follower
-    (spice/fouref_mirror.spice)."""
+    supply, source and gate switches, the fast inverter, the T-switch with its follower, and the trim
+    segments' switches with the trim bits' inverters (spice/fouref_mirror.spice)."""
     mr = devices("spice/fouref_mirror.spice")
     m = Block("mirror")
     copies = list(range(1, core.N_COPY + 1))
     half = (len(copies) + 1) // 2
 
-    # NMOS: source and gate switches of the copies, the inverter, the T-switch
+    # NMOS: source and gate switches of the copies, the inverter, the T-switch, the trim switches
     nmos = [mos_size(mr, f"XMS{k}N", (f"s{k}", "fastb", "vraw")) for k in copies]
     for k in copies:
         nmos += [mos_size(mr, f"XMG{k}N", (f"g{k}", "fast", "gate")),
                  mos_size(mr, f"XMG{k}T", (f"g{k}", "fastb", f"s{k}"))]
     nmos += [mos_size(mr, "XMIF_N", ("fastb", "fast", "vss")), mos_size(mr, "XMTC", ("vdd", "fastb", "tm")),
              mos_size(mr, "XMTA", ("rfb", "fast", "tm")), mos_size(mr, "XMTB", ("tm", "fast", "tb")),
-             mos_size(mr, "XMTD", ("tb", "fast", "vss"))]
+             mos_size(mr, "XMTD", ("tb", "fast", "fta"))]
+    nmos += [mos_size(mr, "XMSF2", ("fta", "trim2", "ftb")), mos_size(mr, "XMSF1", ("ftb", "trim1b", "ftc")),
+             mos_size(mr, "XMSF0", ("ftc", "trim0b", "vss")), mos_size(mr, "XMSR2", ("r3a", "trim2", "r3b")),
+             mos_size(mr, "XMSR1", ("r3b", "trim1b", "r3c")), mos_size(mr, "XMSR0", ("r3c", "trim0b", "vss"))]
+    nmos += [mos_size(mr, f"XMI{bit}N", (f"trim{bit}b", f"trim{bit}", "vss")) for bit in (0, 1)]
     x = mos_row(m, 0.0, nmos)
 
     # copies on either side of M8 M10 M9, each in its own well on its source switch's node
@@ -619,27 +632,34 @@ def mirror_block():
     for k in copies[half:]:
         x = mos_row(m, x, [mos_size(mr, f"XMC{k}", ("vref", f"g{k}", f"c{k}"))], well=f"s{k}")
 
-    # PMOS: supply, source and gate switches, the inverter's PMOS
+    # PMOS: supply, source and gate switches, the inverters' PMOS
     pmos = [mos_size(mr, f"XMW{k}", (f"w{k}", "vss", "vdd")) for k in (8, 9, 10)]
     pmos += [mos_size(mr, f"XMS{k}P", (f"s{k}", "fastb", "vdd")) for k in copies]
     pmos += [mos_size(mr, f"XMG{k}P", (f"g{k}", "fastb", "gate")) for k in copies]
     pmos += [mos_size(mr, "XMIF_P", ("fastb", "fast", "vdd"))]
+    pmos += [mos_size(mr, f"XMI{bit}P", (f"trim{bit}b", f"trim{bit}", "vdd")) for bit in (0, 1)]
     mos_row(m, x, pmos, well="vdd")
     return m
 
 
 def string_of(netlist, name, first, last, separator="_"):
-    """(name, full units, first net, last net, part length or 0) of the string X<name>_1, X<name>_2,
-    ... and X<name>_part in a netlist read by devices()."""
+    """(name, full units, first net, last net, part length or 0, unit length) of the string X<name>_1,
+    X<name>_2, ... and X<name>_part in a netlist read by devices()."""
     prefix = f"X{name}{separator}"
     n = sum(1 for key in netlist if key.startswith(prefix) and key[len(prefix):].isdigit())
     part = netlist.get(f"X{name}_part")
-    return (name, n, first, last, part[1]["l"] if part else 0)
+    return (name, n, first, last, part[1]["l"] if part else 0, netlist[f"{prefix}1"][1]["l"])
+
+
+def trim_strings(netlist, name, nodes):
+    """The three trim segments X<name>2_*, X<name>1_*, X<name>0_* between nodes[0] .. nodes[3]."""
+    return [string_of(netlist, f"{name}{bit}", nodes[k], nodes[k + 1]) for k, bit in enumerate((2, 1, 0))]
 
 
 def matrix_blocks():
-    """Two rppd matrices: the core's (R0, R11, R12, R21, R22, R3) and the mirror's (degeneration,
-    R3/N and the op-amp's nulling resistor), and Rf's rhigh row."""
+    """Two rppd matrices: the core's (R0, R11, R12, R21, R22, R3 and its trim segments) and the
+    mirror's (degeneration, R3/N and its trim segments, the op-amp's nulling resistor), and Rf's
+    rhigh row."""
     mr = devices("spice/fouref_mirror.spice")
 
     # Place rppd units so that their pSD and EXTBlock just touch (0.18 um beyond the poly each side),
@@ -648,11 +668,13 @@ def matrix_blocks():
     main = matrix("rppd_core", "rppd", core.RU_W, core.RU_L,
                   [("R0", core.N_R0, "b", "q2", 0), ("R11", core.N_R11, "a", "inm", 0),
                    ("R12", core.N_R12, "inm", "vss", 0), ("R21", core.N_R11, "b", "inp", 0),
-                   ("R22", core.N_R12, "inp", "vss", 0), string_of(mr, "R3", "vraw", "vss")], dummies=2, pitch=pitch)
+                   ("R22", core.N_R12, "inp", "vss", 0), string_of(mr, "R3", "vraw", "r3a")]
+                  + trim_strings(mr, "RT", ("r3a", "r3b", "r3c", "vss")), dummies=2, pitch=pitch)
     strings = [(f"RS{k}", core.N_DEG, f"w{k}", f"sm{k}", 0) for k in (8, 9, 10)]
     strings += [(f"RSC{k}", core.N_DEG, f"s{k}", f"c{k}", 0) for k in range(1, core.N_COPY + 1)]
     strings += [string_of(mr, "R3F", "vref", "rfb"),
                 string_of(devices("spice/fouref_opamp.spice"), "RZ", "cz", "oa", separator="")]
+    strings += trim_strings(mr, "RFT", ("fta", "ftb", "ftc", "vss"))
     mirror_r = matrix("rppd_mirror", "rppd", core.RU_W, core.RU_L, strings, dummies=2, pitch=pitch)
     rf = matrix("rf", "rhigh", core.RF_W, core.RF_L, [("RF", core.N_RF, "vraw", "vref", 0)], dummies=1)
     return main, mirror_r, rf
@@ -681,13 +703,16 @@ def cap_block():
     return b
 
 
-# channel order, from the bottom: vdd at the far edge from vref; the op-amp's inputs, nodes a and b
-# and the mirror's gate each sit between quiet nets (static supplies of the degeneration strings,
-# vss, the idle copies' sources), not beside one another
-NETS = ["vdd", "pbias", "w8", "tail", "w9", "d1", "w10", "x1", "sm8", "oa", "sm9", "cz", "sm10", "inm",
-        "q2", "inp", "vss", "a", "c1", "b", "c2", "c3", "c4", "gate", "s1", "g1", "s3", "g3", "fast", "s2", "g2", "s4", "g4", "fastb", "tm", "tb", "rfb",
-        "vraw", "vref"]
-PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "d1", "a", "b", "pbias", "fast"]
+# channel order, from the bottom: the static trim lines and R3/N's trim nodes (idle while fast is
+# low), then vdd, far from vref; the op-amp's inputs, nodes a and b and the mirror's gate each sit
+# between quiet nets (static supplies of the degeneration strings, vss, the idle copies' sources), not
+# beside one another; R3's trim nodes sit between vss and a, away from the switching nets
+NETS = ["trim2", "trim1", "trim0", "trim1b", "trim0b", "ftc", "ftb", "fta",
+        "vdd", "pbias", "w8", "tail", "w9", "d1", "w10", "x1", "sm8", "oa", "sm9", "cz", "sm10", "inm",
+        "q2", "inp", "vss", "r3c", "r3b", "r3a", "a", "c1", "b", "c2", "c3", "c4", "gate",
+        "s1", "g1", "s3", "g3", "fast", "s2", "g2", "s4", "g4", "fastb", "tm", "tb", "rfb", "vraw", "vref"]
+PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "d1", "a", "b", "pbias", "fast",
+         "trim0", "trim1", "trim2"]
 GAP = 4.0
 
 

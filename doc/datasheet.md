@@ -352,7 +352,8 @@ The plots are drawn by scripts/plots.py from the CI run of commit fd0ed1a.
 - doc/startup_tt.png: the start-up at tt with the 10 us ramp (startup, extracted core).
 - doc/noise_tt.png: VREF's noise density at tt (noise, extracted core).
 - doc/loop_tt.png: loop gain at `gate` at tt (stab, extracted core).
-- doc/layout.png: the drawn core, 633 x 383 um.
+- doc/layout.png: the drawn core with the trim network, 664 x 399 um (`make layout` on the working tree at
+  commit 31a966b with the trim layout added).
 
 ![VREF against temperature](tc.png)
 ![Supply rejection](psrr.png)

@@ -496,6 +496,9 @@
 - Cause: the layout script puts a device's drain pin halfway along its drain bar. With 30 drain strips
   the middle falls between two strips, and the pin's 0.4 um pad left a 0.17 um notch to each of them.
 - Fix: 62 fingers (31 drain strips), so the pin lands on a strip. DRC and LVS pass.
+- The trim switches have 4 and 20 fingers (2 and 10 drain strips). The layout script now lands a
+  drain pin on the nearest strip wherever its pad would come within a space of that strip, so an even
+  count is drawn without the notch.
 
 ## fouref_mirror: four idle copies leaked into vraw at 100 C
 - Seen: tc at ff rose from 16.0 to 22.7 ppm/C with four copies (signoff sim tc --corner ff, extracted),
@@ -517,3 +520,14 @@
 - Fix: the loop deck sweeps from 100 C down and sorts its rows, and the start-up deck sets chgtol =
   1e-13 C as the startup bench does. `signoff sim signoff/fouref.toml model --corner tt,ss,ff` then gave
   err_mv 0.120 / 0.086 / 0.430 (extracted).
+
+## fouref_core layout: R3/N's trim units were off the drawing grid
+- Seen: `signoff run signoff/fouref_core.toml --only drc,lvs -j 2` on the first layout with the trim
+  segments (working tree at commit 31a966b). LVS passed, and DRC failed rule 3.1 (every shape on the
+  5 nm grid) in 12 layer checks, at the units of R3/N's trim segments in rppd_mirror.
+- Cause: scripts/gen_core.py wrote R3/N's trim unit as l=2.836u (38 um x 0.3 / 4 x 0.995 = 2.83575 um,
+  printed to four digits). That is no multiple of 5 nm, so one head of every such unit lay off the grid.
+- Fix: gen_core.py rounds every unit length it writes (trim units and part units) to the 5 nm grid,
+  and sizes R3/N's part from the rounded trim unit (2.835 um, the part now 9.935 um), so R3/N at code
+  000 keeps its length to within 1 nm. DRC and LVS then passed, and the whole
+  `signoff run signoff/fouref_core.toml -j 2` ended SIGNOFF PASS.

@@ -1,10 +1,11 @@
 # Core layout (fouref_core)
 
 The core is drawn by scripts/layout_core.py on the kit's PCells. The script reads every size and
-unit count from scripts/gen_core.py and the op-amp's sizes from spice/fouref_opamp.spice, so a
-change of N_Q1, N_Q2, N_R0, N_R11, N_R12, N_R3, N_DEG, N_RF or N_CF in gen_core.py reshapes the
-arrays on the next build. You build it with `make layout`, which writes build/gds/fouref_core.gds
-(not committed). doc/layout.png is rendered from it by scripts/layout_png.py.
+unit count from scripts/gen_core.py, the mirror's devices and strings from spice/fouref_mirror.spice
+and the op-amp's sizes from spice/fouref_opamp.spice, so a change of N_Q1, N_Q2, N_R0, N_R11, N_R12,
+N_R3, TRIM_UNITS, N_DEG, N_RF or N_CF in gen_core.py reshapes the arrays on the next build. You
+build it with `make layout`, which writes build/gds/fouref_core.gds (not committed). doc/layout.png
+is rendered from it by scripts/layout_png.py.
 
 ![fouref_core](layout.png)
 
@@ -18,10 +19,10 @@ net may coincide).
 
 | column | contents, from the channel outwards | row |
 |---|---|---|
-| rppd_core, opamp_nmos, opamp_pmos | R0, R11, R12, R21, R22 and R3 in one interdigitated row of rppd units with two dummies at each end; behind it M3, M4 and M6; behind them MT and M7 | below |
-| opamp_pair, rppd_mirror | the input pair as an ABBA quad in its own n-well on tail; behind it the degeneration strings, R3/N and the nulling resistor | below |
+| rppd_core, opamp_nmos, opamp_pmos | R0, R11, R12, R21, R22, R3 and R3's trim segments in one interdigitated row of rppd units with two dummies at each end; behind it M3, M4 and M6; behind them MT and M7 | below |
+| opamp_pair, rppd_mirror | the input pair as an ABBA quad in its own n-well on tail; behind it the degeneration strings, R3/N with its trim segments and the nulling resistor | below |
 | rf | Rf, N_RF rhigh units and a dummy at each end | above |
-| mirror, caps | MC1 M8 M10 M9 MC2 with the supply, source and gate switches, the fast inverter and the T-switch; behind them Cf, C11, C21, CA, the Miller capacitor and its twin Cd | above |
+| mirror, caps | MC1 M8 M10 M9 MC2 with the supply, source and gate switches, the fast inverter, the T-switch, the trim switches and the trim bits' inverters; behind them Cf, C11, C21, CA, the Miller capacitor and its twin Cd | above |
 | npn_array | Q1 and Q2 in a common-centroid grid with a ring of dummies | above |
 
 A block behind another is stepped aside in 0.7 um steps until its stubs clear the nearer block's
@@ -29,7 +30,20 @@ pins and its own Metal3. No stub may cross a capacitor, so the capacitors stand 
 column.
 
 The channel's order keeps vref at the far edge from vdd, and puts a quiet net between the op-amp's
-inputs, nodes a and b and the mirror's gate.
+inputs, nodes a and b and the mirror's gate. The static trim lines (trim0 to trim2, trim0b, trim1b)
+and R3/N's trim nodes (fta, ftb, ftc) run below vdd at the channel's edge. R3's trim nodes (r3a,
+r3b, r3c) run between vss and node a, away from fast, fastb and gate.
+
+## Trim
+
+R3's three trim segments (4, 2 and 1 units of 11.4 um) stand in rppd_core with R3's own units, and
+R3/N's (4, 2 and 1 units of 2.835 um) in rppd_mirror with R3/N's. Each segment is a string of its
+own, interleaved over the row like the others, so its centroid is the row's centre too. A unit
+whose neighbour has another length stands 0.5 um further off it, for the SalBlock rules (Sal.b,
+Sal.d). The six switches (MSR2, MSR1 and MSR0 across R3's segments, MSF2, MSF1 and MSF0 across
+R3/N's) and the inverters' NMOS stand at the right end of the mirror's NMOS row, after the
+T-switch. The inverters' PMOS stand at the right end of the PMOS row. Every trim net reaches its
+switches over the channel, as every other net does.
 
 ## Matching
 
@@ -37,9 +51,9 @@ inputs, nodes a and b and the mirror's gate.
   288 today). A ring of dummies surrounds the grid. Every dummy has its collector, base and emitter
   on vss, so LVS drops it as a shorted device.
 - Resistor matrices: unit i of a string of n units sits at (i + 0.5)/n of the row, so every
-  string's centroid is the row's centre. Consecutive units of a string are joined alternately
-  over Metal2 tracks above and below the row. Series units are merged by LVS, so the string
-  matches the schematic's chain of units.
+  string's centroid is the row's centre. Adding a string keeps the order of the others' units.
+  Consecutive units of a string are joined alternately over Metal2 tracks above and below the row.
+  Series units are merged by LVS, so the string matches the schematic's chain of units.
 - Input pair: each of M1 and M2 is drawn as two halves of three fingers, in the order
   M1 M2 M2 M1. LVS merges the halves.
 - Mirror: M8, M9, M10 and the four pre-charge copies stand in one row, MC1 MC2 M8 M10 M9 MC3 MC4.
@@ -55,22 +69,38 @@ four rows of units. No N+ diffusion lies more than about 15 um from a substrate 
 
 ## Results
 
-All rows below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a).
+The rows below come from one run of `signoff run signoff/fouref_core.toml -j 2` on the working tree at
+commit 31a966b with the trim layout added (uncommitted at the time), which ended SIGNOFF PASS.
+The core's size is also printed by `make layout`.
 
-| check | result | run |
-|---|---|---|
-| DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, 0 errors | `signoff run signoff/fouref_core.toml` |
-| LVS | passed: 806 devices and 12 ports match spice/fouref_core.spice | the same run |
-| planted fault (tests/faults/npn_dummy_untied.patch) | caught | the same run |
-| extraction (capacitance only; wire resistance is not extracted) | 7857 fF of wiring capacitance | the same run |
-| LU.b and wide-metal spacing (scripts/check_rules.py) | 0 violations | `make rules` in the same CI run |
-| area | 633.1 x 383.4 um (242,720 um2) | `make layout`, and signoff's figure |
+| check | result |
+|---|---|
+| DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, 0 errors |
+| LVS | passed: 829 devices and 15 ports match spice/fouref_core.spice |
+| planted fault (tests/faults/npn_dummy_untied.patch) | caught by LVS |
+| extraction (capacitance only; wire resistance is not extracted) | 8460 fF of wiring capacitance |
+| LU.b and wide-metal spacing (`make rules`, scripts/check_rules.py) | 0 violations |
+| area | 663.6 x 398.7 um (264,555 um2) |
 
-The rows below come from the extracted core with fouref_bias and fouref_switches as schematics.
+VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics) in the same
+run, at trim code 000:
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| vref_core: VREF at the operating point | 501.35 mV | 502.74 mV | 502.14 mV |
+
+VREF of the extracted core at tt for five trim codes, from `signoff sim signoff/fouref_core.toml
+core_op --corner tt --at trim=0,1,3,4,7 -j 2` on the same working tree:
+
+| trim code | 0 | 1 | 3 | 4 | 7 |
+|---|---|---|---|---|---|
+| VREF (mV) | 501.35 | 504.44 | 510.79 | 488.45 | 497.90 |
+
+The rows below come from the CI run of commit fd0ed1a (`bash .ci/run`), before the trim network,
+and were not rerun on this layout.
 
 | row | tt | ss | ff | run |
 |---|---|---|---|---|
-| vref_core: VREF at the operating point | 500.75 mV | 502.11 mV | 501.51 mV | `signoff run signoff/fouref_core.toml` |
 | psrr: least rejection 10 Hz to 10 MHz | 43.24 dB | 45.76 dB | 39.18 dB | `signoff run signoff/fouref.toml` |
 | pm: phase margin at `gate` | 59.7 deg | 62.3 deg | 57.1 deg | the same run |
 | tc: box TC 0 to 100 C | 9.4 ppm/C | 4.2 ppm/C | 15.2 ppm/C | the same run |
