@@ -83,7 +83,7 @@ N_R3_BASE = N_R3 - 4 * TRIM_UNITS   # R3 above the segments at code 000: 45.3 un
 # VREF by < 0.1 mV over 0 to 100 C, and their junctions see no bias to leak with. Off, each 4 um switch
 # passes < 1% of its segment's current at ff, 100 C (subthreshold at < 13 mV of VDS).
 TS_W, TS_NG = 4.0, 4
-# R3/N's own segments (1/N of R3's, 2.835 um units) sit below the T-switch's stack, at vss's side too: when
+# R3/N's own segments (1/N of R3's, 2.63 um units) sit below the T-switch's stack, at vss's side too: when
 # fast is low no current flows there, so their wide switches (20 um, ~35 ohm, needed against R3/N's
 # 740 ohm step) see no bias and leak nothing into vref through R3/N and Rf.
 TF_W, TF_NG = 20.0, 20
@@ -100,7 +100,11 @@ PM_W, PM_L = 5.0, 7.5
 # R3/N, 0.5% short: the copies land low by that much and their channel charge at release makes up the
 # rest (+1 mV with 50 pF on vref, +3.4 to +4.4 mV with none, schematic, startup at tt, ss, ff)
 R3F_UNITS = N_R3 / N_COPY * (1 - 0.005)
-R3F_TRIM = drawn(RU_L * TRIM_UNITS / N_COPY * (1 - 0.005)) / RU_L   # R3/N's trim unit, in rppd units
+# R3/N's trim unit is sized by resistance, not length: each rppd unit's two heads add ~70 ohm, as 0.273 um
+# of body (kit's card at tt: 9832.8, 2998.9 and 798.4 ohm at 38, 11.4 and 2.835 um). Scaled by length alone,
+# its step came out 7% larger than R3's, and the pre-charge landed 0.4% lower at code -4 than at +3.
+RPPD_HEAD_UM = 0.273
+R3F_TRIM = drawn((RU_L * TRIM_UNITS + RPPD_HEAD_UM) * R3F_UNITS / N_R3 - RPPD_HEAD_UM) / RU_L   # in rppd units
 R3F_BASE = R3F_UNITS - 4 * R3F_TRIM - TF_RON_UNITS    # R3/N above its segments at code 000
 # T-switch from R3/N's foot rfb to vss: MTA, then MTB and MTD in series, all on `fast`. On, they add 56 ohm
 # at tt and 69 ohm at ss to R3/N (0.05 to 0.06%, as the single 20 um pair did). Off, an lv NMOS at ff,

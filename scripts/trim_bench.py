@@ -22,10 +22,15 @@ SPAN_STEP_C = 10.0
 
 def code_for(vref_mv, step=gen_core.TRIM_STEP, target_mv=TARGET_MV):
     """The production code (-4 .. +3) that brings VREF, measured at code 0, nearest to the target."""
+    value = math.floor(need_steps(vref_mv, step, target_mv) + 0.5)
+    return min(HIGHEST, max(LOWEST, value))
+
+
+def need_steps(vref_mv, step=gen_core.TRIM_STEP, target_mv=TARGET_MV):
+    """The code, not yet rounded or limited, that would bring VREF to the target: code_for before rounding."""
     if not isinstance(vref_mv, (int, float)) or not math.isfinite(vref_mv) or vref_mv <= 0:
         raise BenchError(f"no code for a VREF of {vref_mv!r} mV")
-    value = math.floor((target_mv / vref_mv - 1) / step + 0.5)
-    return min(HIGHEST, max(LOWEST, value))
+    return (target_mv / vref_mv - 1) / step
 
 
 def pins(value):
@@ -116,7 +121,7 @@ def name_of(value):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--span", action="store_true",
-                        help="after the trim, sweep 0 to 100 C at 1.08, 1.2 and 1.32 V (and skip the code table)")
+                        help="after the trim, sweep 0 to 100 C at 1.08, 1.2 and 1.32 V")
     args = parser.parse_args()
     env = environment()
     write_top(env)
@@ -126,8 +131,9 @@ def main():
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ.get('SIGNOFF_TEMP')!r}")
     to_test = sweep_to(start, TEST_TEMP, SPAN_STEP_C)
 
-    # measure at code 0 (and for the table at every other code) at the test's supply and temperature
-    codes = [0] if args.span else [0] + [k for k in range(LOWEST, HIGHEST + 1) if k]
+    # measure at code 0 at the test's supply and temperature, and the nominal circuit at every code
+    table_run = not args.span and not os.environ.get("SIGNOFF_SEED")
+    codes = [0] + [k for k in range(LOWEST, HIGHEST + 1) if k] if table_run else [0]
     measured = run(env, "measure", [(name_of(k), TEST_VDD, k, to_test) for k in codes])
     untrimmed = measured[name_of(0)][1][-1]
     value = code_for(untrimmed)
@@ -145,6 +151,7 @@ def main():
 
     print(f"vref0_mv = {untrimmed:.4f}")
     print(f"code = {value}")
+    print(f"need_steps = {need_steps(untrimmed):.4f}")
     print(f"vtrim_mv = {vtrim:.4f}")
     print(f"err_mv = {worst_error([vtrim]):.4f}")
     if args.span:
@@ -152,14 +159,13 @@ def main():
         print(f"span_err_mv = {worst_error(extremes):.4f}")
         print(f"span_min_mv = {min(extremes):.4f}")
         print(f"span_max_mv = {max(extremes):.4f}")
-        return
-    table = {k: measured[name_of(k)][1][-1] for k in codes}
-    step, dnl = linearity(table)
-    for k in sorted(table):
-        print(f"{name_of(k)}_mv = {table[k]:.4f}")
-    print(f"step_mv = {step:.4f}")
-    print(f"dnl_steps = {dnl:.4f}")
-    print(f"need_steps = {(TARGET_MV - untrimmed) / step:.4f}")
+    if table_run:
+        table = {k: measured[name_of(k)][1][-1] for k in codes}
+        step, dnl = linearity(table)
+        for k in sorted(table):
+            print(f"{name_of(k)}_mv = {table[k]:.4f}")
+        print(f"step_mv = {step:.4f}")
+        print(f"dnl_steps = {dnl:.4f}")
 
 
 if __name__ == "__main__":

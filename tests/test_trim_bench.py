@@ -146,3 +146,12 @@ def test_bench_without_signoff_fails():
                           text=True, env=env, cwd=ROOT)
     assert proc.returncode != 0
     assert " = " not in proc.stdout
+
+
+def test_need_steps_known_answer():
+    print("need_steps is the unrounded code, in design steps, with the sign of the correction")
+    assert trim.need_steps(500.0) == pytest.approx(0.0)
+    assert trim.need_steps(500.0 / (1 + 2.3 * STEP)) == pytest.approx(2.3)
+    assert trim.need_steps(500.0 / (1 - 5.2 * STEP)) == pytest.approx(-5.2)
+    with pytest.raises(BenchError):
+        trim.need_steps(float("nan"))
