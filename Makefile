@@ -17,7 +17,8 @@
 #   make sigma-parts    outside CI: VREF's sigma from the op bench and its split by source, three fixed seeds
 #                   of 30 samples at tt on the schematic (the datasheet's table)
 #   make model-records  outside CI: the model bench at tt ss ff, then the model's long records with each
-#                   corner's fit (scripts/model_records.py: VREF at 1 C steps, PSRR per decade, start-up)
+#                   corner's fit (scripts/model_records.py: VREF at 1 C steps, VREF per trim code, PSRR per
+#                   decade, start-up)
 #   make clean      removes what these rules built
 
 NGSPICE := ngspice

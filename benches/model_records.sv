@@ -7,6 +7,7 @@ module model_records;
     real  temp_c = 27.0;
     real  vdd;
     logic pd = 1'b1, dis = 1'b0, por = 1'b0, fast = 1'b0;
+    logic [2:0] trim = 3'b000;
     real  vref;
     logic clk = 1'b0, en = 1'b0;
     wire  seq_pd, seq_dis, seq_por, seq_fast, ready;
@@ -14,9 +15,10 @@ module model_records;
     real  freq, period, settle, low, high, sample;
     real  va, vb, i8, vout, i1, i2;
     bit   use_seq = 1'b0;
+    int   pins;
 
     fouref_model dut (.temp_c, .vdd, .pd(use_seq ? seq_pd : pd), .dis(use_seq ? seq_dis : dis),
-                      .por(use_seq ? seq_por : por), .fast(use_seq ? seq_fast : fast), .vref);
+                      .por(use_seq ? seq_por : por), .fast(use_seq ? seq_fast : fast), .trim, .vref);
     fouref_seq seq (.clk, .en, .pd(seq_pd), .dis(seq_dis), .por(seq_por), .fast(seq_fast), .ready);
 
     // clock for the start-up record
@@ -30,8 +32,12 @@ module model_records;
         period = 1000.0;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=");
 
-        // operating point and VREF at 5 C steps, for the model bench
+        // operating point and VREF at 5 C steps, for the model bench, with the pins at +trim= (0 .. 7)
         if (mode == "points") begin
+            if ($value$plusargs("trim=%d", pins)) begin
+                if (pins < 0 || pins > 7) $fatal(1, "+trim=%0d is not a pin code 0 .. 7", pins);
+                trim = pins[2:0];
+            end
             settle = 20.0 / (6.283185307 * dut.F_FILTER) * 1e9;
             #(10e3);
             pd = 1'b0;
@@ -52,6 +58,18 @@ module model_records;
                 temp_c = t;
                 #(settle);
                 $display("tc %0d %.9f", t, vref);
+            end
+        end
+
+        // VREF at 27 C for each pin code 0 .. 7
+        else if (mode == "codes") begin
+            settle = 20.0 / (6.283185307 * dut.F_FILTER) * 1e9;
+            #(10e3);
+            pd = 1'b0;
+            for (int k = 0; k < 8; k++) begin
+                trim = k;
+                #(settle);
+                $display("code %0d %.9f", k, vref);
             end
         end
 

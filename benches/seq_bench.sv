@@ -70,7 +70,7 @@ module fouref_seq_tb;
 
     fouref_seq dut (.clk, .en, .pd, .dis, .por, .fast, .ready);
 
-    fouref_model model (.temp_c, .vdd, .pd, .dis, .por, .fast, .vref);
+    fouref_model model (.temp_c, .vdd, .pd, .dis, .por, .fast, .trim(3'b000), .vref);
 
     wire [4:0] outputs = {pd, dis, por, fast, ready};
 

@@ -23,7 +23,8 @@ module fouref_model #(
     parameter real R0    = 108161.0,
     parameter real R1    = 953786.0,
     parameter real R2    = 953786.0,
-    parameter real R3    = 457262.0,
+    parameter real R3    = 457262.0,   // at trim code 000
+    parameter real RT    = 2998.85,    // one trim unit of R3
     parameter real TCR1  = 0.000162027,
     parameter real TCR2  = 3.97152e-07,
     parameter real KTAP  = 0.505155,   // tap ratio of R1 and R2 at the op-amp's inputs
@@ -75,6 +76,7 @@ module fouref_model #(
     input  real  temp_c,
     input  real  vdd,
     input  logic pd, dis, por, fast,
+    input  logic [2:0] trim,
     output real  vref
 );
 
@@ -85,6 +87,8 @@ module fouref_model #(
     localparam real KELVIN = 273.15;
     localparam real K_Q = 8.617333e-5;   // Boltzmann constant over the electron charge (V/K)
     localparam real TWO_PI = 6.283185307;
+
+    integer code;   // trim code v, -4 .. +3, as last read from the pins
 
     // forward voltage of one array
     function automatic real vbe(input real current, input real t_c, input real nf, input real tnf,
@@ -151,12 +155,18 @@ module fouref_model #(
         return quadratic(IBL, IBL_T, IBL_T2, t_c);
     endfunction
 
+    // R3 at T0 for the trim code
+    function automatic real r3_trimmed();
+        return R3 + code * RT;
+    endfunction
+
     // operating point of the core: V(a), V(b), M8's current, VREF and the arrays' currents
     // With M9 = M10 = 1, no offset and no bleed, VREF is (R3/R1) [VBE1 + (R1/R0) dVBE].
     task automatic core(input real t_c, output real va, output real vb, output real i8, output real vout,
                         output real i1, output real i2);
-        real rs, dv, vos, gain;
+        real rs, dv, vos, gain, r3;
         rs = r_scale(t_c);
+        r3 = r3_trimmed();
         vos = quadratic(VOS, VOS_T, VOS_T2, t_c);
         gain = quadratic(M10, M10_T, M10_T2, t_c) / quadratic(M9, M9_T, M9_T2, t_c);
         i1 = q1_current(t_c);
@@ -165,7 +175,7 @@ module fouref_model #(
         i2 = q2_current(vb, t_c);
         i8 = i1 + va / (R1 * rs) - bleed(t_c);
         dv = va - vbe2(i2, t_c);
-        vout = gain * (R3 / R1) * (va * (R1 / R2) + (R1 / R0) * dv) - gain * (vos / KTAP) * (R3 / R0 + R3 / R2);
+        vout = gain * (r3 / R1) * (va * (R1 / R2) + (R1 / R0) * dv) - gain * (vos / KTAP) * (r3 / R0 + r3 / R2);
     endtask
 
     // one first-order step of a low-pass toward x
@@ -176,6 +186,8 @@ module fouref_model #(
     real vraw, vout, ripple_loop, ripple_filter, ripple_couple, final_value, last_temp;
     real target, tau, ripple, node_a, node_b, mirror, q1, q2;
     logic fast_before;
+    logic [2:0] last_trim;
+    bit resolve;
 
     initial begin
         vraw = 0.0;
@@ -184,14 +196,26 @@ module fouref_model #(
         ripple_filter = 0.0;
         ripple_couple = 0.0;
         last_temp = -1.0e9;
+        last_trim = 3'bxxx;
+        code = 0;
         fast_before = 1'b0;
         vref = 0.0;
     end
 
     // step the core, the output and the rejection filter
     always #(STEP * 1e9) begin
-        // solve the core again only when the temperature moves
-        if (temp_c != last_temp) begin
+        // read the trim code v = trim0 + 2 trim1 - 4 trim2 (-4 .. +3)
+        // An unknown bit leaves the last code in place, and is reported once each time the pins change.
+        resolve = 1'b0;
+        if (trim !== last_trim) begin
+            if ($isunknown(trim)) $error("fouref_model: trim is %b, VREF keeps code %0d", trim, code);
+            else code = int'(trim[0]) + 2 * int'(trim[1]) - 4 * int'(trim[2]);
+            last_trim = trim;
+            resolve = 1'b1;
+        end
+
+        // solve the core again only when the temperature or the code moves
+        if (temp_c != last_temp || resolve) begin
             core(temp_c, node_a, node_b, mirror, final_value, q1, q2);
             last_temp = temp_c;
         end

@@ -23,6 +23,8 @@ STARTUP_MHZ = 1.0
 STARTUP_RAMP = 10e-6
 STARTUP_AFTER = 100e-6
 EDGE = 1e-9
+TRIM_CODES = [-4, 3]   # the range's ends, v = trim0 + 2 trim1 - 4 trim2
+TRIM_STEP_C = 25       # C, the grid of the trimmed sweeps
 
 
 # ---- the circuit as the generator wrote it ----
@@ -55,7 +57,15 @@ def circuit():
         "R22": instance_lines(core, "XR22_"),
         # R3 at code 000: its base and the 4-unit trim segment of bit 2, which that code leaves in
         "R3": instance_lines(mirror, "XR3_") + instance_lines(mirror, "XRT2_"),
+        "RT": instance_lines(mirror, "XRT0_"),
     }
+
+    # the model weighs the segments 1, 2 and 4 trim units
+    unit = geometry(strings["RT"][0])
+    for bit in range(3):
+        segment = [geometry(line) for line in instance_lines(mirror, f"XRT{bit}_")]
+        if segment != [unit] * (1 << bit):
+            raise BenchError(f"R3's trim segment of bit {bit} is not {1 << bit} units of XRT0_1's geometry")
     return {
         "q1": len(instance_lines(core, "XQ1_")),
         "q2": len(instance_lines(core, "XQ2_")),
@@ -236,6 +246,52 @@ wrdata rejection.dat h
     return np.array(temps), np.array(vref), data[:, 0], fit.column(names, data, "h")
 
 
+def pin_levels(value):
+    """Levels of trim0, trim1 and trim2 (0 or 1) for a code's value, two's complement."""
+    return [(value & 7) >> bit & 1 for bit in range(3)]
+
+
+def trim_deck(env):
+    """The whole circuit at the trim codes' range ends, over temperature on a coarser grid."""
+    write_top(env)
+    lines = ["* model bench: the whole circuit at the trim range's ends", header(env).rstrip(),
+             f".include {env['SIGNOFF_NETLIST']}", f".include {env['work']}/top.spice",
+             f".include {ROOT}/benches/fixture.inc",
+             "xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref", "",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
+             "* sweep up and down from the grid's point nearest the deck's own temperature",
+             f"let t0 = {TRIM_STEP_C} * floor(($temp + {TRIM_STEP_C / 2:g}) / {TRIM_STEP_C})",
+             f"let t0 = (t0 gt {TEMPS[-1]}) * {TEMPS[-1]} + (t0 le {TEMPS[-1]}) * (t0 ge {TEMPS[0]}) * t0"]
+    outputs = []
+    for value in TRIM_CODES:
+        tag = f"m{-value}" if value < 0 else f"p{value}"
+        lines += ["", f"* code {value:+d}"]
+        lines += [f"alter vtrim{bit} dc={level * env['vdd']:g}" for bit, level in enumerate(pin_levels(value))]
+        for end, step, side in [(TEMPS[-1], TRIM_STEP_C, "hot"), (TEMPS[0], -TRIM_STEP_C, "cold")]:
+            lines += [f"dc temp $&t0 {end} {step}", "let idd = -i(vsup)", f"wrdata trim_{tag}_{side}.dat v(vref) idd"]
+            outputs.append((value, f"trim_{tag}_{side}.dat"))
+    lines += [".endc", ".end"]
+    ngspice(env, "trim", "\n".join(lines) + "\n", [name for _, name in outputs])
+
+    found = {value: ([], []) for value in TRIM_CODES}
+    for value, name in outputs:
+        names, data = fit.read_table(env["work"] / name, "temp-sweep", minimum=1)
+        vref = fit.column(names, data, "v(vref)")
+        idd = fit.column(names, data, "idd")
+        if np.any(vref < 0.45) or np.any(vref > 0.55) or np.any(idd < 3e-6):
+            raise BenchError(f"{name}: the core is not alive at every temperature "
+                             f"(VREF {vref.min() * 1e3:.1f} to {vref.max() * 1e3:.1f} mV, "
+                             f"supply current down to {idd.min() * 1e6:.2f} uA)")
+        found[value][0].extend(data[:, 0])
+        found[value][1].extend(vref)
+    grid = [float(t) for t in range(TEMPS[0], TEMPS[-1] + 1, TRIM_STEP_C)]
+    for value, (temps, _) in found.items():
+        if sorted(set(np.round(temps, 6))) != grid:
+            raise BenchError(f"the sweeps at code {value:+d} do not cover {TEMPS[0]} to {TEMPS[-1]} C "
+                             f"on the {TRIM_STEP_C} C grid")
+    return {value: (np.array(temps), np.array(vref)) for value, (temps, vref) in found.items()}
+
+
 def sequence(mhz, en_rise):
     """Times (s) of the sequencer's phases with en raised at en_rise and the clock's rising edges at
     (k + 0.5) / f, as rtl/fouref_seq.sv counts them."""
@@ -323,11 +379,11 @@ wrdata startup.dat v(vref) v(xf.xo.vraw) v(pd) v(dis) v(por) v(fast)
 
 # ---- the model ----
 
-def run_model(env, params, tag):
-    """Run the model with params and read its operating point and VREF at TEMPS."""
+def run_model(env, params, tag, value=0):
+    """Run the model with params at a trim code's value and read its operating point and VREF at TEMPS."""
     progress(f"model ({tag})")
     values = {k: v for k, v in params.items() if k != "STEP"}
-    lines = records.run(env["work"], values, params["STEP"], ["+mode=points"], tag)
+    lines = records.run(env["work"], values, params["STEP"], ["+mode=points", f"+trim={value & 7}"], tag)
     try:
         points = records.fields(lines, "point", 8)
     except records.RecordError as exc:
@@ -347,13 +403,14 @@ def main():
     ohms = resistor_deck(env, cells)
     ohms["R1"] = ohms["R11"] + ohms["R12"]
     ohms["R2"] = ohms["R21"] + ohms["R22"]
-    for name in ["R0", "R1", "R2", "R3"]:
+    for name in ["R0", "R1", "R2", "R3", "RT"]:
         params[name], tcr1, tcr2 = fit.fit_resistor(TEMPS, ohms[name])
         if name == "R1":
             params["TCR1"], params["TCR2"] = tcr1, tcr2
     params["KTAP"] = float(np.mean(ohms["R12"] / ohms["R1"]))
     progress(f"R1/R0 {params['R1'] / params['R0']:.4f}, R3/R1 {params['R3'] / params['R1']:.5f}, "
-             f"tap {params['KTAP']:.5f}")
+             f"tap {params['KTAP']:.5f}, trim unit {params['RT']:.1f} ohm "
+             f"({params['RT'] / params['R3'] * 100:.4f}% of R3)")
 
     # fit the arrays about the currents of an ideal core, dVBE / R0
     kelvin = np.array(TEMPS) + fit.KELVIN
@@ -419,6 +476,21 @@ def main():
     (env["work"] / "model_tc.dat").write_text(
         "temp_c model_v core_v\n" + "".join(f"{t:.0f} {v:.9f} {np.mean(core_vref[np.isclose(core_temps, t)]):.9f}\n"
                                            for t, v in zip(points[:, 0], points[:, 5])))
+
+    # compare at the trim range's ends
+    trimmed = trim_deck(env)
+    trim_errors = []
+    for value in TRIM_CODES:
+        model = run_model(env, params, f"trim_{value & 7}", value)
+        temps, vref = trimmed[value]
+        code_err, where = fit.worst_difference(model[:, 0], model[:, 5], temps, vref)
+        progress(f"code {value:+d}: largest difference {code_err * 1e3:.3f} mV at {where:.0f} C")
+        for t in sorted(set(temps)):
+            progress(f"  {t:5.0f} C  model {model[np.isclose(model[:, 0], t), 5][0] * 1e3:8.3f} mV  "
+                     f"core {np.mean(vref[np.isclose(temps, t)]) * 1e3:8.3f} mV")
+        trim_errors.append(code_err)
+    trim_err = max(trim_errors)
+
     (env["work"] / "model_params.txt").write_text("".join(f"{k} {v:.12e}\n" for k, v in sorted(params.items())))
 
     print(f"vbe_fit_uv = {vbe_residual * 1e6:.2f}")
@@ -437,6 +509,7 @@ def main():
     print(f"release_mv = {startup['REL_STEP'] * 1e3:.3f}")
     print(f"fast_fit_mv = {quality['fast_rms'] * 1e3:.3f}")
     print(f"err_mv = {err * 1e3:.4f}")
+    print(f"trim_err_mv = {trim_err * 1e3:.4f}")
 
 
 if __name__ == "__main__":

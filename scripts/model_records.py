@@ -91,6 +91,17 @@ def main():
     print(f"vref_min_mv = {min(values) * 1e3:.3f}")
     print(f"vref_max_mv = {max(values) * 1e3:.3f}")
 
+    # record VREF at 27 C for every trim code
+    progress("VREF at 27 C for every trim code")
+    codes = fields(run(out, params, 2e-6, ["+mode=codes"], "codes"), "code", 2)
+    table = sorted((int(pins) - 8 if int(pins) & 4 else int(pins), int(pins), v) for pins, v in codes)
+    if [value for value, _, _ in table] != list(range(-4, 4)):
+        raise RecordError(f"the model printed codes {[int(pins) for pins, _ in codes]}, not each of 0 .. 7 once")
+    lines = "".join(f"{value},{pins:03b},{v:.9f}\n" for value, pins, v in table)
+    (out / "trim.csv").write_text("code,trim2_trim1_trim0,vref_v\n" + lines)
+    for value, _, v in table:
+        print(f"code_{'m' if value < 0 else 'p'}{abs(value)}_mv = {v * 1e3:.3f}")
+
     # record the rejection at every decade
     rows = []
     for freq in DECADES:

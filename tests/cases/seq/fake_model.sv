@@ -16,6 +16,7 @@ module fouref_model #(
     input  real  temp_c,
     input  real  vdd,
     input  logic pd, dis, por, fast,
+    input  logic [2:0] trim,
     output real  vref
 );
 

@@ -34,8 +34,8 @@ comes from the extracted core.
 | rtl/fouref_seq.sv, rtl/fouref_seq_cosim.sv | start-up sequencer and its d_cosim wrapper |
 | spice/fouref_seq_cosim.spice | the sequencer in ngspice: bridges, d_cosim, the kit's sg13g2_buf_1 on its outputs |
 | rtl/fouref_model.sv | real-number model of VREF against temperature and supply, with its rejection filter and start-up phases (doc/model.md) |
-| scripts/model_bench.py, scripts/model_fit.py | the model bench: block simulations, the fit, and the model against the extracted core (bench model, tests in tests/test_model_fit.py) |
-| scripts/model_records.py, benches/model_records.sv | the model's testbench: its operating points for the model bench, and its long records of VREF at 1 C steps, PSRR per decade and start-up at the clock's ends (`make model-records`) |
+| scripts/model_bench.py, scripts/model_fit.py | the model bench: block simulations, the fit, and the model against the extracted core (bench model, tests in tests/test_model_fit.py and tests/test_model_trim.py) |
+| scripts/model_records.py, benches/model_records.sv | the model's testbench: its operating points for the model bench, and its long records of VREF at 1 C steps, VREF per trim code at 27 C, PSRR per decade and start-up at the clock's ends (`make model-records`) |
 | benches/seq_bench.sv, benches/seq_reset.sv, scripts/seq_bench.py | the sequencer's testbench around the model and its reset test, in Icarus (`make seq`, tests in tests/test_seq_bench.py) |
 | benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op) and their shared parts, listed in the datasheet |
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |

@@ -292,7 +292,7 @@ doc/measurements.md defines each figure.
 | seq_cosim | the sequencer with its output buffers alone, 10 us ramp, 1 MHz clock | t_dis_us, t_pd_fall_us, t_por_us, t_fast_us, t_ready_us, order_ok |
 | core_op | .op of fouref with the configuration's fouref_core (extracted in signoff/fouref_core.toml) and the other blocks' schematics, on the linear benches' fixture | vref_mv, core_idd_ua |
 | sigma_parts | .op with the mismatch of one group of devices at a time (scripts/sigma_parts.py) | vref_GROUP_mv |
-| model | command (scripts/model_bench.py): the npn arrays, the resistor units, the op-amp with the mirror, bias and switches, then the whole circuit over 0 to 100 C, .ac of the rail and a start-up from a 10 us ramp; the model's fit and run (doc/model.md) | err_mv, vbe_fit_uv, vos_uv, mirror_out, bleed_na, filter_hz, psrr_fit_db, psrr_model_db, psrr_core_db, tau_por_us, por_level, tau_core_us, tau_fast_us, pre_err_pct, release_mv |
+| model | command (scripts/model_bench.py): the npn arrays, the resistor units, the op-amp with the mirror, bias and switches, then the whole circuit over 0 to 100 C (and at trim codes -4 and +3 at 0, 25, 50, 75 and 100 C), .ac of the rail and a start-up from a 10 us ramp; the model's fit and run (doc/model.md) | err_mv, trim_err_mv, vbe_fit_uv, vos_uv, mirror_out, bleed_na, filter_hz, psrr_fit_db, psrr_model_db, psrr_core_db, tau_por_us, por_level, tau_core_us, tau_fast_us, pre_err_pct, release_mv |
 | seq | command (scripts/seq_bench.py): the sequencer's self-checking bench around the model and its reset test, in Icarus | failures, unknown_outputs |
 | flow | command (scripts/flow.sh): the sequencer through the kit's stock OpenROAD flow (doc/flow.md) | violations, setup_slack_ns, hold_slack_ns |
 

@@ -10,13 +10,17 @@ and in any simulator that takes `real` ports.
 | temp_c | in | real | die temperature (C) |
 | vdd | in | real | supply (V) |
 | pd, dis, por, fast | in | logic | the sequencer's controls (datasheet, "Start-up") |
+| trim | in | logic [2:0] | the trim pins, trim[0] on trim0 (000 untrimmed, "Trim") |
 | vref | out | real | VREF (V), updated every STEP (100 ns unless you override it) |
 
 The defaults outside the start-up are the fit at tt, typed from the model bench's model_params.txt of
 a run by hand on signoff's netlists of commit 6d77005 (extracted core); the CI run of commit 8069214
 fits the same values. The start-up defaults (TAU_POR to REL_STEP) are the fit at tt from
 `signoff sim signoff/fouref.toml model --corner tt,ss,ff -j 2 --out build/runs/model`, run on the
-sources of commit cfcc5eb (extracted core, "Start-up fit" below). For another corner, override the
+sources of commit cfcc5eb (extracted core, "Start-up fit" below). RT's default (2998.85 ohm) is the
+fit at tt of `signoff sim signoff/fouref.toml model --corner tt --schematic -j 2` on the sources that
+follow commit ff6921b. It comes from the resistor deck alone, so the extracted core would give the
+same value. For another corner, override the
 parameters with the values that the model bench wrote for it (model_params.txt in the bench's run
 folder, one `NAME value` per line), for example with `defparam` lines, as scripts/model_bench.py and
 scripts/model_records.py do.
@@ -70,6 +74,31 @@ charge steps vref by REL_STEP as fast falls. dis changes nothing in the model, b
 it only discharges the bias generator's start-up capacitor CS while pd still holds the core off, and
 the model does not carry CS. Nothing forces vref to 0.
 
+## Trim
+
+The trim pins give the code v = trim0 + 2 trim1 - 4 trim2, from -4 to +3 in two's complement, and the
+model sets R3 at 27 C to
+
+    R3(v) = R3 + v RT,
+
+where R3 is the string at code 000 and RT is one trim unit (0.3 rppd units, XRT0_1 in
+spice/fouref_mirror.spice). RT scales with temperature as R3 does. Both terms of VREF are proportional
+to R3, so
+
+    VREF(v) = VREF(0) (1 + v RT / R3),
+
+which is 0.656% a step at tt. At code 000 the model does not depend on RT. When the pins change, the
+model solves the core again at its next step, and vref follows through TAU_CORE and the output filter
+as it does after a temperature step. A pin at x or z is reported with `$error`, and the model keeps the
+last known code (000 until the pins are first read).
+
+The trim switches are left out of the model. In the circuit each closed switch leaves about 170 ohm
+across its segment, and code 000 closes the switches of bits 0 and 1 (tt and ff, 27 C, schematic, read
+by hand from the segments' nodes in a copy of the bench's trim deck at codes 000, -4 and +3). The
+circuit's step from code 000 to +3 is therefore about 0.08% of R3 (0.4 mV) smaller than the model's,
+and its step to -4 about 0.04% (0.2 mV) smaller. This is most of model.trim_err_mv ("Agreement over
+the trim range").
+
 ## Where the parameters come from
 
 The command bench `model` (scripts/model_bench.py, with the fits in scripts/model_fit.py) makes every
@@ -80,6 +109,7 @@ and netlist:
 |---|---|
 | NF, TNF, LNIS, XTI, EGK of each array | Q1's 32 and Q2's 256 npn13G2 units, diode-connected, at 0.8, 1.0 and 1.25 times an ideal core's current NF VT ln 8 / R0, 0 to 100 C in 5 C steps |
 | R0, R1, R2, R3, TCR1, TCR2, KTAP | one rppd instance of each geometry in the strings, whose units the bench counts in spice/fouref_bgcore.spice and spice/fouref_mirror.spice |
+| RT | the same deck, XRT0_1's geometry. The bench fails when the trim segments of bits 0, 1 and 2 are not 1, 2 and 4 units of it |
 | VOS, M9, M10, IBL | the op-amp, the mirror, the bias generator and the switches, with nodes a and b held where the model puts them and a servo on the op-amp's input that sets M8's current; run twice, each time about the model's latest operating point |
 | F_FILTER | the same deck, a current into vraw and the transfer to vref |
 | A_LOOP, A_MID, F_LOOP, F_ROLL, A_COUPLE, F_COUPLE | the whole circuit with the extracted core, .ac of the rail from 1 Hz to 10 MHz, fitted by least squares on the log of the gain |
@@ -87,7 +117,8 @@ and netlist:
 | TAU_OFF | typed (2 us), because the start-up record holds no power-down |
 
 The bench then sweeps the whole circuit with the extracted core from 0 to 100 C, runs the model at the
-same temperatures, and prints the largest difference as model.err_mv. It fails when a simulation fails,
+same temperatures, and prints the largest difference as model.err_mv. The same comparison at trim codes
+-4 (trim2 high) and +3 (trim0 and trim1 high) gives model.trim_err_mv. It fails when a simulation fails,
 when the core is not alive at every temperature, or when the model's currents leave the range that the
 arrays were simulated over.
 
@@ -162,10 +193,40 @@ The planted fault tests/faults/r0_one_unit_short.patch (R0 of 10 units for 11) m
 by hand with signoff sim on a patched copy of commit 8069214). The model follows it because it counts R0's
 units in the netlist. The row vref catches it on the op bench.
 
+## Agreement over the trim range
+
+The bench sweeps the whole circuit at codes -4 and +3 at 0, 25, 50, 75 and 100 C only, not on the 5 C
+grid of model.err_mv, to keep the cost of a run that CI makes at three corners low. The two sweeps and
+the model's runs add about 16 s to the 80 s of a run at tt on the schematic. The model runs at the same
+codes with the bench's own fit, and model.trim_err_mv is the largest difference over both codes and the
+five temperatures.
+
+These figures come from `signoff sim signoff/fouref.toml model --corner tt --schematic -j 2` and
+`--corner ss,ff` on the sources that follow commit ff6921b (schematic, because no layout was built).
+At ss the bench stops in its start-up transient on the schematic ("timestep too small" at 22 us in
+Q1), on commit ff6921b as well, so the ss column comes from the bench's own functions run by hand at
+ss with the start-up fit left out. The start-up parameters do not enter the DC comparison.
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| RT at 27 C (ohm) | 2998.9 | 3291.7 | 2706.0 |
+| RT / R3 | 0.6555% | 0.6546% | 0.6567% |
+| model.err_mv, code 000, 0 to 100 C in 5 C steps | 0.151 | 0.098 | 0.486 |
+| largest difference at code -4 (mV) | 0.204 at 0 C | 0.315 at 100 C | 0.171 at 0 C |
+| largest difference at code +3 (mV) | 0.639 at 100 C | 0.609 at 75 C | 0.974 at 100 C |
+| model.trim_err_mv | 0.639 | 0.609 | 0.974 |
+
+At code +3 the model lies above the circuit at every temperature and corner, as the switches'
+resistance predicts. At code -4 it lies below the circuit at tt and ss, and within 0.17 mV on either
+side at ff. At ff the difference at code +3 adds to the 0.49 mV that the model already lies above the
+circuit at 100 C and code 000, so it comes within 0.03 mV of the 1 mV that model.err_mv is held to.
+Use the trim bench, not the model, for the trimmed VREF.
+
 ## Long records
 
 `make model-records` runs the model bench at tt, ss and ff, then scripts/model_records.py with each
-corner's fit. It records VREF from 0 to 100 C at 1 C steps, the rejection of a 1 mV sine on vdd at every
+corner's fit. It records VREF from 0 to 100 C at 1 C steps, VREF at 27 C for every trim code
+(trim.csv and the figures code_m4_mv to code_p3_mv), the rejection of a 1 mV sine on vdd at every
 decade from 1 Hz to 10 MHz, and the start-up through rtl/fouref_seq.sv with the clock at 0.8 and
 1.2 MHz, into build/runs/records_CORNER/.
 
@@ -183,6 +244,10 @@ build/runs/records_CORNER`, model):
 | rejection at 1, 10 MHz (dB) | 49.9, 51.6 | 52.5, 54.9 | 48.7, 49.0 |
 | start-up, 0.8 MHz clock: VREF within 1% / ready, after en (us) | 63.0 / 178.0 | 74.5 / 178.0 | 67.5 / 178.0 |
 | start-up, 1.2 MHz clock: VREF within 1% / ready, after en (us) | 44.0 / 118.5 | 55.5 / 118.5 | 48.5 / 118.5 |
+
+That run had no trim record. With the model's defaults, scripts/model_records.py without --params on
+the sources that follow commit ff6921b gives VREF at 27 C from 487.704 mV at code -4 to 510.697 mV at
+code +3, 3.285 mV a step, with 500.843 mV at code 000 (model).
 
 The box TC from the model's 1 C steps carries the model's error against the extracted core
 (model.err_mv above), so use the tc bench for the TC.
