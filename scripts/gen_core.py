@@ -79,10 +79,11 @@ TRIM_UNITS = 0.3     # trim unit: 0.3 rppd units (11.4 um), one step = 0.3 / 46.
 TRIM_STEP = TRIM_UNITS / N_R3
 N_R3_BASE = N_R3 - 4 * TRIM_UNITS   # R3 above the segments at code 000: 45.3 units (45 and a 0.3 part)
 # The segments' switches sit at R3's foot, where the node is within 25 mV of vss: VGS is the whole rail,
-# so their on-resistance (~100 ohm in 1 um fingers, 0.02% of R3 each) and its TC (~0.3%/K of that) move
-# VREF by < 0.1 mV over 0 to 100 C, and their junctions see no bias to leak with. Off, each 4 um switch
-# passes < 1% of its segment's current at ff, 100 C (subthreshold at < 13 mV of VDS).
-TS_W, TS_NG = 4.0, 4
+# and their junctions see no bias to leak with. Each switch that turns on or off moves R3 by its
+# on-resistance as well as by its segment: at 4 um (~160 ohm, 5% of a trim unit) the steps ran from 3.09
+# to 3.45 mV (tt, extracted). At 12 um (~55 ohm) they stay within 2%, and off, at < 13 mV of VDS, the
+# largest one still passes only ~1% of its segment's current at ff, 100 C.
+TS_W, TS_NG = 12.0, 12
 # R3/N's own segments (1/N of R3's, 2.63 um units) sit below the T-switch's stack, at vss's side too: when
 # fast is low no current flows there, so their wide switches (20 um, ~35 ohm, needed against R3/N's
 # 740 ohm step) see no bias and leak nothing into vref through R3/N and Rf.

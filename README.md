@@ -26,7 +26,7 @@ comes from the extracted core.
 |---|---|
 | spice/fouref_opamp.spice | two-stage Miller op-amp, PMOS input pair (hand-written) |
 | spice/fouref_bgcore.spice | npn arrays (32 + 256), dividers R11/R12, R21/R22, R0, tap capacitors (typed out by scripts/gen_core.py) |
-| spice/fouref_mirror.spice | M8-M10 with degeneration, R3, Rf/Cf filter, pre-charge copies and T-switch (typed out by scripts/gen_core.py) |
+| spice/fouref_mirror.spice | M8-M10 with degeneration, R3 with its 3-bit trim, Rf/Cf filter, pre-charge copies and T-switch (typed out by scripts/gen_core.py) |
 | spice/fouref_core.spice | the drawn core: op-amp + bgcore + mirror (hand-written) |
 | spice/fouref_bias.spice | PTAT bias generator with start-up, bleed and power-down (hand-written) |
 | spice/fouref_switches.spice | power-down, POR and start-up sensor (hand-written) |
@@ -38,6 +38,8 @@ comes from the extracted core.
 | scripts/model_records.py, benches/model_records.sv | the model's testbench: its operating points for the model bench, and its long records of VREF at 1 C steps, VREF per trim code at 27 C, PSRR per decade and start-up at the clock's ends (`make model-records`) |
 | benches/seq_bench.sv, benches/seq_reset.sv, scripts/seq_bench.py | the sequencer's testbench around the model and its reset test, in Icarus (`make seq`, tests in tests/test_seq_bench.py) |
 | benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op) and their shared parts, listed in the datasheet |
+| scripts/trim_bench.py, benches/trim.inc | the trim bench: the production trim of R3 at 27 C and 1.2 V per mismatch sample, the code table and the trimmed VREF over temperature and supply (benches trim and trim_span, tests in tests/test_trim_bench.py); the trim pins' sources of every bench |
+| scripts/spice_run.py | the ngspice runs that the model and trim benches share |
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |
 | scripts/noise_share.py | the noise bench's split of VREF's noise by kit cell (tests in tests/test_noise_share.py) |
 | scripts/sigma_parts.py, scripts/sigma_table.py | VREF's sigma by source (`make sigma-parts`, benches/sigma_parts.toml) and its table (tests in tests/test_sigma_table.py) |

@@ -531,3 +531,14 @@
   and sizes R3/N's part from the rounded trim unit (2.835 um, the part now 9.935 um), so R3/N at code
   000 keeps its length to within 1 nm. DRC and LVS then passed, and the whole
   `signoff run signoff/fouref_core.toml -j 2` ended SIGNOFF PASS.
+
+## fouref_mirror: the pre-charge did not follow the trim code
+- Seen: `signoff sim signoff/fouref.toml startup --corner ff --schematic --at trim=3,4` on commit
+  a6e5392. The copies landed vref 0.21% below its final value at code +3 and 0.59% below at code -4,
+  so the landing moved with the code by 0.054% a step.
+- Cause: R3/N's trim unit was scaled from R3's by length (2.835 um against 11.4 um). Each rppd unit's
+  two heads add about 70 ohm whatever its length (the kit's card at tt gives 9832.8, 2998.9 and 798.4
+  ohm at 38, 11.4 and 2.835 um), which is 9.5% of the short unit and 2.4% of R3's. R3/N's step was
+  about 7% larger than a quarter of R3's.
+- Fix: scripts/gen_core.py sizes R3/N's trim unit by resistance, counting the heads as 0.273 um of body
+  (2.63 um). The same run then gave landings of -0.37%, -0.34% and -0.41% at codes 0, +3 and -4.

@@ -89,6 +89,31 @@ second, the return ratio is
 which equals (y12 + y21) / (y11 + y22) of the break and is positive at low frequency for negative
 feedback.
 
+## The trim bench (trim, trim_span)
+
+scripts/trim_bench.py runs the whole circuit on the linear benches' fixture (benches/fixture.inc) with
+the trim pins driven by its own sources. Every point is a `.dc temp` sweep that starts at the corner's
+own temperature, because the extracted core's operating point at ff is found at 100 C and not at 27 C.
+The test point is 27 C and 1.2 V on every corner's process. Each sweep must stay alive (VREF within 450
+to 550 mV, supply current at least 3 uA), or the bench fails and prints no figure.
+
+| figure | bench | definition |
+|---|---|---|
+| `vref0_mv` | trim, trim_span | v(vref), the pin, at code 0 (pins 000), 27 C and 1.2 V |
+| `code` | trim, trim_span | the production code: `need_steps` rounded half up and limited to -4 .. +3 |
+| `need_steps` | trim, trim_span | (500 mV / `vref0_mv` - 1) / 0.645%, the design step (TRIM_STEP in scripts/gen_core.py) |
+| `vtrim_mv` | trim, trim_span | v(vref) at 27 C and 1.2 V after the pins are set to the code, in a second ngspice run |
+| `err_mv` | trim, trim_span | abs(`vtrim_mv` - 500) |
+| `code_m4_mv` .. `code_p3_mv` | trim, nominal circuit only | v(vref) at each code, 27 C and 1.2 V (the code table) |
+| `step_mv` | trim, nominal circuit only | (`code_p3_mv` - `code_m4_mv`) / 7 |
+| `dnl_steps` | trim, nominal circuit only | the largest distance of a code's VREF from the line through codes -4 and +3, in `step_mv` |
+| `span_err_mv`, `span_min_mv`, `span_max_mv` | trim_span | after the trim, sweeps from the corner's temperature up to 100 C and down to 0 C in steps of at most 10 C at 1.08, 1.2 and 1.32 V (the pins at the supply's level): the largest abs(VREF - 500 mV), and the lowest and highest VREF |
+
+tests/test_trim_bench.py checks the code against known answers (both signs, rounding, both ends of the
+range), the pins' two's complement for every code, the worst error in both orders, the code table's
+linearity with a planted error and with bits 0 and 1 swapped, and that a missing, garbled or unended
+record and a run without signoff's variables fail.
+
 ## The sequencer's testbench and reset test (seq)
 
 The command bench `seq` runs `scripts/seq_bench.py`, which compiles two benches with Icarus Verilog 13
