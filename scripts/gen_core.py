@@ -83,7 +83,7 @@ N_R3_BASE = N_R3 - 4 * TRIM_UNITS   # R3 above the segments at code 000: 45.3 un
 # on-resistance as well as by its segment: at 4 um (~160 ohm, 5% of a trim unit) the steps ran from 3.09
 # to 3.45 mV (tt, extracted). At 12 um (~55 ohm) they stay within 2%, and off, at < 13 mV of VDS, the
 # largest one still passes only ~1% of its segment's current at ff, 100 C.
-TS_W, TS_NG = 12.0, 12
+TS_W, TS_NG = 12.0, 10
 # R3/N's own segments (1/N of R3's, 2.63 um units) sit below the T-switch's stack, at vss's side too: when
 # fast is low no current flows there, so their wide switches (20 um, ~35 ohm, needed against R3/N's
 # 740 ohm step) see no bias and leak nothing into vref through R3/N and Rf.
