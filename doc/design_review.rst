@@ -388,3 +388,56 @@ Review of the drawn core
        within -1.8 to +1.2 mV of the final value from 50 pF to no load (startup, schematic).
      - ready_early_mismatch (8 samples at ff, 1.2 MHz, 1 ms ramp, no load)
      - fixed
+
+Review of the trim
+------------------
+
+The trim of R3 was reviewed on its first cut, from schematic runs of the startup and trim benches and
+extracted runs of the trim bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 29
+     - The pre-charge does not follow the code. At ff, 10 us ramp, 1 MHz, the copies land vref 0.21%
+       below its final value at code +3 and 0.59% below at code -4 (startup, schematic), so at the range's
+       ends the landing and the release step leave less of the 1% band than at code 0.
+     - medium
+     - R3/N's trim unit is sized by resistance, counting each rppd unit's heads as 0.273 um of body
+       (doc/failures.md). The landings are -0.37%, -0.34% and -0.41% at codes 0, +3 and -4.
+     - startup_trim, ready_early_trim (codes +3 and -4, every corner)
+     - fixed
+   * - 30
+     - The trim's steps are uneven: 3.09 to 3.45 mV at tt, because each of R3's segment switches adds
+       about 160 ohm when on, 5% of a trim unit. A sample whose code falls at the widest step is left
+       1.85 mV from 500 mV after the trim, against 1.6 mV for even steps (trim, 30 samples at tt,
+       extracted).
+     - low
+     - The switches are 12 um in 1.2 um fingers (about 55 ohm), and the steps run from 3.20 to 3.33 mV
+       (trim, schematic, tt). Off, at ff and 100 C, they move VREF by less than 0.1 mV (tc at codes 0 and
+       +3, doc/records/trim.md).
+     - trim_err, trim_linear
+     - fixed
+   * - 31
+     - Two trim bits swapped where the analog top instantiates the core move codes 1, 2, -2 and -3 by a
+       whole step. The trim search would show it only in samples whose code is one of these.
+     - medium
+     - The code table of the nominal circuit is judged for its straightness at every corner.
+     - trim_linear, the planted fault tests/faults/trim_bits_swapped.patch
+     - fixed
+   * - 32
+     - The production test can read VREF wrong. vref sits behind Rf (about 44 Mohm at DC), so a meter of
+       10 Gohm input resistance reads it 0.44% low, and the filter's time constant (about 1.3 ms) leaves
+       the pre-charge's last 0.5% for several milliseconds after ready.
+     - medium
+     - The datasheet's procedure asks for an input resistance of at least 100 Gohm (0.04%) and a wait of
+       10 ms after ready. No bench models the tester.
+     - the datasheet's "Trim" section
+     - documented

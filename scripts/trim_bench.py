@@ -13,6 +13,9 @@ from spice_run import BenchError, environment, header, ngspice, progress, write_
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MV = 500.0
+# Aim the trim 0.35 mV high: over 0 to 100 C and 1.08 to 1.32 V the nominal circuit runs 0.89 mV below and
+# 0.16 mV above its value at 27 C and 1.2 V (trim_span, tt, extracted core), so this centres that band on 500 mV
+AIM_MV = 500.35
 TEST_VDD = 1.2
 TEST_TEMP = 27.0
 LOWEST, HIGHEST = -4, 3
@@ -20,13 +23,13 @@ SPAN_VDD = (1.08, 1.2, 1.32)
 SPAN_STEP_C = 10.0
 
 
-def code_for(vref_mv, step=gen_core.TRIM_STEP, target_mv=TARGET_MV):
+def code_for(vref_mv, step=gen_core.TRIM_STEP, target_mv=AIM_MV):
     """The production code (-4 .. +3) that brings VREF, measured at code 0, nearest to the target."""
     value = math.floor(need_steps(vref_mv, step, target_mv) + 0.5)
     return min(HIGHEST, max(LOWEST, value))
 
 
-def need_steps(vref_mv, step=gen_core.TRIM_STEP, target_mv=TARGET_MV):
+def need_steps(vref_mv, step=gen_core.TRIM_STEP, target_mv=AIM_MV):
     """The code, not yet rounded or limited, that would bring VREF to the target: code_for before rounding."""
     if not isinstance(vref_mv, (int, float)) or not math.isfinite(vref_mv) or vref_mv <= 0:
         raise BenchError(f"no code for a VREF of {vref_mv!r} mV")
@@ -153,7 +156,8 @@ def main():
     print(f"code = {value}")
     print(f"need_steps = {need_steps(untrimmed):.4f}")
     print(f"vtrim_mv = {vtrim:.4f}")
-    print(f"err_mv = {worst_error([vtrim]):.4f}")
+    print(f"err_mv = {worst_error([vtrim], AIM_MV):.4f}")
+    print(f"off_mv = {worst_error([vtrim]):.4f}")
     if args.span:
         extremes = [v for step in trimmed.values() for v in step[1]]
         print(f"span_err_mv = {worst_error(extremes):.4f}")

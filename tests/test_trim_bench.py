@@ -25,13 +25,21 @@ STEP = gen_core.TRIM_STEP
     (500.0 / (1 - 9 * STEP), -4),
 ])
 def test_code_known_answers(vref_mv, code):
-    print(f"code_for({vref_mv:.3f} mV) = {code}")
-    assert trim.code_for(vref_mv) == code
+    print(f"code_for({vref_mv:.3f} mV) = {code} with the target at 500 mV")
+    assert trim.code_for(vref_mv, target_mv=500.0) == code
 
 
 def test_code_sign():
     print("a VREF that reads high gets a negative code, one that reads low a positive one")
     assert trim.code_for(510.0) < 0 < trim.code_for(490.0)
+
+
+def test_code_aims_high():
+    print("the production code aims at 500.35 mV: 500.2 mV stays at code 0, 500.35 / (1 + 0.6 step) goes up one")
+    assert trim.AIM_MV == pytest.approx(500.35)
+    assert trim.code_for(500.2) == 0
+    assert trim.code_for(500.35 / (1 + 0.6 * STEP)) == 1
+    assert trim.code_for(500.35 / (1 + 0.6 * STEP), target_mv=500.0) == 0
 
 
 @pytest.mark.parametrize("bad", [0.0, -500.0, float("nan"), float("inf"), "500", None])
@@ -150,8 +158,9 @@ def test_bench_without_signoff_fails():
 
 def test_need_steps_known_answer():
     print("need_steps is the unrounded code, in design steps, with the sign of the correction")
-    assert trim.need_steps(500.0) == pytest.approx(0.0)
-    assert trim.need_steps(500.0 / (1 + 2.3 * STEP)) == pytest.approx(2.3)
-    assert trim.need_steps(500.0 / (1 - 5.2 * STEP)) == pytest.approx(-5.2)
+    assert trim.need_steps(500.0, target_mv=500.0) == pytest.approx(0.0)
+    assert trim.need_steps(500.0 / (1 + 2.3 * STEP), target_mv=500.0) == pytest.approx(2.3)
+    assert trim.need_steps(500.0 / (1 - 5.2 * STEP), target_mv=500.0) == pytest.approx(-5.2)
+    assert trim.need_steps(trim.AIM_MV) == pytest.approx(0.0)
     with pytest.raises(BenchError):
         trim.need_steps(float("nan"))

@@ -542,3 +542,14 @@
   about 7% larger than a quarter of R3's.
 - Fix: scripts/gen_core.py sizes R3/N's trim unit by resistance, counting the heads as 0.273 um of body
   (2.63 um). The same run then gave landings of -0.37%, -0.34% and -0.41% at codes 0, +3 and -4.
+
+## Trim: the trimmed VREF left +-0.5% over temperature and supply
+- Seen: `signoff sim signoff/fouref.toml trim_span --corner tt --samples 10` on commit 9a7225d (extracted
+  core): after the trim to 500 mV at 27 C and 1.2 V, sample 6 fell to 497.31 mV at 100 C and 1.08 V,
+  2.69 mV from 500 mV against the row's 2.5 mV.
+- Cause: the band over 0 to 100 C and 1.08 to 1.32 V is not centred on the value at 27 C and 1.2 V. The
+  nominal circuit runs 0.89 mV below it (100 C, 1.08 V) and 0.16 mV above it (45 C, 1.32 V), so a trim to
+  500 mV leaves every part low at the hot end, and a part left 1.35 mV low by the code's step went on
+  down by 1.34 mV.
+- Fix: the trim aims at 500.35 mV, the centre of the nominal band (AIM_MV in scripts/trim_bench.py and the
+  datasheet's procedure). The same 10 samples then span at most 2.09 mV from 500 mV.

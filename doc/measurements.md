@@ -101,9 +101,10 @@ to 550 mV, supply current at least 3 uA), or the bench fails and prints no figur
 |---|---|---|
 | `vref0_mv` | trim, trim_span | v(vref), the pin, at code 0 (pins 000), 27 C and 1.2 V |
 | `code` | trim, trim_span | the production code: `need_steps` rounded half up and limited to -4 .. +3 |
-| `need_steps` | trim, trim_span | (500 mV / `vref0_mv` - 1) / 0.645%, the design step (TRIM_STEP in scripts/gen_core.py) |
+| `need_steps` | trim, trim_span | (500.35 mV / `vref0_mv` - 1) / 0.645%: the trim's aim (AIM_MV in scripts/trim_bench.py) in design steps (TRIM_STEP in scripts/gen_core.py) |
 | `vtrim_mv` | trim, trim_span | v(vref) at 27 C and 1.2 V after the pins are set to the code, in a second ngspice run |
-| `err_mv` | trim, trim_span | abs(`vtrim_mv` - 500) |
+| `err_mv` | trim, trim_span | abs(`vtrim_mv` - 500.35), the trim's error against its aim |
+| `off_mv` | trim, trim_span | abs(`vtrim_mv` - 500) |
 | `code_m4_mv` .. `code_p3_mv` | trim, nominal circuit only | v(vref) at each code, 27 C and 1.2 V (the code table) |
 | `step_mv` | trim, nominal circuit only | (`code_p3_mv` - `code_m4_mv`) / 7 |
 | `dnl_steps` | trim, nominal circuit only | the largest distance of a code's VREF from the line through codes -4 and +3, in `step_mv` |
