@@ -8,13 +8,13 @@
 * probe the loop at gate with a voltage and a current injection (Tian's method), which breaks nothing at DC
 .param vi = 1
 .param ii = 0
-.subckt fouref_probed vdd vss vref ibias pd dis por fast
+.subckt fouref_probed vdd vss vref ibias pd dis por fast trim0 trim1 trim2
 XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 oa g fouref_open
 vprb g oa dc 0 ac {vi}
 iprb vss g dc 0 ac {ii}
 .ends fouref_probed
 
-xf vdd 0 vref ibias pd dis por fast fouref_probed
+xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref_probed
 * start the probe's oa side with gate (fixture.inc sets the rest)
 .nodeset v(xf.oa)={vdd - 0.675}
 .control

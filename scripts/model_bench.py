@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
 import model_records as records  # noqa: E402
+import trim_bench  # noqa: E402
 from spice_run import BenchError, environment, header, ngspice, progress, write_top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -233,11 +234,7 @@ wrdata rejection.dat h
     for name in ["core_hot.dat", "core_cold.dat"]:
         names, data = fit.read_table(env["work"] / name, "temp-sweep", minimum=1)
         value = fit.column(names, data, "v(vref)")
-        idd = fit.column(names, data, "idd")
-        if np.any(value < 0.45) or np.any(value > 0.55) or np.any(idd < 3e-6):
-            raise BenchError(f"{name}: the core is not alive at every temperature "
-                             f"(VREF {value.min() * 1e3:.1f} to {value.max() * 1e3:.1f} mV, "
-                             f"supply current down to {idd.min() * 1e6:.2f} uA)")
+        check_alive(name, value, fit.column(names, data, "idd"))
         temps += list(data[:, 0])
         vref += list(value)
     if sorted(set(np.round(temps, 6))) != [float(t) for t in TEMPS]:
@@ -248,7 +245,15 @@ wrdata rejection.dat h
 
 def pin_levels(value):
     """Levels of trim0, trim1 and trim2 (0 or 1) for a code's value, two's complement."""
-    return [(value & 7) >> bit & 1 for bit in range(3)]
+    return trim_bench.pins(value)
+
+
+def check_alive(name, vref, idd):
+    """Refuse a record in which the core is not alive at every temperature."""
+    if np.any(vref < 0.45) or np.any(vref > 0.55) or np.any(idd < 3e-6):
+        raise BenchError(f"{name}: the core is not alive at every temperature "
+                         f"(VREF {vref.min() * 1e3:.1f} to {vref.max() * 1e3:.1f} mV, "
+                         f"supply current down to {idd.min() * 1e6:.2f} uA)")
 
 
 def trim_deck(env):
@@ -277,11 +282,7 @@ def trim_deck(env):
     for value, name in outputs:
         names, data = fit.read_table(env["work"] / name, "temp-sweep", minimum=1)
         vref = fit.column(names, data, "v(vref)")
-        idd = fit.column(names, data, "idd")
-        if np.any(vref < 0.45) or np.any(vref > 0.55) or np.any(idd < 3e-6):
-            raise BenchError(f"{name}: the core is not alive at every temperature "
-                             f"(VREF {vref.min() * 1e3:.1f} to {vref.max() * 1e3:.1f} mV, "
-                             f"supply current down to {idd.min() * 1e6:.2f} uA)")
+        check_alive(name, vref, fit.column(names, data, "idd"))
         found[value][0].extend(data[:, 0])
         found[value][1].extend(vref)
     grid = [float(t) for t in range(TEMPS[0], TEMPS[-1] + 1, TRIM_STEP_C)]

@@ -58,10 +58,11 @@ def read_without_includes(path):
 def deck(header, netlist, group):
     top = read_without_includes(os.path.join(ROOT, "spice", "fouref.spice"))
     loads = read_without_includes(os.path.join(ROOT, "benches", "loads.inc"))
+    trim = read_without_includes(os.path.join(ROOT, "benches", "trim.inc"))
     fixture = read_without_includes(os.path.join(ROOT, "benches", "fixture.inc"))
     return (f"* VREF of fouref with the mismatch of {group}\n"
-            f".include {header}\n" + restrict(netlist, group) + top + loads + fixture +
-            "xf vdd 0 vref ibias pd dis por fast fouref\n"
+            f".include {header}\n" + restrict(netlist, group) + top + loads + trim + fixture +
+            "xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref\n"
             ".control\nset num_threads=1\nop\n"
             "let vr_mv = v(vref) * 1000\nlet idd_ua = -i(vsup) * 1e6\n"
             f"echo \"vref_{group}_mv = $&vr_mv\"\necho \"idd_{group}_ua = $&idd_ua\"\n"

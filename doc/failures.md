@@ -534,7 +534,7 @@
 
 ## fouref_mirror: the pre-charge did not follow the trim code
 - Seen: `signoff sim signoff/fouref.toml startup --corner ff --schematic --at trim=3,4` on commit
-  a6e5392. The copies landed vref 0.21% below its final value at code +3 and 0.59% below at code -4,
+  ff6921b. The copies landed vref 0.21% below its final value at code +3 and 0.59% below at code -4,
   so the landing moved with the code by 0.054% a step.
 - Cause: R3/N's trim unit was scaled from R3's by length (2.835 um against 11.4 um). Each rppd unit's
   two heads add about 70 ohm whatever its length (the kit's card at tt gives 9832.8, 2998.9 and 798.4
@@ -553,3 +553,16 @@
   down by 1.34 mV.
 - Fix: the trim aims at 500.35 mV, the centre of the nominal band (AIM_MV in scripts/trim_bench.py and the
   datasheet's procedure). The same 10 samples then span at most 2.09 mV from 500 mV.
+
+## Benches: the stab bench ran with the trim pins left open
+- Seen: CI on a clean clone of commit 9f210b1: the rows pm and pm_ends had no figure at ss, because the
+  operating point of the stab bench failed (gmin and source stepping) and ngspice's transient fallback
+  found the core off (VREF 3.3 mV, 8.8 uA).
+- Cause: the stab bench wraps the circuit in its own subcircuit fouref_probed to place the probe, and
+  that wrapper named trim0..trim2 on its instance of fouref_open without having them as ports. ngspice
+  made them three nodes inside the wrapper that nothing drove, so the switches' gates and the inverters'
+  inputs floated. The other corners converged to some code by chance. scripts/sigma_parts.py's deck also
+  still placed fouref with its old eight pins.
+- Fix: fouref_probed passes the trim pins through to the fixture's sources, and sigma_parts.py includes
+  benches/trim.inc and places the pins. `signoff sim signoff/fouref.toml stab --corner ss --at temp=0`
+  then gave 61.96 deg, and 60.89 deg with fast held high.
