@@ -420,8 +420,9 @@ extracted runs of the trim bench at tt.
        1.85 mV from 500 mV after the trim, against 1.6 mV for even steps (trim, 30 samples at tt,
        extracted).
      - low
-     - The switches are 12 um in 1.2 um fingers (about 55 ohm), and the steps run from 3.20 to 3.33 mV
-       (trim, schematic, tt). Off, at ff and 100 C, they move VREF by less than 0.1 mV (tc at codes 0 and
+     - The switches are 12 um in 1.2 um fingers (about 55 ohm), and the steps run from 3.21 to 3.33 mV
+       at tt (trim, CI run of commit 6743f44, extracted). The largest trimmed error over 30 samples is
+       then 1.75 mV from the trim's aim. Off, at ff and 100 C, they move VREF by less than 0.1 mV (tc at codes 0 and
        +3, doc/records/trim.md).
      - trim_err, trim_linear
      - fixed
@@ -441,3 +442,12 @@ extracted runs of the trim bench at tt.
        10 ms after ready. No bench models the tester.
      - the datasheet's "Trim" section
      - documented
+   * - 33
+     - The trim bits' inverters leak in power-down. With the pins low (code 000) each inverter's 0.5 um,
+       0.13 um long NMOS holds the whole rail, and at ff, 100 C it passes 12.1 nA. The power-down current
+       at ff rose from 180.0 to 203.4 nA (row idd_pd, at most 250 nA).
+     - low
+     - None in this release. Inverters with 0.5 um long devices, as S1 in fouref_switches, would cut the
+       leak to the pA range; the netlist and the layout change together, and CI was not rerun for it.
+     - idd_pd, idd bench at ff with scripts/idd_split.py
+     - open: longer inverter devices

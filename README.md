@@ -56,9 +56,12 @@ comes from the extracted core.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit fd0ed1a, 47 minutes on
-8 cores), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF PASS, with the trim listed in
-signoff/pending as a part not built yet), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml (verdict SIGNOFF PASS).
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 6743f44, 79 minutes on
+8 cores, exit 0), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF PASS, with
+signoff/pending empty), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml
+(verdict SIGNOFF PASS). The run took longer than the 30 to 35 minutes aimed at: signoff/fouref.toml's
+rows alone took 59 minutes, most of it in the op bench (34 runs, about 155 CPU-minutes) and the startup
+bench (32 runs, about 146 CPU-minutes), and the trim benches added about 52 CPU-minutes.
 Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and fouref_switches as
 schematics, because only the core is drawn. signoff's tables say "on the schematic" for these runs; its
 notes name fouref_bias, fouref_switches and the kit's buffers as simulated from their SPICE netlists
@@ -69,48 +72,55 @@ each row at every corner.
 
 | row | limit | worst | where | range over the corners | state |
 |---|---|---|---|---|---|
-| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.28 mV | tt | - | met |
-| vref: VREF with rail ripple (op) | 485..515 mV | 501.43 mV | ff | 500.28..501.43 | met |
+| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.62 mV | tt | - | met |
+| vref: VREF with rail ripple (op) | 485..515 mV | 501.77 mV | ff | 500.62..501.77 | met |
 | ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..284.9 | met |
 | idd: supply current (op, tt only) | <= 8 uA | 6.28 uA | tt | - | met |
-| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 2.99 mV | tt | - | met |
-| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 65.5 us | ss, 10 us | 0..65.5 | met |
+| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 3.82 mV | tt | - | met |
+| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 64.9 us | ss, 10 us | 0..64.9 | met |
 | bias_startup: PTAT generator within 5% | <= 50 us | 8.1 us | ff | 2.2..8.1 | met |
-| tc: box TC 0..100 C | <= 60 ppm/C | 15.2 ppm/C | ff | 4.2..15.2 | met |
-| tc_stretch | <= 35 ppm/C | 15.2 ppm/C | ff | | met (stretch) |
-| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 39.18 dB | ff | 39.18..45.76 | met |
-| psrr_stretch | >= 40 dB | 39.18 dB | ff | | missed (stretch, gates nothing) |
+| tc: box TC 0..100 C | <= 60 ppm/C | 14.8 ppm/C | ff | 4.3..14.8 | met |
+| tc_stretch | <= 35 ppm/C | 14.8 ppm/C | ff | | met (stretch) |
+| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 39.22 dB | ff | 39.22..44.56 | met |
+| psrr_stretch | >= 40 dB | 39.22 dB | ff | | missed (stretch, gates nothing) |
 | noise: 1 Hz..100 kHz rms (.noise, tt only) | <= 400 uV | 50.4 uV | tt | - | met |
-| pm: phase margin at `gate` | >= 45 deg | 57.1 deg | ff | 57.1..62.3 | met |
-| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | 0.430 mV | ff | 0.086..0.430 | met |
+| pm: phase margin at `gate` | >= 45 deg | 56.8 deg | ff | 56.8..62.0 | met |
+| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | 0.433 mV | ff | 0.087..0.433 | met |
 | seq_bench: failed checks of the sequencer's bench around the model | = 0 | 0 | - | - | met |
 | seq_reset: outputs unknown after reset (Icarus) | = 0 | 0 | - | - | met |
 | flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.84 ns, 0.139 ns | slow and fast | - | met |
-| startup_ends (project): startup at 0.8 and 1.2 MHz, both ramps, 50 pF on vref | <= 200 us | 110.6 us | ss, 0.8 MHz, 10 us | 0..110.6 | met |
+| startup_ends (project): startup at 0.8 and 1.2 MHz, both ramps, 50 pF on vref | <= 200 us | 107.9 us | ss, 0.8 MHz, 10 us | 0..107.9 | met |
 | ready_early, ready_early_ends (project): ready only once VREF is within 1% | = 0 | 0 | all | - | met |
 | ready_early_mismatch (project): 8 samples at ff, 1.2 MHz, 1 ms ramp | = 0 | 0 | ff | - | met |
-| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 38.93 dB | ff, 100 C, 1.08 V | 38.93..46.34 | met |
-| pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.7 deg | ff, 0 C | 56.7..62.3 | met |
-| pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 55.1 deg | ff, 0 C | 55.1..61.1 | met |
-| idd_pd (project): supply current in power-down | <= 250 nA | 180.0 nA | ff | 7.6..180.0 | met |
-| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.30 mV | ff | 0.35..3.30 | met |
-| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 65.0 us | ss | 62.1..65.0 | met |
+| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 38.97 dB | ff, 100 C, 1.08 V | 38.97..45.37 | met |
+| pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.4 deg | ff, 0 C | 56.4..62.0 | met |
+| pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 54.9 deg | ff, 0 C | 54.9..60.9 | met |
+| idd_pd (project): supply current in power-down | <= 250 nA | 203.4 nA | ff | 9.5..203.4 | met |
+| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.30 mV | ff | 0.40..3.30 | met |
+| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 64.5 us | ss | 62.0..64.5 | met |
 | reenable_ready_early (project) | = 0 | 0 | all | - | met |
 | start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
 | start_nopor_corners, start_nopor_ends (project) | = 1 | 1 | all | - | met |
 | start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 0 | all | - | met |
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
-| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.36 mV | ff, 1.08 V | - | met |
-| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.11 mV | ss | 500.75..502.11 | met |
-| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | 111.0 us | ff_wcs, 0.8 MHz, 10 us | 0..111.0 | met |
-| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | 56.3 deg | ss_bcs, fast high | 56.3..61.6 | met |
+| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.73 mV | ff, 1.08 V | - | met |
+| trim_err, trim_err_ends (project): abs(VREF - 500.35 mV) after the production trim at 27 C, 1.2 V | <= 2 mV | 1.75 mV | tt, 30 samples | 1.46 (ss), 1.63 (ff), 10 samples each | met |
+| trim_range, trim_range_ends (project): mean +- 3 sigma of the needed code | -4.5..3.5 steps | 2.68 steps | ff, 10 samples | -2.92..2.64 at tt, 30 samples | met |
+| trim_linear (project): a code's distance from the straight line | <= 0.25 steps | 0.015 steps | ff | 0.0135..0.015 | met |
+| trim_span (project): abs(VREF - 500 mV) over 0..100 C, 1.08..1.32 V after the trim | <= 2.5 mV | 2.09 mV | tt, 10 samples | - | met |
+| model_trim (project): the model against the extracted core at codes -4 and +3 | <= 1 mV | 0.64 mV | ff | 0.29..0.64 | met |
+| startup_trim, ready_early_trim (project): startup at codes +3 and -4 | <= 200 us, = 0 | 65.2 us | ss, code +3 | 60.0..65.2 | met |
+| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.47 mV | ss | 501.11..502.47 | met |
+| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | 107.6 us | ff_wcs, 0.8 MHz, 10 us | 0..107.6 | met |
+| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | 56.1 deg | ss_bcs, fast high | 56.1..61.3 | met |
 
 doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
-doc/crossings.md; the one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives crossings
-are also signoff/fouref_cross.toml.
+doc/crossings.md, from a run before the trim network that was not repeated; the one at ff, 1.08 V, 100 C
+is also the row start_ff_low, and the passives crossings are also signoff/fouref_cross.toml, both in this
+CI run.
 
 Plots of that run, extracted core: doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
 against temperature at tt, ss and ff, with the model's), doc/loop_tt.png (loop gain at `gate`, tt),
@@ -125,7 +135,7 @@ with its vlnggen script, Verilator, Icarus Verilog 13 (iverilog, vvp), make, g++
 SG13G2 kit under `$PDK_ROOT`. The sequencer's flow needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts
 under `$FLOW_HOME`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` is
 signed off. signoff/pending lists, each with its reason, every row that is not met and every part not
-built yet (today only the trim); while a row is on that list the verdict is at best `SIGNOFF OPEN`.
+built yet (today it is empty); while a row is on that list the verdict is at best `SIGNOFF OPEN`.
 
 On a fresh machine you can run these targets:
 - `make op` runs the main job, the op bench at tt (VREF, ibias and supply current).

@@ -9,7 +9,7 @@ sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-number mod
 (doc/model.md).
 
 Every figure here names its run. "Extracted" figures come from a whole-circuit bench of the CI run of
-commit fd0ed1a (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
+commit 6743f44 (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
 fouref_bias and fouref_switches as schematics, because only the core is drawn. "Schematic" figures come
 from the schematics alone, and "model" figures from rtl/fouref_model.sv. Nothing here is measured
 silicon.
@@ -79,41 +79,47 @@ text as signoff prints it.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.28 | 501.42 | 501.43 | op, extracted |
+| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.62 | 501.77 | 501.77 | op, extracted |
 | ibias (nA) | 140 to 320 | 203.1 | 159.2 | 284.9 | op, extracted |
 | idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 7.90 | op, extracted |
-| idd_pd: supply current in power-down (nA) | at most 250 | 7.6 | 23.5 | 180.0 | idd, extracted |
-| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 2.99 | | | op, extracted |
-| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp, 1 MHz, no load (us) | at most 200 | 61.8 / 0 | 65.5 / 20.3 | 60.1 / 0 | startup, extracted |
-| startup_ends: the same at 0.8 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 100.3 / 0 | 110.6 / 44.7 | 93.0 / 0 | startup, extracted |
-| startup_ends: the same at 1.2 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 80.9 / 0 | 90.5 / 29.2 | 73.2 / 0 | startup, extracted |
+| idd_pd: supply current in power-down (nA) | at most 250 | 9.5 | 22.3 | 203.4 | idd, extracted |
+| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 3.82 | | | op, extracted |
+| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp, 1 MHz, no load (us) | at most 200 | 61.5 / 0 | 64.9 / 16.8 | 59.9 / 0 | startup, extracted |
+| startup_ends: the same at 0.8 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 97.9 / 0 | 107.9 / 42.0 | 90.6 / 0 | startup, extracted |
+| startup_ends: the same at 1.2 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 78.6 / 0 | 87.8 / 25.9 | 70.8 / 0 | startup, extracted |
 | ready_early, ready_early_ends: ready before VREF is within 1%, every run above | 0 | 0 | 0 | 0 | startup, extracted |
 | ready_early_mismatch: 8 samples, 1.2 MHz, 1 ms ramp, no load | 0 | | | 0 in every sample | startup, extracted |
 | bias_startup: PTAT generator within 5% (us) | at most 50 | 7.35 | 2.23 | 8.13 | bias_start, schematic |
-| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 9.35 | 4.20 | 15.20 | tc, extracted |
-| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 43.24 | 45.76 | 39.18 (stretch missed) | psrr, extracted |
-| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 42.69 | 43.77 | 38.93 | psrr, extracted |
+| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 9.54 | 4.25 | 14.79 | tc, extracted |
+| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 42.11 | 44.56 | 39.22 (stretch missed) | psrr, extracted |
+| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 41.58 | 42.67 | 38.97 | psrr, extracted |
 | noise: 1 Hz to 100 kHz rms (uV) | at most 400, tt only | 50.4 | | | noise, extracted |
 | noise_res: the poly resistors' share (uV) | at least 1 | 18.1 | | | noise, extracted |
-| pm: phase margin at `gate` (deg) | at least 45 | 59.7 | 62.3 | 57.1 | stab, extracted |
-| pm_ends: pm at 0 and 100 C (deg) | at least 50 | 59.6 | 61.9 | 56.7 | stab, extracted |
-| pm_fast: pm at 0 and 100 C with fast held high (deg) | at least 50 | 58.2 | 60.7 | 55.1 | stab, extracted |
-| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.47 | 0.35 | 3.30 | droop, extracted |
-| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 63.5 | 65.0 | 62.1 | reenable, extracted |
+| pm: phase margin at `gate` (deg) | at least 45 | 59.3 | 62.0 | 56.8 | stab, extracted |
+| pm_ends: pm at 0 and 100 C (deg) | at least 50 | 59.3 | 61.6 | 56.4 | stab, extracted |
+| pm_fast: pm at 0 and 100 C with fast held high (deg) | at least 50 | 58.0 | 60.5 | 54.9 | stab, extracted |
+| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.47 | 0.40 | 3.30 | droop, extracted |
+| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 63.2 | 64.5 | 62.0 | reenable, extracted |
 | reenable_ready_early | 0 | 0 | 0 | 0 | reenable, extracted |
-| start_nopor: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (30 samples) | 1 (30 samples) | coldstart, extracted |
+| start_nopor, start_nopor_ends: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (10 samples) | 1 (10 samples) | coldstart, extracted |
 | start_nopor_corners | 1 | 1 | 1 | 1 | coldstart, extracted |
 | start_nopor_clean: dips of vraw below 450 mV without POR | 0 | 0 | 0 | 0 | coldstart, extracted |
-| start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.36 | op, extracted |
-| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.120 | 0.086 | 0.430 | model, model against extracted |
+| start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.73 | op, extracted |
+| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.120 | 0.087 | 0.433 | model, model against extracted |
+| model_trim: the same at trim codes -4 and +3, 0 to 100 C in 25 C steps (mV) | at most 1 | 0.33 | 0.29 | 0.64 | model, model against extracted |
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | seq, logic with the model |
 | seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
 | flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.84, 0.139 | | | flow, OpenROAD |
-| vref_core: VREF of the core alone (mV) | 485 to 515 | 500.75 | 502.11 | 501.51 | core_op, extracted (signoff/fouref_core.toml) |
-| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 92.9 / 27.2 at 0.8 MHz, 71.3 / 0 at 1.2 MHz; ready_early 0 | 111.0 / 0 at 0.8 MHz, 91.1 / 0 at 1.2 MHz; ready_early 0 | startup, extracted (signoff/fouref_cross.toml) |
-| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.7 / 56.3 | 61.6 / 60.3 | stab, extracted (signoff/fouref_cross.toml) |
+| trim_err, trim_err_ends: abs(VREF - 500.35 mV) after the trim at 27 C, 1.2 V (mV) | at most 2 | 1.75 (30 samples) | 1.46 (10 samples) | 1.63 (10 samples) | trim, extracted |
+| trim_range, trim_range_ends: mean +- 3 sigma of the needed code (steps) | -4.5 to +3.5 | -2.92 to +2.64 | -2.78 to +2.41 | -2.53 to +2.68 | trim, extracted |
+| trim_linear: a code's distance from the straight line (steps) | at most 0.25 | 0.014 | 0.014 | 0.015 | trim, extracted |
+| trim_span: abs(VREF - 500 mV) over 0 to 100 C, 1.08 to 1.32 V after the trim (mV) | at most 2.5 | 2.09 (10 samples) | | | trim_span, extracted |
+| startup_trim, ready_early_trim: startup at codes +3 / -4, 10 us ramp, 1 MHz (us) | at most 200, 0 | 61.7 / 61.4, 0 | 65.2 / 64.5, 0 | 60.0 / 63.7, 0 | startup, extracted |
+| vref_core: VREF of the core alone (mV) | 485 to 515 | 501.11 | 502.47 | 501.85 | core_op, extracted (signoff/fouref_core.toml) |
+| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 90.8 / 24.8 at 0.8 MHz, 69.3 / 0 at 1.2 MHz; ready_early 0 | 107.6 / 0 at 0.8 MHz, 87.7 / 0 at 1.2 MHz; ready_early 0 | startup, extracted (signoff/fouref_cross.toml) |
+| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.4 / 56.1 | 61.3 / 60.1 | stab, extracted (signoff/fouref_cross.toml) |
 
-The start_nopor rows ran 30 mismatch samples at each of tt, ss and ff. In the last two rows the ss column holds ss_bcs and the ff column ff_wcs. The psrr_ends,
+The start_nopor rows ran 30 mismatch samples at tt and 10 at each of ss and ff. In the last two rows the ss column holds ss_bcs and the ff column ff_wcs. The psrr_ends,
 pm_ends and pm_fast figures at each corner are the least of their runs. Each startup cell gives the
 10 us ramp's figure, then the 1 ms ramp's. A figure of 0 means that VREF was within 1% already when
 the rail became final.
@@ -121,25 +127,28 @@ the rail became final.
 ## Supply current
 
 The whole circuit with its sequencer's buffers and loads draws the currents below over 0 to 100 C, from
-the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run; the
-rows at the other end of the supply range come from `signoff sim signoff/fouref.toml tc --corner C --at
-vdd=V` on commit fd0ed1a, and ff at 1.08 V from `make crossings` (doc/crossings.md).
+the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run of
+commit 6743f44; the rows at the other end of the supply range come from `signoff sim
+signoff/fouref.toml tc --corner C --at vdd=V` on commit fd0ed1a, before the trim network, and ff at 1.08 V
+from `make crossings` (doc/crossings.md) on the same commit. They were not rerun.
 
 | corner | supply | supply current over 0 to 100 C |
 |---|---|---|
 | tt | 1.08 V | 5.94 to 6.80 uA |
-| tt | 1.2 V | 6.04 to 6.91 uA |
+| tt | 1.2 V | 6.04 to 6.92 uA |
 | tt | 1.32 V | 6.15 to 7.02 uA |
 | ss | 1.08 V | 5.34 to 6.13 uA |
 | ss | 1.32 V | 5.55 to 6.33 uA |
 | ff | 1.08 V | 6.67 to 7.61 uA |
-| ff | 1.32 V | 6.88 to 7.84 uA |
+| ff | 1.32 V | 6.89 to 7.86 uA |
 
-At the corners' own temperatures the op bench gives 6.28, 5.35 and 7.90 uA (the specification's limit of 8 uA holds
-at tt). In power-down (en low) fouref alone draws 7.6, 23.5 and 180.0 nA at tt, ss and ff (row idd_pd, at most
-250 nA, extracted core), and the re-enable bench, which adds the sequencer's buffers, reads
-28.4 / 20.4 / 236.2 nA (signoff sim reenable, commit a11cff4, extracted core). At ff, 100 C the
-power-down current goes mostly to the T-switch's follower (47 nA), S1 with the op-amp's M6 behind it
+At the corners' own temperatures the op bench gives 6.28, 5.35 and 7.93 uA (the specification's limit of 8 uA holds
+at tt). In power-down (en low) fouref alone draws 9.5, 22.3 and 203.4 nA at tt, ss and ff (row idd_pd, at most
+250 nA, extracted core). The trim network raised the figure at ff from 180.0 nA (CI run of commit
+fd0ed1a): the trim bits' two inverters draw 12.1 nA each at ff, 100 C with their inputs low (idd bench at
+ff, schematic, commit 6743f44, scripts/idd_split.py), through their minimum-length NMOS. The re-enable bench, which adds the sequencer's buffers, reads
+28.4 / 20.4 / 236.2 nA (signoff sim reenable, commit a11cff4, extracted core, before the trim network). At ff, 100 C the
+power-down current went mostly to the T-switch's follower (47 nA), S1 with the op-amp's M6 behind it
 (62 nA) and S5 with the PTAT loop's MB2 units (33 nA), and in operation to the op-amp's second stage
 (2.83 uA), the three core branches (1.20 uA each) and the op-amp's tail (0.71 uA). doc/records/idd.md
 gives the whole split (idd bench, schematic).
@@ -170,8 +179,8 @@ at every corner (doc/seq_cosim.md).
 | 1.0 MHz | 1.00 us | 3.00 us | 7.00 us | 39.00 us | 47.00 us | 143.00 us |
 | 1.2 MHz | 0.833 us | 2.50 us | 5.83 us | 32.50 us | 39.17 us | 119.17 us |
 
-At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.3 us after the rail is final, and
-ready rises at 76.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
+At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.5 us after the rail is final, and
+ready rises at 140.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
 
 The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
 carries no current, even with por held at 0 (rows start_nopor, start_nopor_corners and
@@ -258,7 +267,8 @@ to 240 us. It gives the figures below at tt.
 
 | run | samples | sigma (mV) | source |
 |---|---|---|---|
-| the row, CI run of commit fd0ed1a | 30 (seeds 1 to 30) | 2.99 | extracted |
+| the row, CI run of commit 6743f44 | 30 (seeds 1 to 30) | 3.82 | extracted |
+| the same seeds in the trim bench (.dc at 27 C, 1.2 V), CI run of commit 6743f44 | 30 (seeds 1 to 30) | 2.99 | extracted |
 | `signoff sim ... op --schematic --samples 30`, commit 9921d2a | 30 (seeds 1 to 30) | 2.58 | schematic |
 | the same with `--seed 2` | 30 (seeds 20001 to 20030) | 2.78 | schematic |
 | both sets | 60 | 2.66 | schematic |
@@ -283,10 +293,14 @@ in scripts/gen_core.py).
 | trim2 trim1 trim0 | 100 | 101 | 110 | 111 | 000 | 001 | 010 | 011 |
 |---|---|---|---|---|---|---|---|---|
 | code | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 |
-@CODETABLE@
+| VREF at tt (mV) | 488.08 | 491.30 | 494.57 | 497.78 | 501.10 | 504.32 | 507.58 | 510.79 |
+| VREF at ss (mV) | 489.53 | 492.75 | 496.03 | 499.25 | 502.58 | 505.80 | 509.07 | 512.29 |
+| VREF at ff (mV) | 488.68 | 491.90 | 495.18 | 498.39 | 501.73 | 504.94 | 508.21 | 511.43 |
 
 The table gives VREF at 27 C and 1.2 V for the nominal circuit at each process corner (bench trim, CI run
-of commit @COMMIT@, extracted core). The switches sit where the node is within 25 mV of vss, so they
+of commit 6743f44, extracted core). The mean step is 3.244, 3.251 and 3.249 mV at tt, ss and ff (0.647%
+of VREF), and no code lies more than 0.015 step from the straight line through codes -4 and +3 (row
+trim_linear). The switches sit where the node is within 25 mV of vss, so they
 carry the whole rail as gate drive and their junctions have nothing to leak with. Whether they are on
 or off moves VREF's box over 0 to 100 C by at most 0.05 mV at tt and ff (doc/records/trim.md). R3/N, into
 which the pre-charge copies drive vref, carries its own segments on the same pins, so the pre-charge lands
@@ -317,11 +331,20 @@ nominal circuit runs 0.89 mV below its 27 C, 1.2 V value at 100 C and 1.08 V, an
 
 | row | what | limit | figure | samples, corner |
 |---|---|---|---|---|
-@ACCURACY@
+| trim_err | abs(VREF - 500.35 mV) at 27 C and 1.2 V after the trim | at most 2 mV | 1.75 mV | 30 samples, tt |
+| trim_err_ends | the same on the slow and fast process | at most 2 mV | 1.46 mV (ss), 1.63 mV (ff) | 10 samples each |
+| trim_span | abs(VREF - 500 mV) over 0 to 100 C and 1.08 to 1.32 V after the trim | at most 2.5 mV (0.5%) | 2.09 mV (VREF 498.05 to 502.09 mV) | 10 samples, tt |
+| trim_range | mean +- 3 sigma of the code each sample needs | -4.5 to +3.5 steps | -2.92 to +2.64 steps | 30 samples, tt |
+| trim_range_ends | the same on the slow and fast process | -4.5 to +3.5 steps | -2.78 to +2.41 (ss), -2.53 to +2.68 (ff) | 10 samples each |
+
+Every figure comes from the CI run of commit 6743f44 (benches trim and trim_span, extracted core). At 27 C
+and 1.2 V the 30 samples at tt lie at 498.60 to 501.97 mV after the trim, against 494.91 to 505.25 mV
+before it (untrimmed sigma 2.99 mV in this bench's draws), so the largest distance from 500 mV is 1.97 mV
+(0.39%).
 
 The untrimmed spread that the range must cover is the row trim_range: the mean +- 3 sigma of the code that
 each sample needs lies within -4.5 to +3.5 steps, which codes -4 to +3 reach. The model's trim input follows
-the circuit within @MODELTRIM@ at codes -4 and +3 (row model_trim, doc/model.md).
+the circuit within 0.33, 0.29 and 0.64 mV at tt, ss and ff at codes -4 and +3 (row model_trim, doc/model.md).
 
 ## Benches
 
@@ -397,7 +420,7 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
 
 ## Curves
 
-The plots are drawn by scripts/plots.py from the CI run of commit fd0ed1a.
+The plots are drawn by scripts/plots.py from the CI run of commit 6743f44.
 
 - doc/tc.png: VREF against temperature at tt, ss and ff, from the extracted core (tc) and from the model
   with each corner's own fit (model).

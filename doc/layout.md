@@ -37,7 +37,7 @@ r3b, r3c) run between vss and node a, away from fast, fastb and gate.
 ## Trim
 
 R3's three trim segments (4, 2 and 1 units of 11.4 um) stand in rppd_core with R3's own units, and
-R3/N's (4, 2 and 1 units of 2.835 um) in rppd_mirror with R3/N's. Each segment is a string of its
+R3/N's (4, 2 and 1 units of 2.63 um) in rppd_mirror with R3/N's. Each segment is a string of its
 own, interleaved over the row like the others, so its centroid is the row's centre too. A unit
 whose neighbour has another length stands 0.5 um further off it, for the SalBlock rules (Sal.b,
 Sal.d). The six switches (MSR2, MSR1 and MSR0 across R3's segments, MSF2, MSF1 and MSF0 across
@@ -69,40 +69,24 @@ four rows of units. No N+ diffusion lies more than about 15 um from a substrate 
 
 ## Results
 
-The rows below come from one run of `signoff run signoff/fouref_core.toml -j 2` on the working tree at
-commit 31a966b with the trim layout added (uncommitted at the time), which ended SIGNOFF PASS.
-The core's size is also printed by `make layout`.
+The rows below come from the CI run of commit 6743f44 (`bash .ci/run` on a clean clone), whose
+`signoff run signoff/fouref_core.toml` ended SIGNOFF PASS. The core's size is also printed by `make layout`.
 
 | check | result |
 |---|---|
-| DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, 0 errors |
+| DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, no violation |
 | LVS | passed: 829 devices and 15 ports match spice/fouref_core.spice |
 | planted fault (tests/faults/npn_dummy_untied.patch) | caught by LVS |
-| extraction (capacitance only; wire resistance is not extracted) | 8460 fF of wiring capacitance |
+| extraction (capacitance only; wire resistance is not extracted) | 8475 fF of wiring capacitance |
 | LU.b and wide-metal spacing (`make rules`, scripts/check_rules.py) | 0 violations |
-| area | 663.6 x 398.7 um (264,555 um2) |
+| area | 672.8 x 398.7 um (268,214 um2) |
 
-VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics) in the same
-run, at trim code 000:
+VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics) in the same run, at
+trim code 000:
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| vref_core: VREF at the operating point | 501.35 mV | 502.74 mV | 502.14 mV |
+| vref_core: VREF at the operating point | 501.11 mV | 502.47 mV | 501.85 mV |
 
-VREF of the extracted core at tt for five trim codes, from `signoff sim signoff/fouref_core.toml
-core_op --corner tt --at trim=0,1,3,4,7 -j 2` on the same working tree:
-
-| trim code | 0 | 1 | 3 | 4 | 7 |
-|---|---|---|---|---|---|
-| VREF (mV) | 501.35 | 504.44 | 510.79 | 488.45 | 497.90 |
-
-The rows below come from the CI run of commit fd0ed1a (`bash .ci/run`), before the trim network,
-and were not rerun on this layout.
-
-| row | tt | ss | ff | run |
-|---|---|---|---|---|
-| psrr: least rejection 10 Hz to 10 MHz | 43.24 dB | 45.76 dB | 39.18 dB | `signoff run signoff/fouref.toml` |
-| pm: phase margin at `gate` | 59.7 deg | 62.3 deg | 57.1 deg | the same run |
-| tc: box TC 0 to 100 C | 9.4 ppm/C | 4.2 ppm/C | 15.2 ppm/C | the same run |
-
-The README's "Results" gives every row of that run.
+The trim bench's code table (doc/datasheet.md, "Trim") gives VREF of the extracted core at every code
+and corner, and the README's "Results" gives every row of that run.

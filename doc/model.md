@@ -92,12 +92,10 @@ model solves the core again at its next step, and vref follows through TAU_CORE 
 as it does after a temperature step. A pin at x or z is reported with `$error`, and the model keeps the
 last known code (000 until the pins are first read).
 
-The trim switches are left out of the model. In the circuit each closed switch leaves about 170 ohm
-across its segment, and code 000 closes the switches of bits 0 and 1 (tt and ff, 27 C, schematic, read
-by hand from the segments' nodes in a copy of the bench's trim deck at codes 000, -4 and +3). The
-circuit's step from code 000 to +3 is therefore about 0.08% of R3 (0.4 mV) smaller than the model's,
-and its step to -4 about 0.04% (0.2 mV) smaller. This is most of model.trim_err_mv ("Agreement over
-the trim range").
+The trim switches are left out of the model. In the circuit each closed switch of R3's segments leaves
+its on-resistance across its segment (12 um in 1.2 um fingers, about 55 ohm at tt), and code 000 closes
+two of them, so the circuit's steps differ from the model's by about that much (trim, code table, CI run
+of commit 6743f44). This is most of model.trim_err_mv ("Agreement over the trim range").
 
 ## Where the parameters come from
 
@@ -201,26 +199,22 @@ the model's runs add about 16 s to the 80 s of a run at tt on the schematic. The
 codes with the bench's own fit, and model.trim_err_mv is the largest difference over both codes and the
 five temperatures.
 
-These figures come from `signoff sim signoff/fouref.toml model --corner tt --schematic -j 2` and
-`--corner ss,ff` on the sources that follow commit ff6921b (schematic, because no layout was built).
-At ss the bench stops in its start-up transient on the schematic ("timestep too small" at 22 us in
-Q1), on commit ff6921b as well, so the ss column comes from the bench's own functions run by hand at
-ss with the start-up fit left out. The start-up parameters do not enter the DC comparison.
+These figures come from the CI run of commit 6743f44 (`bash .ci/run` on a clean clone, bench model,
+extracted core), which judges model.trim_err_mv in the row model_trim (at most 1 mV, every corner).
 
-| figure (schematic) | tt | ss | ff |
+| figure (model against extracted core) | tt | ss | ff |
 |---|---|---|---|
 | RT at 27 C (ohm) | 2998.9 | 3291.7 | 2706.0 |
 | RT / R3 | 0.6555% | 0.6546% | 0.6567% |
-| model.err_mv, code 000, 0 to 100 C in 5 C steps | 0.151 | 0.098 | 0.486 |
-| largest difference at code -4 (mV) | 0.204 at 0 C | 0.315 at 100 C | 0.171 at 0 C |
-| largest difference at code +3 (mV) | 0.639 at 100 C | 0.609 at 75 C | 0.974 at 100 C |
-| model.trim_err_mv | 0.639 | 0.609 | 0.974 |
+| model.err_mv, code 000, 0 to 100 C in 5 C steps | 0.120 | 0.087 | 0.433 |
+| largest difference at code -4 (mV) | 0.091 at 0 C | 0.162 at 100 C | 0.241 at 100 C |
+| largest difference at code +3 (mV) | 0.330 at 100 C | 0.293 at 75 C | 0.644 at 100 C |
+| model.trim_err_mv | 0.330 | 0.293 | 0.644 |
 
-At code +3 the model lies above the circuit at every temperature and corner, as the switches'
-resistance predicts. At code -4 it lies below the circuit at tt and ss, and within 0.17 mV on either
-side at ff. At ff the difference at code +3 adds to the 0.49 mV that the model already lies above the
-circuit at 100 C and code 000, so it comes within 0.03 mV of the 1 mV that model.err_mv is held to.
-Use the trim bench, not the model, for the trimmed VREF.
+On the schematic with the first cut's 4 um switches (about 170 ohm each, sources after commit ff6921b)
+the same comparison gave 0.639, 0.609 and 0.974 mV at code +3. At ss that schematic run stopped in the
+bench's start-up transient ("timestep too small" at 22 us in Q1); the extracted core's run did not. Use
+the trim bench, not the model, for the trimmed VREF.
 
 ## Long records
 
