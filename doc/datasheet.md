@@ -313,7 +313,7 @@ follows through the output filter in about 1.3 ms at tt.
 ### Production procedure
 
 1. Hold the die at 27 C and vdd at 1.2 V, with the fuses unblown (code 000). Near 27 C, VREF moved by at
-   most about 0.05 mV over 9 C in the trim_span sweeps of the 10 samples (doc/records/trim.md).
+   most 0.09 mV over 9 C at 1.2 V in the trim_span sweeps of the 10 samples (doc/records/trim.md).
 2. Raise en with the clock running and wait 10 ms after ready, so that the output filter has settled to
    well within 0.01%.
 3. Measure VREF at the vref pin with an input resistance of at least 100 Gohm. The pin's DC source

@@ -69,3 +69,7 @@ sweep: 0.89 mV below (100 C, 1.08 V) and 0.16 mV above (45 C, 1.32 V). With the 
 10 samples spanned at most 2.69 mV from 500 mV (sample 6, at 100 C and 1.08 V), above the row's 2.5 mV.
 Aimed at 500.35 mV, the centre of the nominal band, the same samples span at most 2.09 mV (commit
 9f210b1, `--out build/runs/trim_span_aim`). CI's row trim_span holds the latter.
+
+In CI's trim_span run of commit 6743f44, VREF of the 10 samples moved by at most 0.091 mV over the first
+step of each 1.2 V sweep (27 to 36.1 C and 27 to 18 C), the figure the datasheet gives for the production
+test's temperature.
