@@ -360,7 +360,7 @@ Review of the drawn core
        another fixed seed gave 3.76 mV.
      - low
      - The datasheet gives the op bench's sigma from 60 schematic samples of two seed sets, 2.66 mV (2.58
-       and 2.78 mV for each), beside the row's 2.99 mV (extracted, CI of fd0ed1a; 3.82 mV in CI of 6743f44, whose new trim devices change ngspice's draw order). The third set of 30 was stopped
+       and 2.78 mV for each), beside the row's 2.99 mV (extracted, CI of fd0ed1a; 3.82 mV in CI of 6743f44 with the trim network, whose netlist draws other device values for the same seeds; the cause of the rise was not isolated). The third set of 30 was stopped
        before it finished. The split by source cannot use the op bench's own draws, because ngspice draws
        in each netlist's order, and its own estimate reads higher than the op bench's (doc/records/sigma.md).
      - sigma, doc/records/sigma.md
