@@ -243,11 +243,6 @@ wrdata rejection.dat h
     return np.array(temps), np.array(vref), data[:, 0], fit.column(names, data, "h")
 
 
-def pin_levels(value):
-    """Levels of trim0, trim1 and trim2 (0 or 1) for a code's value, two's complement."""
-    return trim_bench.pins(value)
-
-
 def check_alive(name, vref, idd):
     """Refuse a record in which the core is not alive at every temperature."""
     if np.any(vref < 0.45) or np.any(vref > 0.55) or np.any(idd < 3e-6):
@@ -271,7 +266,7 @@ def trim_deck(env):
     for value in TRIM_CODES:
         tag = f"m{-value}" if value < 0 else f"p{value}"
         lines += ["", f"* code {value:+d}"]
-        lines += [f"alter vtrim{bit} dc={level * env['vdd']:g}" for bit, level in enumerate(pin_levels(value))]
+        lines += [f"alter vtrim{bit} dc={level * env['vdd']:g}" for bit, level in enumerate(trim_bench.pins(value))]
         for end, step, side in [(TEMPS[-1], TRIM_STEP_C, "hot"), (TEMPS[0], -TRIM_STEP_C, "cold")]:
             lines += [f"dc temp $&t0 {end} {step}", "let idd = -i(vsup)", f"wrdata trim_{tag}_{side}.dat v(vref) idd"]
             outputs.append((value, f"trim_{tag}_{side}.dat"))

@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-import model_bench  # noqa: E402
 import model_records as records  # noqa: E402
 
 # R3 and a trim unit apart from the defaults, so that a default left in place shows
@@ -54,11 +53,3 @@ def test_points_follow_the_pins(tmp_path):
         assert l[5] / b[5] == pytest.approx(1 - 4 * RT / R3, rel=1e-8), b[0]
     with pytest.raises(records.RecordError):
         records.run(tmp_path, params, 2e-6, ["+mode=points", "+trim=9"], "wrong")
-
-
-def test_bench_pin_levels():
-    print("the model bench's pin levels (trim0, trim1, trim2) for the range's ends and for -1")
-    assert model_bench.pin_levels(-4) == [0, 0, 1]
-    assert model_bench.pin_levels(3) == [1, 1, 0]
-    assert model_bench.pin_levels(-1) == [1, 1, 1]
-    assert model_bench.pin_levels(0) == [0, 0, 0]

@@ -307,17 +307,19 @@ which the pre-charge copies drive vref, carries its own segments on the same pin
 within 0.35% below the final value at every code (rows startup_trim and ready_early_trim, codes +3 and -4
 at every corner).
 
-Hold the pins while en is high. A code that changes while the reference runs steps vraw at once, and vref
-follows through the output filter in about 1.3 ms at tt.
+Hold the pins while en is high. A code change while the reference runs is not covered: no bench or row
+changes the pins during a run, and every run holds them from the start.
 
 ### Production procedure
 
 1. Hold the die at 27 C and vdd at 1.2 V, with the fuses unblown (code 000). Near 27 C, VREF moved by at
    most 0.09 mV over 9 C at 1.2 V in the trim_span sweeps of the 10 samples (doc/records/trim.md).
-2. Raise en with the clock running and wait 10 ms after ready, so that the output filter has settled to
-   well within 0.01%.
+2. Raise en with the clock running and wait 10 ms after ready. At ready vref is within 0.35% of its final
+   value (doc/records/trim.md), and 10 ms is five time constants of the output filter at ss (82 Hz, model
+   bench), so it is then well within 0.01%. This is worked out, not simulated to 10 ms.
 3. Measure VREF at the vref pin with an input resistance of at least 100 Gohm. The pin's DC source
-   resistance is Rf, about 44 Mohm, so a 10 Gohm meter reads 0.44% low.
+   resistance is Rf, about 44 Mohm (64 rhigh units, scripts/gen_core.py), so a 10 Gohm meter would read
+   0.44% low and a 100 Gohm meter 0.04% low (worked out from Rf, no bench models the meter).
 4. Compute the code: v = round((500.35 mV / VREF - 1) / 0.00645), rounding halves up and limiting v to
    -4 .. +3. Blow the fuses with v in two's complement (trim0 is its least significant bit).
 5. Optionally measure again: VREF should then lie within about 2 mV of 500.35 mV.
