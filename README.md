@@ -118,9 +118,9 @@ doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its a
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
-doc/crossings.md, from a run before the trim network that was not repeated; the one at ff, 1.08 V, 100 C
-is also the row start_ff_low, and the passives crossings are also signoff/fouref_cross.toml, both in this
-CI run.
+doc/crossings.md (`make crossings` on commit 7b66318, the circuit of this CI run, extracted core); the one
+at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives crossings are also
+signoff/fouref_cross.toml, both in this CI run.
 
 Plots of that run, extracted core: doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
 against temperature at tt, ss and ff, with the model's), doc/loop_tt.png (loop gain at `gate`, tt),

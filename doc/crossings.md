@@ -8,40 +8,44 @@ specification's ranges. You run them with `make crossings`, which calls
     signoff sim benches/crossings.toml startup --samples 0 -j 2 --at fclk=1.2meg --at cload=50p --corner C [--at ...]
 
 for each crossing and writes build/runs/cross_*.log, start_*.log and idd_*.log. The figures below come
-from one such run with the five crossings started side by side (one run at a time each, -j 1), with the
-extracted core and fouref_bias and fouref_switches as schematics. The benches of the first line ran on
-commit ad9367d, and idd and startup on commit a11cff4, whose circuit is the same. The corners ss_bcs and
-ff_wcs are defined in benches/crossings.toml. Where a row has an `at` of its own (psrr_ends, pm_ends,
-pm_fast, start_ff_low), the crossing's --at fixes that parameter and the rest of the row's values run.
-signoff prints "met on the schematic" for these runs, because two of the three blocks are schematics.
+from one such run on commit 7b66318 (the circuit of the CI run of 6743f44, with the trim network), the
+three supply and temperature crossings side by side with -j 2 each and the benches of ss_bcs and ff_wcs
+with -j 1 each, with the extracted core and fouref_bias and fouref_switches as schematics. The start-up
+at ss_bcs and ff_wcs comes from the CI run of 6743f44 (signoff/fouref_cross.toml), which holds the same
+runs. The corners ss_bcs and ff_wcs are defined in benches/crossings.toml. Where a row has an `at` of its
+own (psrr_ends, pm_ends, pm_fast, start_ff_low, startup_trim), the crossing's --at fixes that parameter
+and the rest of the row's values run. signoff prints "met on the schematic" for these runs, because two
+of the three blocks are schematics.
 
 | row | limit | ss 1.08 V 100 C | ff 1.32 V 0 C | ff 1.08 V 100 C | ss_bcs 1.08 V 0 C | ff_wcs 1.32 V 100 C |
 |---|---|---|---|---|---|---|
-| vref (op, at vraw) | 485..515 mV | 501.77 | 500.78 | 500.36 | 497.82 | 507.27 |
-| VREF's pin, mean over 180 to 240 us (op) | - | 502.80 | 503.70 | 502.26 | 501.24 | 507.21 |
+| vref (op, at vraw) | 485..515 mV | 502.12 | 501.15 | 500.73 | 498.25 | 507.54 |
+| VREF's pin, mean over 180 to 240 us (op) | - | 503.19 | 504.00 | 502.80 | 501.90 | 507.66 |
 | ibias (op) | 140..320 nA | 217.0 | 217.5 | 271.2 | 197.7 | 227.8 |
-| idd (op) | (8 uA, judged at tt only) | 6.14 | 6.89 | 7.67 | 6.55 | 6.45 |
-| idd_pd, power-down (idd) | at most 250 nA | 23.0 | 15.6 | 158.1 | 0.98 | 176.4 |
+| idd (op) | (8 uA, judged at tt only) | 6.14 | 6.91 | 7.67 | 6.55 | 6.48 |
+| idd_pd, power-down (idd) | at most 250 nA | 23.4 | 27.5 | 166.2 | 1.18 | 199.7 |
 | bias_startup | at most 50 us | 2.31 | 8.74 | 1.83 | 19.83 | 14.89 |
-| tc | at most 60 ppm/C | 4.2 | 15.2 | 19.0 | 40.5 | 45.7 |
+| tc | at most 60 ppm/C | 4.2 | 14.8 | 19.5 | 40.6 | 44.8 |
 | tc_stretch | at most 35 ppm/C | met | met | met | missed | missed |
-| psrr, least of the runs | at least 30 dB | 43.8 | 42.5 | 38.9 | 42.6 | 40.8 |
+| psrr, least of the runs | at least 30 dB | 42.7 | 41.5 | 39.0 | 41.5 | 40.2 |
 | psrr_stretch | at least 40 dB | met | met | missed | met | met |
-| noise | at most 400 uV | 58.0 | 48.8 | 67.0 | 52.5 | 61.5 |
-| pm, fast low | at least 45 deg (pm_ends 50) | 61.9 | 56.7 | 57.1 | 57.7 | 61.6 |
-| pm, fast held high (pm_fast) | at least 50 deg | 60.7 | 55.1 | 55.6 | 56.2 | 60.3 |
+| noise | at most 400 uV | 58.0 | 48.8 | 67.0 | 52.6 | 61.6 |
+| pm, fast low | at least 45 deg (pm_ends 50) | 61.6 | 56.4 | 56.7 | 57.4 | 61.3 |
+| pm, fast held high (pm_fast) | at least 50 deg | 60.5 | 54.9 | 55.4 | 56.0 | 60.1 |
 | start_nopor_corners (coldstart) | alive | 1 | 1 | 1 | 1 | 1 |
 | start_nopor_clean (coldstart) | 0 dips | 0 | 0 | 0 | 0 | 0 |
-| startup, 1.2 MHz, 50 pF, 10 us ramp | at most 200 us | 91.1 | 71.6 | 74.4 | 71.3 | 91.1 |
-| startup, 1.2 MHz, 50 pF, 1 ms ramp | at most 200 us | 30.9 | 0 | 18.2 | 0 | 0 |
-| ready_early, both ramps | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup, 1.2 MHz, 50 pF, 10 us ramp | at most 200 us | 88.6 | 69.4 | 72.2 | 69.3 | 87.7 |
+| startup, 1.2 MHz, 50 pF, 1 ms ramp | at most 200 us | 28.0 | 0 | 0.97 | 0 | 0 |
+| startup at trim codes +3 / -4, 1.2 MHz, 50 pF, 10 us ramp | at most 200 us | 90.6 / 86.5 | 70.1 / 68.7 | 73.3 / 71.2 | not run | not run |
+| ready_early, every start-up run above | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Three results are weak. psrr at ff, 1.08 V, 100 C is 38.9 dB, which meets the row and psrr_ends
-(36 dB) but not the 40 dB stretch row. The tc at ff_wcs (45.7 ppm/C) and ss_bcs (40.5 ppm/C) meets the
+Three results are weak. psrr at ff, 1.08 V, 100 C is 39.0 dB, which meets the row and psrr_ends
+(36 dB) but not the 40 dB stretch row. The tc at ff_wcs (44.8 ppm/C) and ss_bcs (40.6 ppm/C) meets the
 row but not the stretch row. Its terms are named in doc/failures.md ("the bleed into node a tilted VREF
 over temperature, and could not go"): the bleed, the output mirror's output resistance and the
 op-amp's systematic offset drift. The vref_typ row (495 to 505 mV) is judged at tt alone, and ff_wcs
-gives 507.27 mV at vraw in the op bench, inside the vref row.
+gives 507.54 mV at vraw in the op bench, inside the vref row. The trim corrects such an offset at test;
+its own rows run at tt, ss and ff only.
 
 The passives crossings also have their own configuration in CI, signoff/fouref_cross.toml, which holds
 the start-up at both clock ends and both ramps with 50 pF on vref, and the phase margin with fast low

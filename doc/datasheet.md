@@ -129,8 +129,8 @@ the rail became final.
 The whole circuit with its sequencer's buffers and loads draws the currents below over 0 to 100 C, from
 the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run of
 commit 6743f44; the rows at the other end of the supply range come from `signoff sim
-signoff/fouref.toml tc --corner C --at vdd=V` on commit fd0ed1a, before the trim network, and ff at 1.08 V
-from `make crossings` (doc/crossings.md) on the same commit. They were not rerun.
+signoff/fouref.toml tc --corner C --at vdd=V` on commit fd0ed1a, before the trim network, and were not
+rerun; ff at 1.08 V comes from `make crossings` on commit 7b66318 (doc/crossings.md).
 
 | corner | supply | supply current over 0 to 100 C |
 |---|---|---|
@@ -139,7 +139,7 @@ from `make crossings` (doc/crossings.md) on the same commit. They were not rerun
 | tt | 1.32 V | 6.15 to 7.02 uA |
 | ss | 1.08 V | 5.34 to 6.13 uA |
 | ss | 1.32 V | 5.55 to 6.33 uA |
-| ff | 1.08 V | 6.67 to 7.61 uA |
+| ff | 1.08 V | 6.67 to 7.62 uA |
 | ff | 1.32 V | 6.89 to 7.86 uA |
 
 At the corners' own temperatures the op bench gives 6.28, 5.35 and 7.93 uA (the specification's limit of 8 uA holds
