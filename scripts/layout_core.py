@@ -714,52 +714,86 @@ NETS = ["trim2", "trim1", "trim0", "trim1b", "trim0b", "ftc", "ftb", "fta",
 PORTS = ["vdd", "vss", "vref", "vraw", "gate", "oa", "x1", "d1", "a", "b", "pbias", "fast",
          "trim0", "trim1", "trim2"]
 GAP = 4.0
+BUS_GAP = 8.0
 
 
-def main():
-    opamp_p, pair, opamp_n = opamp_blocks()
-    r_main, r_mirror, rf = matrix_blocks()
-    array = npn_array("npn_array", core.N_Q1, core.N_Q2, "a", "q2")
-    caps = cap_block()
-    mirror = mirror_block()
-
-    top = ly.create_cell("fouref_core")
-    track = {net: (i + 0.5) * TRACK_PITCH for i, net in enumerate(NETS)}
-    height = len(NETS) * TRACK_PITCH
+def channel(name, rows, nets, ports, edge=None, gaps=None, shifts=None):
+    """A cell of blocks in rows below and above a channel of Metal4 tracks, one a net of `nets` from the
+    bottom, with every pin's stub to its track. rows = {"bottom": columns, "top": columns}, each column
+    its blocks from the channel outwards; only blocks without Metal5 (below the channel: without Metal3)
+    may stand between a block and the channel. gaps: extra space before a column, by its first block;
+    shifts: where a block behind another starts to step aside, by its name.
+    Ports are labelled at their track's left end, or with edge = "left" on a pad at the cell's left
+    edge, the track run out to it. Returns the cell, the tracks (net -> y), the stubs and the spans."""
+    cell = ly.create_cell(name)
+    track = {net: (i + 0.5) * TRACK_PITCH for i, net in enumerate(nets)}
+    height = len(nets) * TRACK_PITCH
     placed, stubs = [], []
-    # each row is a list of columns, each column its blocks from the channel outwards; only blocks
-    # without Metal5 (below the channel: without Metal3) may stand between a block and the channel
-    rows = {"bottom": [[r_main, opamp_n, opamp_p], [pair, r_mirror]],
-            "top": [[rf], [mirror, caps], [array]]}
+    gaps, shifts = gaps or {}, shifts or {}
     for row, columns in rows.items():
-        name = "Metal3" if row == "bottom" else "Metal5"
+        layer_name = "Metal3" if row == "bottom" else "Metal5"
         x = 0.0
         for column in columns:
+            x += gaps.get(column[0].cell.name, 0.0)
             depth, width = GAP, 0.0
             for block in column:
                 bb = block.cell.dbbox()
                 # a block behind another steps aside until its stubs clear the nearer block's pins
                 for step in range(400):
-                    shift = 0.7 * step
+                    shift = shifts.get(block.cell.name, 0.0) + 0.7 * step
                     if row == "bottom":
                         trans = db.DTrans(0, False, x + shift - bb.left, -depth - bb.top)
                     else:
                         trans = db.DTrans(0, True, x + shift - bb.left, height + depth + bb.top)
-                    mine = stubs_of(block, trans, name, track)
+                    mine = stubs_of(block, trans, layer_name, track)
                     if not collision(stubs + mine):
                         break
-                top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
-                placed.append((block, trans, name))
+                cell.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+                placed.append((block, trans, layer_name))
                 stubs += mine
                 depth += bb.height() + GAP
                 width = max(width, bb.width() + shift)
             x += width + 2 * GAP
-    span = route(top, placed, track)
-    for net in PORTS:
-        label(top, track, span, net)
+    span = route(cell, placed, track)
+    if edge == "left":
+        x_edge = cell.dbbox().left - 1.0
+        for net in ports:
+            lo, hi = span.get(net, (x_edge, x_edge))
+            wire(cell, "Metal4", [(x_edge, track[net]), (lo, track[net])], TRACK_WIDTH)
+            span[net] = (x_edge, hi)
+    for net in ports:
+        label(cell, track, span, net)
+    return cell, track, stubs, span
 
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    ly.write(OUT)
+
+def write(cell, path):
+    """The cell and its children alone into a GDS file."""
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    ly.write(path, options)
+
+
+def draw():
+    """The core cell; returns it with its tracks, stubs and spans."""
+    opamp_p, pair, opamp_n = opamp_blocks()
+    r_main, r_mirror, rf = matrix_blocks()
+    array = npn_array("npn_array", core.N_Q1, core.N_Q2, "a", "q2")
+    caps = cap_block()
+    mirror = mirror_block()
+    rows = {"bottom": [[r_main, opamp_n, opamp_p], [pair, r_mirror]],
+            "top": [[rf], [mirror, caps], [array]]}
+
+    # leave room for the bias generator and the switches above the mirror's left end, and for the
+    # top cell's wires between them and the channel beside rf
+    room = {"mirror": BUS_GAP}
+    push = {"caps": mirror.cell.dbbox().width() - caps.cell.dbbox().width()}
+    return channel("fouref_core", rows, NETS, PORTS, gaps=room, shifts=push)
+
+
+def main():
+    top = draw()[0]
+    write(top, OUT)
     bb = top.dbbox()
     print(f"layout_core: wrote {os.path.relpath(OUT, ROOT)}, {bb.width():.1f} x {bb.height():.1f} um")
 
