@@ -2,9 +2,11 @@
 #   make            everything built from source: the generated netlists and the sequencer's cosim library
 #   make netlists   spice/fouref_bgcore.spice and spice/fouref_mirror.spice from scripts/gen_core.py
 #   make cosim      the sequencer as a d_cosim library for ngspice: build/cosim/fouref_seq_cosim.so
-#   make layout     the core's layout, build/gds/fouref_core.gds, from scripts/layout_core.py (KLayout)
+#   make layout     the layouts of the core, the bias generator, the switches and the top cell in build/gds (KLayout,
+#                   scripts/layout_*.py), and the top cell's abstract, build/lef/fouref.lef (scripts/write_lef.py)
+#   make blocks     the three leaf blocks' layouts alone, which the whole-circuit benches simulate
 #   make op         the main job: the op bench at tt (VREF, ibias and supply current), through signoff sim
-#   make rules      LU.b and the wide-metal spacing measured on the core's layout (scripts/check_rules.py)
+#   make rules      LU.b and the wide-metal spacing measured on every drawn block and the top (scripts/check_rules.py)
 #   make seq        the sequencer's testbench around the model and its reset test, in Icarus (scripts/seq_bench.py)
 #   make flow       the sequencer through the kit's stock OpenROAD flow (scripts/flow.sh, flow/), in build/flow
 #   make test-unit  the project's own tests (measurement scripts, layout rule script, sequencer cosimulation bench,
@@ -30,7 +32,10 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/fouref_seq_cosim.so
 COSIM_SRC := rtl/fouref_seq_cosim.sv rtl/fouref_seq.sv
 GENERATED := spice/fouref_bgcore.spice spice/fouref_mirror.spice
-CORE_GDS  := build/gds/fouref_core.gds
+BLOCKS    := fouref_core fouref_bias fouref_switches
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+TOP_GDS   := build/gds/fouref.gds
+TOP_LEF   := build/lef/fouref.lef
 CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 # Passed to Verilator through vlnggen. --x-initial-edge: the async reset of a flop fires on its
@@ -38,7 +43,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # not Verilator's all-zero start until the first clock edge.
 VL_FLAGS := --x-initial-edge --top-module fouref_seq_cosim
 
-.PHONY: all netlists cosim layout op rules seq flow droop crossings sigma-parts model-records test-unit \
+.PHONY: all netlists cosim layout blocks op rules seq flow droop crossings sigma-parts model-records test-unit \
 	signoff test clean
 
 all: netlists cosim layout
@@ -51,15 +56,31 @@ netlists:
 
 cosim: $(COSIM_SO)
 
-# The kit's PCells need its KLayout folder on KLAYOUT_PATH; the script reads the sizes from
-# scripts/gen_core.py and the op-amp's and mirror's netlists. Give each build its own TMPDIR, because
-# the kit's PCell library writes and deletes a fixed file in the temporary folder, and two builds
-# side by side (signoff's fault copies) raced on it.
-layout: build/gds/fouref_core.gds
+# The kit's PCells need its KLayout folder on KLAYOUT_PATH; the scripts read the sizes from
+# scripts/gen_core.py and the blocks' netlists. Give each build its own TMPDIR, because the kit's PCell
+# library writes and deletes a fixed file in the temporary folder, and two builds side by side
+# (signoff's fault copies) raced on it.
+KLAYOUT_RUN := mkdir -p build/tmp && TMPDIR=$(abspath build/tmp) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+CORE_SOURCES := scripts/layout_core.py scripts/gen_core.py spice/fouref_opamp.spice spice/fouref_mirror.spice
+layout: blocks $(TOP_GDS) $(TOP_LEF)
+blocks: $(BLOCK_GDS)
 
-build/gds/fouref_core.gds: scripts/layout_core.py scripts/gen_core.py spice/fouref_opamp.spice spice/fouref_mirror.spice
-	mkdir -p build/tmp
-	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) scripts/layout_core.py
+build/gds/fouref_core.gds: $(CORE_SOURCES)
+	$(KLAYOUT_RUN) scripts/layout_core.py
+
+build/gds/fouref_bias.gds: scripts/layout_bias.py scripts/layout_core.py spice/fouref_bias.spice
+	$(KLAYOUT_RUN) scripts/layout_bias.py
+
+build/gds/fouref_switches.gds: scripts/layout_switches.py scripts/layout_core.py spice/fouref_switches.spice
+	$(KLAYOUT_RUN) scripts/layout_switches.py
+
+$(TOP_GDS): scripts/layout_top.py scripts/layout_bias.py scripts/layout_switches.py $(CORE_SOURCES) \
+		spice/fouref_bias.spice spice/fouref_switches.spice
+	$(KLAYOUT_RUN) scripts/layout_top.py
+
+$(TOP_LEF): $(TOP_GDS) scripts/write_lef.py
+	$(KLAYOUT_PYTHON) scripts/write_lef.py $(TOP_GDS) fouref $@
 
 # vlnggen names its output after the first argument ending in ".v" (with none it writes a
 # hidden ".so"), and works in the current folder, so it runs in a fresh $(COSIM_DIR) on a ".v"
@@ -76,7 +97,7 @@ op: all
 	signoff sim signoff/fouref.toml op --corner tt --samples 0
 
 rules: layout
-	$(PYTHON) scripts/check_rules.py $(CORE_GDS) fouref_core
+	@for cell in $(BLOCKS) fouref; do $(PYTHON) scripts/check_rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
 seq:
 	$(PYTHON) scripts/seq_bench.py

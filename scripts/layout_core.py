@@ -145,6 +145,12 @@ def mos(block, kind, w, l, ng, x, y, nets, stub=0.5):
         gx1, gx2 = mid - 0.25, mid + 0.25
     py1, py2 = top + 0.18, top + 0.64
     box(c, "GatPoly", gx1, py1, gx2, py2)
+
+    # bridge narrow gates to the strap
+    # Under 0.3 um the kit draws a dog-bone, whose gate ends 0.055 um short of a strap above the contacts.
+    for g in gates:
+        if g.top < py1:
+            box(c, "GatPoly", g.left, g.top - 0.05, g.right, py1 + 0.05)
     contacts(c, gx1 + 0.07, py1 + 0.07, gx2 - 0.07, py2 - 0.07)
     box(c, "Metal1", gx1, py1 + 0.08, gx2 + 1.2, py2 - 0.08)
 
@@ -165,6 +171,12 @@ def mos(block, kind, w, l, ng, x, y, nets, stub=0.5):
             cy = d.bottom + 0.15 + 0.095 + k * 0.5 if n > 1 else d.center().y
             box(c, "Via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         box(c, "Metal2", cx - 0.14, dy1, cx + 0.14, d.top - 0.05)
+
+        # pad the via of a short drain strip (M1.d, V1.c1, M2.c1)
+        if d.height() < 0.36:
+            cy = d.center().y
+            box(c, "Metal1", cx - 0.13, cy - 0.18, cx + 0.13, cy + 0.18)
+            box(c, "Metal2", cx - 0.14, cy - 0.18, cx + 0.14, cy + 0.18)
     box(c, "Metal2", drains[0].center().x - 0.14, dy1, drains[-1].center().x + 0.14, dy2)
 
     # A pin's 0.4 um pad between two close drain strips leaves a notch to each (M2.b), so a pad that
@@ -278,13 +290,14 @@ def slots_of(string):
     return string[1] + (1 if string[4] else 0)
 
 
-def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
+def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4, step=None):
     """One row of vertical resistor units. strings = [(name, units, first net, last net, part)] or
     [(name, units, first net, last net, part, unit length)], each a series string whose units are
     joined in slot order, alternately over Metal2 tracks above and below the row. Units are `l` long
     unless the string names its own length. A string with a part (a length in um) has one more unit
     of that length, in its middle slot. `dummies` units at each end have both ends on vss. Every pin
-    leaves at the top."""
+    leaves at the top: a bottom end steps aside on Metal3, half a pitch to the right, or with `step` given
+    that far towards the string's next unit."""
     block = Block(name)
     c = block.cell
     order = ["dummy"] * dummies + interleave(strings) + ["dummy"] * dummies
@@ -338,8 +351,9 @@ def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
                 used.append([])
             used[t].append((a, b))
             joints.append((side, t, s[j], s[j + 1]))
-        ends.append((first, s[0], "bottom"))
-        ends.append((last, s[-1], "top" if n % 2 == 1 else "bottom"))
+        toward = (s[1] - s[0], s[-2] - s[-1]) if n > 1 else (1, 1)
+        ends.append((first, s[0], "bottom", 1 if toward[0] > 0 else -1))
+        ends.append((last, s[-1], "top" if n % 2 == 1 else "bottom", 1 if toward[1] > 0 else -1))
     for side, t, i, j in joints:
         if side == "top":
             y = l + 0.43 + 0.5 + 0.7 * t
@@ -353,15 +367,16 @@ def matrix(name, kind, w, l, strings, dummies=1, pitch=1.4):
         via(c, xc[j], y, "Metal1", "Metal2")
         wire(c, "Metal2", [(xc[i], y), (xc[j], y)], 0.3)
 
-    # string ends: top ends rise from their pad, bottom ends step aside by half a pitch on Metal3
-    for net, i, side in ends:
+    # string ends: top ends rise from their pad, bottom ends step aside on Metal3
+    for net, i, side, toward in ends:
         if side == "top":
             block.pin(net, "Metal1", xc[i], top_of[i] + 0.28)
         else:
+            x = xc[i] + (pitch / 2 if step is None else toward * step)
             stack(c, xc[i], -0.28, "Metal1", "Metal3")
-            wire(c, "Metal3", [(xc[i], -0.28), (xc[i] + pitch / 2, -0.28)], STUB_WIDTH)
-            block.metal3 += [(net, xc[i], -0.28, -0.28), (net, xc[i] + pitch / 2, -0.28, -0.28)]
-            block.pin(net, "Metal3", xc[i] + pitch / 2, -0.28)
+            wire(c, "Metal3", [(xc[i], -0.28), (x, -0.28)], STUB_WIDTH)
+            block.metal3 += [(net, xc[i], -0.28, -0.28), (net, x, -0.28, -0.28)]
+            block.pin(net, "Metal3", x, -0.28)
     return block
 
 
@@ -676,7 +691,10 @@ def matrix_blocks():
                 string_of(devices("spice/fouref_opamp.spice"), "RZ", "cz", "oa", separator="")]
     strings += trim_strings(mr, "RFT", ("fta", "ftb", "ftc", "vss"))
     mirror_r = matrix("rppd_mirror", "rppd", core.RU_W, core.RU_L, strings, dummies=2, pitch=pitch)
-    rf = matrix("rf", "rhigh", core.RF_W, core.RF_L, [("RF", core.N_RF, "vraw", "vref", 0)], dummies=1)
+    # Abut Rf's units as the rppd units are, and step its bottom end a whole pitch aside, onto the next
+    # unit, which has no pin: half a pitch would bring the step within a pad and a space of its own stub.
+    rf = matrix("rf", "rhigh", core.RF_W, core.RF_L, [("RF", core.N_RF, "vraw", "vref", 0)], dummies=1,
+                pitch=core.RF_W + 0.36, step=core.RF_W + 0.36)
     return main, mirror_r, rf
 
 
@@ -791,11 +809,16 @@ def draw():
     return channel("fouref_core", rows, NETS, PORTS, gaps=room, shifts=push)
 
 
+def build(draw_cell, path, script):
+    """Draw a cell, write it alone to path and print its outline."""
+    cell = draw_cell()[0]
+    write(cell, path)
+    bb = cell.dbbox()
+    print(f"{script}: wrote {os.path.relpath(path, ROOT)}, {bb.width():.1f} x {bb.height():.1f} um")
+
+
 def main():
-    top = draw()[0]
-    write(top, OUT)
-    bb = top.dbbox()
-    print(f"layout_core: wrote {os.path.relpath(OUT, ROOT)}, {bb.width():.1f} x {bb.height():.1f} um")
+    build(draw, OUT, "layout_core")
 
 
 if __name__ == "__main__":

@@ -99,15 +99,4 @@ XS5  pbias pdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XS6a nb    pd  m6  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XS6b m6    pd  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ---- estimated wire load, 5 fF a net ----
-XC1 nb    vss cparasitic c=5f
-XC2 pbias vss cparasitic c=5f
-XC3 rs    vss cparasitic c=5f
-XC4 io    vss cparasitic c=5f
-XC5 lo    vss cparasitic c=5f
-XC6 st0   vss cparasitic c=5f
-XC7 pdn   vss cparasitic c=5f
-XC8 k     vss cparasitic c=5f
-XC9 ks    vss cparasitic c=5f
-
 .ends fouref_bias

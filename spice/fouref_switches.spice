@@ -70,9 +70,4 @@ XRU7 ru6 ru7 vss rppd w=0.5u l=19u b=0
 XRU8 ru7 ru8 vss rppd w=0.5u l=19u b=0
 XRU9 ru8 ru9 vss rppd w=0.5u l=19u b=0
 XRU10 ru9 su vss rppd w=0.5u l=19u b=0
-
-* add estimated wire loads
-XCW1 pdn vss cparasitic c=5f
-XCW2 pr vss cparasitic c=5f
-XCW3 sx vss cparasitic c=5f
 .ends fouref_switches

@@ -4,8 +4,8 @@ Fouref is a 500 mV current-mode bandgap reference with a 200 nA PTAT bias curren
 domain of a processor on IHP SG13G2. It runs from the noisy 1.2 V core rail (1.08 to 1.32 V, 0 to 100 C)
 with sg13_lv devices only, and feeds the chip's LDOs and monitors. It is hand-written SPICE in five blocks
 on the kit's devices (npn13G2, rppd, rhigh, cap_cmim), a synthesisable SystemVerilog start-up sequencer,
-and plain ngspice benches. The core is drawn in KLayout (doc/layout.md), and every figure below
-comes from the extracted core.
+and plain ngspice benches. The whole reference is drawn in KLayout (doc/layout.md), and every figure
+below comes from the extracted blocks.
 
 ```
  vdd ─┬──────────────────┬──────────────────────────────────────────────────┐
@@ -37,7 +37,7 @@ comes from the extracted core.
 | scripts/model_bench.py, scripts/model_fit.py | the model bench: block simulations, the fit, and the model against the extracted core (bench model, tests in tests/test_model_fit.py and tests/test_model_trim.py) |
 | scripts/model_records.py, benches/model_records.sv | the model's testbench: its operating points for the model bench, and its long records of VREF at 1 C steps, VREF per trim code at 27 C, PSRR per decade and start-up at the clock's ends (`make model-records`) |
 | benches/seq_bench.sv, benches/seq_reset.sv, scripts/seq_bench.py | the sequencer's testbench around the model and its reset test, in Icarus (`make seq`, tests in tests/test_seq_bench.py) |
-| benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op) and their shared parts, listed in the datasheet |
+| benches/*.sp, benches/*.inc | plain ngspice decks (op, startup, droop, reenable, coldstart, bias_start, tc, psrr, noise, stab, seq_cosim, core_op, bias_op, switches_op, top_op) and their shared parts, listed in the datasheet |
 | scripts/trim_bench.py, benches/trim.inc | the trim bench: the production trim of R3 at 27 C and 1.2 V per mismatch sample, the code table and the trimmed VREF over temperature and supply (benches trim and trim_span, tests in tests/test_trim_bench.py); the trim pins' sources of every bench |
 | scripts/spice_run.py | the ngspice runs that the model and trim benches share |
 | scripts/settle.py | the start-up settling measurement (tests in tests/test_settle.py) |
@@ -46,8 +46,11 @@ comes from the extracted core.
 | flow/ | the sequencer's settings for the kit's stock OpenROAD flow: config.mk, constraint.sdc and the Tcl hooks |
 | scripts/flow.sh, scripts/flow_figures.py | the flow run (`make flow`, bench flow) and its figures from the flow's reports (tests in tests/test_flow_figures.py) |
 | scripts/plots.py | the datasheet's plots, from the signoff run |
-| scripts/layout_core.py, scripts/layout_png.py | the core's layout (`make layout`, KLayout with the kit's PCells) and its picture |
-| scripts/check_rules.py | LU.b and the wide-metal spacing measured on the core's layout (`make rules`, tests in tests/test_check_rules.py) |
+| scripts/layout_core.py, scripts/layout_bias.py, scripts/layout_switches.py, scripts/layout_top.py | the layouts of the core, the bias generator, the switches and the top cell fouref (`make layout`, KLayout with the kit's PCells) |
+| scripts/write_lef.py | the top cell's abstract, build/lef/fouref.lef, from its layout (`make layout`, tests in tests/test_write_lef.py) |
+| scripts/layout_png.py | the layout picture doc/layout.png |
+| scripts/check_rules.py | LU.b and the wide-metal spacing measured on every drawn block and the top (`make rules`, tests in tests/test_check_rules.py) |
+| signoff/fouref_core.toml, signoff/fouref_bias.toml, signoff/fouref_switches.toml, signoff/fouref_top.toml | each drawn block and the top cell alone: DRC, LVS, extraction, the top's abstract, one row each (core_op, bias_op, switches_op, top_op) and the planted layout faults |
 | benches/crossings.toml | the crossings of the ranges for `make crossings` (doc/crossings.md) |
 | signoff/fouref_cross.toml | the start-up and the loop at the passives crossings (ss MOS with bcs passives, ff MOS with wcs passives), both clock ends, 50 pF on vref |
 | doc/records/ | recorded runs outside CI, each with its command and commit |

@@ -566,3 +566,31 @@
 - Fix: fouref_probed passes the trim pins through to the fixture's sources, and sigma_parts.py includes
   benches/trim.inc and places the pins. `signoff sim signoff/fouref.toml stab --corner ss --at temp=0`
   then gave 61.96 deg, and 60.89 deg with fast held high.
+
+## Bias generator and switches layout: narrow devices' gates floated
+- Seen: `signoff extract` on the first layouts of fouref_bias and fouref_switches. LVS failed, with the
+  gates of MS3 to MS7 (w = 0.15 um), S2A, S2B, MSUPA and MSUPB on nets of their own.
+- Cause: the kit draws a MOS under 0.3 um wide as a dog-bone. Its gate poly ends 0.055 um short of
+  the strap that lc.mos draws 0.18 um above the contacts. Once bridged, the same devices' drain vias
+  failed M1.d, V1.c1 and M2.c1, because their contact strips are shorter than a via's pads.
+- Fix: lc.mos (scripts/layout_core.py) adds poly from every such gate up to the strap, and Metal1 and
+  Metal2 pads 0.36 um tall on every drain strip shorter than that. No device of the core is that narrow,
+  so its layout did not change. LVS and DRC of both blocks then passed.
+
+## fouref_switches layout: rppd units at 1.26 um failed Sal.b
+- Seen: `signoff run signoff/fouref_switches.toml`. DRC failed Sal.b (SalBlock space 0.42 um) 23 times
+  in switches_rppd.
+- Cause: the 0.5 um units cannot abut as the core's 1 um units do, because half a pitch (0.43 um) is
+  too short for a string's Metal3 step beside the next stub. At 1.26 um the SalBlock, 0.2 um beyond
+  the poly on each side, left gaps of 0.36 um.
+- Fix: the matrix's own pitch of 1.4 um, which leaves 0.5 um of SalBlock space.
+
+## Layout: the bias generator's resistor row collided with itself
+- Seen: with RB's units (w = 0.5 um) at the core's pitch of w + 0.36 um, scripts/layout_bias.py stopped
+  with "stubs of rs (bias_rb) and rs (bias_rb) collide". At w + 0.74 um the cell came out 224 um wide,
+  bias_rb stepped 106 um aside, and at w + 0.76 um the kit's deck found Sal.b between the units.
+- Cause: a string's bottom end steps aside by half a pitch on Metal3, which at these pitches is at or
+  below the 0.62 um that lc.channel keeps between stubs, so the block collided with itself wherever
+  rounding did not put the two just far enough apart. A gap between rppd units must also leave 0.42 um
+  between their SalBlocks, which reach 0.2 um beyond the poly.
+- Fix: the units stand at w + 0.82 um. The build, DRC and LVS then passed.
