@@ -156,7 +156,7 @@ test-unit: all
 
 # Each configuration whole; the make fails if any verdict is FAIL or ERROR (signoff's exit code).
 signoff: all
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c ($$(date +%T))"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 test: test-unit rules signoff

@@ -451,3 +451,51 @@ extracted runs of the trim bench at tt.
        leak to the pA range; the netlist and the layout change together, and CI was not rerun for it.
      - idd_pd, idd bench at ff with scripts/idd_split.py
      - open: longer inverter devices
+
+
+Review of the drawn reference
+-----------------------------
+
+The drawn bias generator, switches and top cell were reviewed from their layouts (build/gds from
+`make layout`), the top's extraction in signoff/fouref_top.toml, and the blocks' own configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 34
+     - The whole-circuit benches of signoff/fouref.toml simulate the three blocks extracted one by one,
+       without the top cell's wiring between them: the bus of Metal5 columns that runs about 250 um
+       beside Rf, with pd, dis and por switching in it during the start-up, and the column that joins
+       oa to gate. A coupling into Rf's units or the loop's node would show in no row.
+     - medium
+     - signoff/fouref_top.toml extracts the whole top cell flat and holds VREF at the operating point
+       and the start-up from a 10 us ramp at every corner. The loop's phase margin is not simulated
+       on the top: the stab bench opens the loop between oa and gate, which the top joins.
+     - vref_top, startup_top
+     - fixed
+   * - 35
+     - A supply strap over the op-amp's input track. With 4 um straps centred on their tracks, the vss
+       strap covered inp (1.2 um from vss's track) but not inm, an unequal load on the two inputs, and
+       the vdd strap covered pbias.
+     - low
+     - The straps are 2 um wide, so they cover their own track alone (the neighbours' edges stand
+       1.02 um from its centre).
+     - the top's layout (scripts/layout_top.py) and its DRC
+     - fixed
+   * - 36
+     - The bias generator's mirror units MB3 and MB4 are single units one row apart in the PMOS grid,
+       and the loop's NMOS grid has no dummies at its row ends, so a gradient across the block tilts
+       the loop's mirror ratio. A 1% error in that ratio moves the PTAT current by about 0.5%
+       (1%/ln 8).
+     - low
+     - None in this release. No row holds ibias over mismatch; the ibias row (140 to 320 nA) leaves
+       the corners' 158 to 285 nA well inside.
+     - ibias, ibias_block
+     - open

@@ -18,7 +18,7 @@ UP = ["pd", "dis", "por", "ibias"]
 BLEED = {"bleed": "a"}        # the bias generator's bleed feeds the core's node a
 COLUMN_PITCH = 1.0
 SPACE = 4.0                   # between the blocks, and from a block to the core's blocks
-STRAP_WIDTH = 4.0             # TopMetal2 supply straps
+STRAP_WIDTH = 2.0             # TopMetal2 supply straps, clear of the neighbouring tracks
 PIN_LAYERS = {"Metal4": (50, 2), "Metal5": (67, 2), "TopMetal2": (134, 2)}
 lc.LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
 

@@ -3,9 +3,9 @@
 Fouref is a 500 mV current-mode bandgap reference with a 200 nA PTAT bias output for the always-on domain
 of a processor on IHP SG13G2. It uses sg13_lv devices only and runs from the noisy 1.2 V core rail (1.08
 to 1.32 V, 0 to 100 C). You enable it with en from the chip's power-good, and a start-up sequencer
-clocked at about 1 MHz brings it up and raises ready. You drop in the analog top fouref
-(spice/fouref.spice), its drawn core fouref_core (build/gds/fouref_core.gds from `make layout`) and the
-sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-number model rtl/fouref_model.sv
+clocked at about 1 MHz brings it up and raises ready. You drop in the drawn top cell fouref
+(build/gds/fouref.gds and its abstract build/lef/fouref.lef from `make layout`, netlist spice/fouref.spice)
+and the sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-number model rtl/fouref_model.sv
 (doc/model.md).
 
 Every figure here names its run. "Extracted" figures come from a whole-circuit bench of the CI run of
@@ -58,6 +58,25 @@ are rail to rail.
 |---|---|---|
 | SYNC | 2 | clock edges from en rising to the release of reset (at least 2) |
 | DIS_CYC, BIAS_CYC, POR_CYC, FAST_CYC | 4, 32, 8, 96 | length of each phase in clock periods (at least 1) |
+
+## Layout
+
+The top cell fouref measures 657.6 x 400.1 um (0.2631 mm2). It holds the core, the bias generator and
+the switches, each drawn from the kit's PCells, with a bus between them and two TopMetal2 supply straps
+(doc/layout.md). Its abstract, build/lef/fouref.lef, is a LEF macro of CLASS BLOCK with the pins below
+and obstructions on Metal1 to TopMetal2 over the rest of each layer's extent.
+
+| pin | edge | layer | shape |
+|---|---|---|---|
+| vdd | left | TopMetal2 | a strap 2 um wide over the left 60% of the cell |
+| vss | left and right | TopMetal2 | a strap 2 um wide across the cell |
+| fast, trim0, trim1, trim2 | left | Metal4 | 0.4 x 0.36 um at the edge |
+| pd, dis, por, ibias | top | Metal5 | 0.3 x 0.6 um at the edge |
+| vref | right | Metal4 | 0.4 x 0.36 um at the edge, on the side away from vdd's strap |
+
+Connect the supplies on TopMetal2 down onto the straps, and reach the other pins at the edge on their
+own metal. vref is a high-impedance node (read "Loading vref"), so route it away from vdd and from the
+clocked lines.
 
 ## Operating conditions
 
@@ -208,7 +227,8 @@ A stopped clock holds the phase it stopped in:
   ff (model bench, F_FILTER, from the transfer of vraw to vref, schematic mirror). Ripple above that
   is filtered, and a load step settles with the filter's time constant, about 1.3 ms at tt.
 - Keep vref's DC load within 25 pA and buffer any switched load ("Loading vref").
-- Route vref away from vdd. The drawn core puts Cf's bottom plate on vss.
+- Route vref away from vdd. Its pin is on the right edge, vdd's strap on the left. The drawn core puts
+  Cf's bottom plate on vss.
 - For the chip's simulations, use the model (doc/model.md). Its DC VREF agrees with the extracted core
   within 0.44 mV over 0 to 100 C at every corner, and its least supply rejection is 2 to 3 dB better
   than the circuit's.

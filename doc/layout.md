@@ -13,7 +13,7 @@ scripts/layout_png.py.
 
 ## Top cell (fouref)
 
-The top cell is the core's outline, 690.6 x 398.7 um (0.2753 mm2). The core leaves room above the
+The top cell is the core's outline, 657.6 x 400.1 um (0.2631 mm2). The core leaves room above the
 left end of its mirror row, beside Rf, and the switches (115.7 x 93.5 um) and the bias generator
 (117.5 x 140.3 um) stand there, one above the other, with their ports on their left edges. A bus of
 Metal5 columns, one a net at 1 um pitch, runs in a 16 um gap between Rf and the mirror row. Each port
@@ -22,7 +22,7 @@ down into the core's channel and land on the core's own track of the net. The co
 and ibias run up to the top edge. One more column joins the core's oa to its gate, which closes the
 loop as spice/fouref.spice does.
 
-Two TopMetal2 straps, 4 um wide, run over the channel, each above its own net's track and tied to it
+Two TopMetal2 straps, 2 um wide, run over the channel, each above its own net's track and tied to it
 every 100 um or so by a stack of vias: vss across the whole width, vdd over the left 60%. Each strap is
 its port's pin.
 
@@ -37,9 +37,12 @@ The abstract (build/lef/fouref.lef, CLASS BLOCK) gives each port's pin shape and
 Metal1 to TopMetal2, an obstruction over the layer's extent less the pin shapes. signoff's lef check
 judges it against the layout in signoff/fouref_top.toml.
 
-The area is 2.7% above the core's 672.8 x 398.7 um before the bias generator and switches were drawn.
-The core grew 17.8 um wider, because the bus needs its gap and the capacitors moved right to clear the
-room above the mirror.
+The area is 1.9% below the core's 672.8 x 398.7 um (0.2682 mm2, commit 0f321b7) before the bias
+generator and switches were drawn: the capacitors moved right and the resistor matrix under Rf was
+abutted, which made room for the two blocks and the bus's gap inside the old outline. Against the
+core of 559 x 375 um (0.21 mm2) drawn before the trim network, the whole reference is 25% larger: the
+core grew to 0.268 mm2 when the trim network was drawn into it, and no smaller layout of the trim was
+tried.
 
 ### Results
 
