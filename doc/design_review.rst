@@ -499,3 +499,21 @@ The drawn bias generator, switches and top cell were reviewed from their layouts
        the corners' 158 to 285 nA well inside.
      - ibias, ibias_block
      - open
+   * - 37
+     - The bias generator's start-up at ss is slower on the extracted block. In the CI run of commit
+       c7f0c12 (bias_start, extracted fouref_bias) ibias is within 5% 16.3 us after pd falls at ss,
+       against 2.4 us on the schematic (`signoff sim signoff/fouref.toml bias_start --corner ss
+       --schematic` on the same commit); tt and ff read 5.3 and 7.4 us. The CI deck at ss, run again
+       with ibias, pbias and k written out, shows the cause: the extracted wiring adds about 125 fF to
+       pbias, so the charge that CS takes lands pbias at 0.612 V instead of 0.596 V, and ibias starts at
+       140 nA, 12% low, against 189 nA on the schematic. From there the loop's slow approach (ibias on
+       the schematic still moves from 153 to 158.5 nA between 10 and 85 us after pd) sets the time.
+     - low
+     - None in this release. The row bias_startup (at most 50 us) is met, and 16.3 us lies within the
+       BIAS phase at the fastest clock (32 periods at 1.2 MHz, 26.7 us), so the core's POR starts on a
+       settled ibias. A CS sized against the extracted pbias would land the kick lower at ss, but
+       moves the landing at tt and ff too, where the extracted block starts faster than the schematic
+       with its estimated wire loads did (7.35 and 8.13 us in the CI run of 6743f44); no size was
+       tried.
+     - bias_startup, and the whole-circuit start-up rows
+     - open

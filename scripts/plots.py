@@ -29,6 +29,9 @@ def one(pattern):
 
 
 def main():
+    """Draws the plots into doc/; the one argument names the run in each title (for example "CI of
+    commit abc1234"), "signoff run" if it is left out."""
+    run = sys.argv[1] if len(sys.argv) > 1 else "signoff run"
     out = ROOT / "doc"
 
     # draw the start-up
@@ -39,7 +42,7 @@ def main():
     ax.plot(d[:, 0] * 1e6, d[:, 1], label="vref", lw=1.2)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("Start-up, tt, 10 us ramp (signoff run, startup, extracted core)", fontsize=9)
+    ax.set_title(f"Start-up, tt, 10 us ramp ({run}, startup, extracted blocks)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -58,7 +61,7 @@ def main():
         ax.plot(m[:, 0], m[:, 1] * 1e3, ls="--", color=line.get_color(), label=f"{corner} model")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF against temperature (signoff run, tc with the extracted core, and model)", fontsize=9)
+    ax.set_title(f"VREF against temperature ({run}, tc with the extracted blocks, and model)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -75,7 +78,7 @@ def main():
     a1.set_xlabel("frequency (Hz)")
     a1.set_ylabel("loop gain (dB)")
     a1b.set_ylabel("phase (deg)", color="tab:red")
-    a1.set_title("Loop gain at gate, tt (signoff run, stab, extracted core)", fontsize=9)
+    a1.set_title(f"Loop gain at gate, tt ({run}, stab, extracted blocks)", fontsize=9)
     a1.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "loop_tt.png")
@@ -89,7 +92,7 @@ def main():
     a2.axhline(30, color="k", lw=0.5, ls="--")
     a2.set_xlabel("frequency (Hz)")
     a2.set_ylabel("PSRR (dB)")
-    a2.set_title("Supply rejection (signoff run, psrr, extracted core)", fontsize=9)
+    a2.set_title(f"Supply rejection ({run}, psrr, extracted blocks)", fontsize=9)
     a2.legend(fontsize=8)
     a2.grid(alpha=0.3)
     fig.tight_layout()
@@ -102,7 +105,7 @@ def main():
     a3.loglog(n[:, 0], n[:, 1] * 1e9)
     a3.set_xlabel("frequency (Hz)")
     a3.set_ylabel("VREF noise (nV/rtHz)")
-    a3.set_title("Output noise density, tt (signoff run, noise, extracted core)", fontsize=9)
+    a3.set_title(f"Output noise density, tt ({run}, noise, extracted blocks)", fontsize=9)
     a3.grid(alpha=0.3, which="both")
     fig.tight_layout()
     fig.savefig(out / "noise_tt.png")

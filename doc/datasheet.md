@@ -9,10 +9,12 @@ and the sequencer rtl/fouref_seq.sv, and you simulate the whole with the real-nu
 (doc/model.md).
 
 Every figure here names its run. "Extracted" figures come from a whole-circuit bench of the CI run of
-commit 6743f44 (`bash .ci/run` on a clean clone), which simulates the extracted fouref_core with
-fouref_bias and fouref_switches as schematics, because only the core is drawn. "Schematic" figures come
-from the schematics alone, and "model" figures from rtl/fouref_model.sv. Nothing here is measured
-silicon.
+commit c7f0c12 (`bash .ci/run` on a clean clone, 8 cores), which simulates the three drawn blocks,
+fouref_core, fouref_bias and fouref_switches, each extracted alone (wiring capacitance, no wire
+resistance) and joined as spice/fouref.spice joins them. The top cell's own wiring between the blocks
+is in two rows only, vref_top and startup_top, which extract the whole top cell (signoff/fouref_top.toml,
+"extracted top"). "Schematic" figures come from the schematics alone, and "model" figures from
+rtl/fouref_model.sv. Nothing here is measured silicon.
 
 ```
  vdd ─┬──────────────────┬──────────────────────────────────────────────────┐
@@ -98,47 +100,54 @@ text as signoff prints it.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.62 | 501.77 | 501.77 | op, extracted |
+| vref_typ, vref: VREF (mV) | 495 to 505 at tt, 485 to 515 | 500.63 | 501.79 | 501.77 | op, extracted |
 | ibias (nA) | 140 to 320 | 203.1 | 159.2 | 284.9 | op, extracted |
-| idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 7.90 | op, extracted |
-| idd_pd: supply current in power-down (nA) | at most 250 | 9.5 | 22.3 | 203.4 | idd, extracted |
-| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 3.82 | | | op, extracted |
-| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp, 1 MHz, no load (us) | at most 200 | 61.5 / 0 | 64.9 / 16.8 | 59.9 / 0 | startup, extracted |
+| idd: supply current (uA) | at most 8, tt only | 6.28 | 5.35 | 7.93 | op, extracted |
+| idd_pd: supply current in power-down (nA) | at most 250 | 9.5 | 23.7 | 203.3 | idd, extracted |
+| sigma: untrimmed VREF sigma, 30 samples (mV) | at most 6 | 3.40 | | | op, extracted |
+| startup: VREF within 1% after the rail is final, 10 us / 1 ms ramp, 1 MHz, no load (us) | at most 200 | 61.5 / 0 | 64.6 / 16.6 | 59.9 / 0 | startup, extracted |
 | startup_ends: the same at 0.8 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 97.9 / 0 | 107.9 / 42.0 | 90.6 / 0 | startup, extracted |
-| startup_ends: the same at 1.2 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 78.6 / 0 | 87.8 / 25.9 | 70.8 / 0 | startup, extracted |
+| startup_ends: the same at 1.2 MHz, 10 us / 1 ms ramp, 50 pF (us) | at most 200 | 78.5 / 0 | 87.2 / 25.5 | 70.8 / 0 | startup, extracted |
 | ready_early, ready_early_ends: ready before VREF is within 1%, every run above | 0 | 0 | 0 | 0 | startup, extracted |
 | ready_early_mismatch: 8 samples, 1.2 MHz, 1 ms ramp, no load | 0 | | | 0 in every sample | startup, extracted |
-| bias_startup: PTAT generator within 5% (us) | at most 50 | 7.35 | 2.23 | 8.13 | bias_start, schematic |
-| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 9.54 | 4.25 | 14.79 | tc, extracted |
-| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 42.11 | 44.56 | 39.22 (stretch missed) | psrr, extracted |
-| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 41.58 | 42.67 | 38.97 | psrr, extracted |
+| bias_startup: PTAT generator within 5% (us) | at most 50 | 5.32 | 16.27 | 7.43 | bias_start, extracted fouref_bias |
+| tc: box TC over 0 to 100 C (ppm/C) | at most 60, stretch 35 | 9.54 | 4.24 | 14.79 | tc, extracted |
+| psrr: least rejection, 10 Hz to 10 MHz (dB) | at least 30, stretch 40 | 41.95 | 44.40 | 39.08 (stretch missed) | psrr, extracted |
+| psrr_ends: psrr at 0 and 100 C, 1.08 and 1.32 V (dB) | at least 36 | 41.43 | 42.54 | 38.83 | psrr, extracted |
 | noise: 1 Hz to 100 kHz rms (uV) | at most 400, tt only | 50.4 | | | noise, extracted |
 | noise_res: the poly resistors' share (uV) | at least 1 | 18.1 | | | noise, extracted |
-| pm: phase margin at `gate` (deg) | at least 45 | 59.3 | 62.0 | 56.8 | stab, extracted |
-| pm_ends: pm at 0 and 100 C (deg) | at least 50 | 59.3 | 61.6 | 56.4 | stab, extracted |
-| pm_fast: pm at 0 and 100 C with fast held high (deg) | at least 50 | 58.0 | 60.5 | 54.9 | stab, extracted |
-| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.47 | 0.40 | 3.30 | droop, extracted |
-| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 63.2 | 64.5 | 62.0 | reenable, extracted |
+| pm: phase margin at `gate` (deg) | at least 45 | 59.2 | 61.9 | 56.7 | stab, extracted |
+| pm_ends: pm at 0 and 100 C (deg) | at least 50 | 59.2 | 61.5 | 56.2 | stab, extracted |
+| pm_fast: pm at 0 and 100 C with fast held high (deg) | at least 50 | 57.9 | 60.4 | 54.7 | stab, extracted |
+| droop: VREF after a 100 mV, 20 us droop (mV) | at most 5 | 0.48 | 0.40 | 3.43 | droop, extracted |
+| reenable: VREF within 1% after en low for 100 us (us) | at most 200 | 63.2 | 64.2 | 61.9 | reenable, extracted |
 | reenable_ready_early | 0 | 0 | 0 | 0 | reenable, extracted |
 | start_nopor, start_nopor_ends: the core starts with por at 0 | 1 | 1 (30 samples) | 1 (10 samples) | 1 (10 samples) | coldstart, extracted |
 | start_nopor_corners | 1 | 1 | 1 | 1 | coldstart, extracted |
 | start_nopor_clean: dips of vraw below 450 mV without POR | 0 | 0 | 0 | 0 | coldstart, extracted |
 | start_ff_low: VREF at ff, 1.08 V, 100 C (mV) | 485 to 515 | | | 500.73 | op, extracted |
-| model: model's VREF against the extracted core, 0 to 100 C (mV) | at most 1 | 0.120 | 0.087 | 0.433 | model, model against extracted |
+| model: model's VREF against the extracted circuit, 0 to 100 C (mV) | at most 1 | 0.120 | 0.086 | 0.433 | model, model against extracted |
 | model_trim: the same at trim codes -4 and +3, 0 to 100 C in 25 C steps (mV) | at most 1 | 0.33 | 0.29 | 0.64 | model, model against extracted |
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | seq, logic with the model |
 | seq_reset: outputs unknown after reset | 0 | 0 | | | seq, logic |
 | flow_drc, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0, at least 0 | 0, 78.84, 0.139 | | | flow, OpenROAD |
-| trim_err, trim_err_ends: abs(VREF - 500.35 mV) after the trim at 27 C, 1.2 V (mV) | at most 2 | 1.75 (30 samples) | 1.46 (10 samples) | 1.63 (10 samples) | trim, extracted |
-| trim_range, trim_range_ends: mean +- 3 sigma of the needed code (steps) | -4.5 to +3.5 | -2.92 to +2.64 | -2.78 to +2.41 | -2.53 to +2.68 | trim, extracted |
+| trim_err, trim_err_ends: abs(VREF - 500.35 mV) after the trim at 27 C, 1.2 V (mV) | at most 2 | 1.64 (30 samples) | 1.60 (10 samples) | 1.58 (10 samples) | trim, extracted |
+| trim_range, trim_range_ends: mean +- 3 sigma of the needed code (steps) | -4.5 to +3.5 | -3.48 to +2.47 | -4.31 to +2.33 | -3.99 to +2.54 | trim, extracted |
 | trim_linear: a code's distance from the straight line (steps) | at most 0.25 | 0.014 | 0.014 | 0.015 | trim, extracted |
-| trim_span: abs(VREF - 500 mV) over 0 to 100 C, 1.08 to 1.32 V after the trim (mV) | at most 2.5 | 2.09 (10 samples) | | | trim_span, extracted |
-| startup_trim, ready_early_trim: startup at codes +3 / -4, 10 us ramp, 1 MHz (us) | at most 200, 0 | 61.7 / 61.4, 0 | 65.2 / 64.5, 0 | 60.0 / 63.7, 0 | startup, extracted |
-| vref_core: VREF of the core alone (mV) | 485 to 515 | 501.11 | 502.47 | 501.85 | core_op, extracted (signoff/fouref_core.toml) |
-| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 90.8 / 24.8 at 0.8 MHz, 69.3 / 0 at 1.2 MHz; ready_early 0 | 107.6 / 0 at 0.8 MHz, 87.7 / 0 at 1.2 MHz; ready_early 0 | startup, extracted (signoff/fouref_cross.toml) |
-| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.4 / 56.1 | 61.3 / 60.1 | stab, extracted (signoff/fouref_cross.toml) |
+| trim_span: abs(VREF - 500 mV) over 0 to 100 C, 1.08 to 1.32 V after the trim (mV) | at most 2.5 | 2.25 (10 samples) | | | trim_span, extracted |
+| startup_trim, ready_early_trim: startup at codes +3 / -4, 10 us ramp, 1 MHz (us) | at most 200, 0 | 61.7 / 61.4, 0 | 64.9 / 64.2, 0 | 60.0 / 63.7, 0 | startup, extracted |
+| vref_top: VREF of the whole drawn top cell at the operating point (mV) | 485 to 515 | 501.11 | 502.47 | 501.85 | top_op, extracted top (signoff/fouref_top.toml) |
+| startup_top: VREF within 1% after the rail is final, whole drawn top, 10 us ramp, 1 MHz (us) | at most 200 | 61.5 | 64.2 | 60.0 | startup, extracted top (signoff/fouref_top.toml) |
+| vref_core: VREF of the core alone (mV) | 485 to 515 | 501.11 | 502.47 | 501.85 | core_op, extracted core with schematic bias and switches (signoff/fouref_core.toml) |
+| ibias_block: ibias of the bias generator alone into an NMOS diode (nA) | 140 to 320 | 202.5 | 158.5 | 285.0 | bias_op, extracted fouref_bias (signoff/fouref_bias.toml) |
+| por_pull: current out of gate at 0.45 V with por high (uA) | at least 3.9 | 4.52 | 4.13 | 4.95 | switches_op, extracted fouref_switches (signoff/fouref_switches.toml) |
+| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 90.8 / 24.8 at 0.8 MHz, 69.4 / 0 at 1.2 MHz; ready_early 0 | 107.6 / 0 at 0.8 MHz, 87.7 / 0 at 1.2 MHz; ready_early 0 | startup, extracted core, schematic bias and switches (signoff/fouref_cross.toml) |
+| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.5 / 56.2 | 61.4 / 60.1 | stab, extracted core, schematic bias and switches (signoff/fouref_cross.toml) |
 
-The start_nopor rows ran 30 mismatch samples at tt and 10 at each of ss and ff. In the last two rows the ss column holds ss_bcs and the ff column ff_wcs. The psrr_ends,
+The start_nopor rows ran 30 mismatch samples at tt and 10 at each of ss and ff. In the rows
+startup_cross and pm_cross the ss column holds ss_bcs and the ff column ff_wcs. trim_range_ends at ss,
+-4.31 steps from 10 samples, lies 0.19 step inside the limit; a sigma from 10 samples carries about
+25% of its own uncertainty (read "Accuracy after the trim"). The psrr_ends,
 pm_ends and pm_fast figures at each corner are the least of their runs. Each startup cell gives the
 10 us ramp's figure, then the 1 ms ramp's. A figure of 0 means that VREF was within 1% already when
 the rail became final.
@@ -146,8 +155,8 @@ the rail became final.
 ## Supply current
 
 The whole circuit with its sequencer's buffers and loads draws the currents below over 0 to 100 C, from
-the tc bench's sweep (extracted core). The rows at the corners' own supplies come from the CI run of
-commit 6743f44; the rows at the other end of the supply range come from `signoff sim
+the tc bench's sweep. The rows at the corners' own supplies come from the CI run of commit c7f0c12
+(extracted blocks); the rows at the other end of the supply range come from `signoff sim
 signoff/fouref.toml tc --corner C --at vdd=V` on commit fd0ed1a, before the trim network, and were not
 rerun; ff at 1.08 V comes from `make crossings` on commit 7b66318 (doc/crossings.md).
 
@@ -162,11 +171,12 @@ rerun; ff at 1.08 V comes from `make crossings` on commit 7b66318 (doc/crossings
 | ff | 1.32 V | 6.89 to 7.86 uA |
 
 At the corners' own temperatures the op bench gives 6.28, 5.35 and 7.93 uA (the specification's limit of 8 uA holds
-at tt). In power-down (en low) fouref alone draws 9.5, 22.3 and 203.4 nA at tt, ss and ff (row idd_pd, at most
-250 nA, extracted core). The trim network raised the figure at ff from 180.0 nA (CI run of commit
+at tt). In power-down (en low) fouref alone draws 9.5, 23.7 and 203.3 nA at tt, ss and ff (row idd_pd, at most
+250 nA, CI run of commit c7f0c12, extracted blocks). The trim network raised the figure at ff from 180.0 nA (CI run of commit
 fd0ed1a): the trim bits' two inverters draw 12.1 nA each at ff, 100 C with their inputs low (idd bench at
-ff, schematic, commit 6743f44, scripts/idd_split.py), through their minimum-length NMOS. The re-enable bench, which adds the sequencer's buffers, reads
-28.4 / 20.4 / 236.2 nA (signoff sim reenable, commit a11cff4, extracted core, before the trim network). At ff, 100 C the
+ff, schematic, commit 6743f44, scripts/idd_split.py), through their minimum-length NMOS. The re-enable bench, which adds the sequencer's four output buffers and the next stages' loads, reads
+30.5 / 20.6 / 259.6 nA in power-down (reenable, CI run of commit c7f0c12, extracted blocks); no row
+judges that figure, and at ff it lies above the 250 nA that idd_pd holds for fouref alone. At ff, 100 C the
 power-down current went mostly to the T-switch's follower (47 nA), S1 with the op-amp's M6 behind it
 (62 nA) and S5 with the PTAT loop's MB2 units (33 nA), and in operation to the op-amp's second stage
 (2.83 uA), the three core branches (1.20 uA each) and the op-amp's tail (0.71 uA). doc/records/idd.md
@@ -199,7 +209,7 @@ at every corner (doc/seq_cosim.md).
 | 1.2 MHz | 0.833 us | 2.50 us | 5.83 us | 32.50 us | 39.17 us | 119.17 us |
 
 At tt with a 10 us rail ramp, VREF is within 1% of its final value 61.5 us after the rail is final, and
-ready rises at 140.6 us (startup at tt in the CI run, extracted core). The README gives the row at every corner and both ramps.
+ready rises at 140.6 us (startup at tt in the CI run of commit c7f0c12, extracted blocks). The README gives the row at every corner and both ramps.
 
 The core also starts by itself. A sensor on the core's node b pulls the mirror on whenever the core
 carries no current, even with por held at 0 (rows start_nopor, start_nopor_corners and
@@ -223,15 +233,16 @@ A stopped clock holds the phase it stopped in:
 - Take en from the chip's power-good, so that en rises only once vdd is in range. A low en powers the
   block down at once, with or without a clock. ready stays low until the whole sequence has run.
 - Run clk at 0.8 to 1.2 MHz. A clock that stops holds the phase it stopped in ("Start-up").
-- vref sits behind the output filter Rf·Cf, whose corner is 120 Hz at tt, 82 Hz at ss and 292 Hz at
-  ff (model bench, F_FILTER, from the transfer of vraw to vref, schematic mirror). Ripple above that
+- vref sits behind the output filter Rf·Cf, whose corner is 121 Hz at tt, 82 Hz at ss and 378 Hz at
+  ff (model bench, F_FILTER, from the transfer of vraw to vref, CI run of commit c7f0c12, extracted
+  blocks). Ripple above that
   is filtered, and a load step settles with the filter's time constant, about 1.3 ms at tt.
 - Keep vref's DC load within 25 pA and buffer any switched load ("Loading vref").
 - Route vref away from vdd. Its pin is on the right edge, vdd's strap on the left. The drawn core puts
   Cf's bottom plate on vss.
-- For the chip's simulations, use the model (doc/model.md). Its DC VREF agrees with the extracted core
-  within 0.44 mV over 0 to 100 C at every corner, and its least supply rejection is 2 to 3 dB better
-  than the circuit's.
+- For the chip's simulations, use the model (doc/model.md). Its DC VREF agrees with the extracted
+  circuit within 0.44 mV over 0 to 100 C at every corner, and its least supply rejection is 0.7 to
+  4.5 dB better than the circuit's (model bench, CI run of commit c7f0c12).
 
 ## Loading vref
 
@@ -287,8 +298,10 @@ to 240 us. It gives the figures below at tt.
 
 | run | samples | sigma (mV) | source |
 |---|---|---|---|
-| the row, CI run of commit 6743f44 | 30 (seeds 1 to 30) | 3.82 | extracted |
-| the same seeds in the trim bench (.dc at 27 C, 1.2 V), CI run of commit 6743f44 | 30 (seeds 1 to 30) | 2.99 | extracted |
+| the row, CI run of commit c7f0c12 | 30 (seeds 1 to 30) | 3.40 | extracted blocks |
+| the same seeds in the trim bench (.dc at 27 C, 1.2 V), CI run of commit c7f0c12 | 30 (seeds 1 to 30) | 3.22 | extracted blocks |
+| the row, CI run of commit 6743f44 | 30 (seeds 1 to 30) | 3.82 | extracted core, schematic bias and switches |
+| the same seeds in the trim bench, CI run of commit 6743f44 | 30 (seeds 1 to 30) | 2.99 | extracted core, schematic bias and switches |
 | `signoff sim ... op --schematic --samples 30`, commit 9921d2a | 30 (seeds 1 to 30) | 2.58 | schematic |
 | the same with `--seed 2` | 30 (seeds 20001 to 20030) | 2.78 | schematic |
 | both sets | 60 | 2.66 | schematic |
@@ -300,7 +313,10 @@ commit 9921d2a finished 21 samples and gave a root sum of squares of 3.07 mV wit
 sources. Its .op bench draws other device values than the op bench for the same seed, because ngspice
 draws in the order of each netlist's instances, so the split is a separate estimate of the spread and
 not a split of the op bench's own samples. With all sources it reads 3.7 to 4.0 mV, above the op
-bench's 2.66 mV, and the cause of that gap is not found.
+bench's 2.66 mV, and the cause of that gap is not found. The extracted bias generator and switches
+list their devices in another order than the schematics, so the same seeds drew other values in the
+CI runs of 6743f44 and c7f0c12; the row's 3.82 and 3.40 mV are two draws of the same spread, not an
+improvement.
 
 ## Trim
 
@@ -315,10 +331,10 @@ in scripts/gen_core.py).
 | code | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 |
 | VREF at tt (mV) | 488.08 | 491.30 | 494.57 | 497.78 | 501.10 | 504.32 | 507.58 | 510.79 |
 | VREF at ss (mV) | 489.53 | 492.75 | 496.03 | 499.25 | 502.58 | 505.80 | 509.07 | 512.29 |
-| VREF at ff (mV) | 488.68 | 491.90 | 495.18 | 498.39 | 501.73 | 504.94 | 508.21 | 511.43 |
+| VREF at ff (mV) | 488.68 | 491.90 | 495.18 | 498.40 | 501.73 | 504.94 | 508.22 | 511.43 |
 
 The table gives VREF at 27 C and 1.2 V for the nominal circuit at each process corner (bench trim, CI run
-of commit 6743f44, extracted core). The mean step is 3.244, 3.251 and 3.249 mV at tt, ss and ff (0.647%
+of commit c7f0c12, extracted blocks). The mean step is 3.244, 3.251 and 3.249 mV at tt, ss and ff (0.647%
 of VREF), and no code lies more than 0.015 step from the straight line through codes -4 and +3 (row
 trim_linear). The switches sit where the node is within 25 mV of vss, so they
 carry the whole rail as gate drive and their junctions have nothing to leak with. Whether they are on
@@ -353,16 +369,20 @@ nominal circuit runs 0.89 mV below its 27 C, 1.2 V value at 100 C and 1.08 V, an
 
 | row | what | limit | figure | samples, corner |
 |---|---|---|---|---|
-| trim_err | abs(VREF - 500.35 mV) at 27 C and 1.2 V after the trim | at most 2 mV | 1.75 mV | 30 samples, tt |
-| trim_err_ends | the same on the slow and fast process | at most 2 mV | 1.46 mV (ss), 1.63 mV (ff) | 10 samples each |
-| trim_span | abs(VREF - 500 mV) over 0 to 100 C and 1.08 to 1.32 V after the trim | at most 2.5 mV (0.5%) | 2.09 mV (VREF 498.05 to 502.09 mV) | 10 samples, tt |
-| trim_range | mean +- 3 sigma of the code each sample needs | -4.5 to +3.5 steps | -2.92 to +2.64 steps | 30 samples, tt |
-| trim_range_ends | the same on the slow and fast process | -4.5 to +3.5 steps | -2.78 to +2.41 (ss), -2.53 to +2.68 (ff) | 10 samples each |
+| trim_err | abs(VREF - 500.35 mV) at 27 C and 1.2 V after the trim | at most 2 mV | 1.64 mV | 30 samples, tt |
+| trim_err_ends | the same on the slow and fast process | at most 2 mV | 1.60 mV (ss), 1.58 mV (ff) | 10 samples each |
+| trim_span | abs(VREF - 500 mV) over 0 to 100 C and 1.08 to 1.32 V after the trim | at most 2.5 mV (0.5%) | 2.25 mV (VREF 497.75 to 502.19 mV) | 10 samples, tt |
+| trim_range | mean +- 3 sigma of the code each sample needs | -4.5 to +3.5 steps | -3.48 to +2.47 steps | 30 samples, tt |
+| trim_range_ends | the same on the slow and fast process | -4.5 to +3.5 steps | -4.31 to +2.33 (ss), -3.99 to +2.54 (ff) | 10 samples each |
 
-Every figure comes from the CI run of commit 6743f44 (benches trim and trim_span, extracted core). At 27 C
-and 1.2 V the 30 samples at tt lie at 498.60 to 501.97 mV after the trim, against 494.91 to 505.25 mV
-before it (untrimmed sigma 2.99 mV in this bench's draws), so the largest distance from 500 mV is 1.97 mV
-(0.39%).
+Every figure comes from the CI run of commit c7f0c12 (benches trim and trim_span, extracted blocks). At 27 C
+and 1.2 V the 30 samples at tt lie at 498.71 to 501.96 mV after the trim, against 496.79 to 507.23 mV
+before it (untrimmed sigma 3.22 mV in this bench's draws), so the largest distance from 500 mV is 1.96 mV
+(0.39%). The needed codes' means lie below zero (-0.50 steps at tt, -0.99 at ss, -0.72 at ff), because
+the samples' untrimmed VREF averages 1.7 to 3.2 mV above the aim of 500.35 mV (502.00, 503.59 and
+502.72 mV at tt, ss and ff). At ss the
+-3 sigma end, -4.31 steps, stands 0.19 step inside the range from 10 samples; the CI run of 6743f44
+read -2.78 steps there from other draws of the same seeds.
 
 The untrimmed spread that the range must cover is the row trim_range: the mean +- 3 sigma of the code that
 each sample needs lies within -4.5 to +3.5 steps, which codes -4 to +3 reach. The model's trim input follows
@@ -442,16 +462,17 @@ II.B, which ran from 1.2 to 2.75 V with a 0.3 V output. These changes were made,
 
 ## Curves
 
-The plots are drawn by scripts/plots.py from the CI run of commit 6743f44.
+The plots are drawn by `python3 scripts/plots.py "CI of c7f0c12"` from the CI run of commit c7f0c12,
+whose whole-circuit benches simulate the three extracted blocks.
 
-- doc/tc.png: VREF against temperature at tt, ss and ff, from the extracted core (tc) and from the model
-  with each corner's own fit (model).
-- doc/psrr.png: supply rejection against frequency at tt, ss and ff (psrr, extracted core).
-- doc/startup_tt.png: the start-up at tt with the 10 us ramp (startup, extracted core).
-- doc/noise_tt.png: VREF's noise density at tt (noise, extracted core).
-- doc/loop_tt.png: loop gain at `gate` at tt (stab, extracted core).
-- doc/layout.png: the drawn core with the trim network, 664 x 399 um (`make layout` on the working tree at
-  commit 31a966b with the trim layout added).
+- doc/tc.png: VREF against temperature at tt, ss and ff, from the extracted blocks (tc) and from the
+  model with each corner's own fit (model).
+- doc/psrr.png: supply rejection against frequency at tt, ss and ff (psrr, extracted blocks).
+- doc/startup_tt.png: the start-up at tt with the 10 us ramp (startup, extracted blocks).
+- doc/noise_tt.png: VREF's noise density at tt (noise, extracted blocks).
+- doc/loop_tt.png: loop gain at `gate` at tt (stab, extracted blocks).
+- doc/layout.png: the drawn top cell fouref, 657.6 x 400.1 um (`make layout` and scripts/layout_png.py on
+  commit c7f0c12).
 
 ![VREF against temperature](tc.png)
 ![Supply rejection](psrr.png)

@@ -114,7 +114,7 @@ four rows of units. No N+ diffusion lies more than about 15 um from a substrate 
 
 ### Results
 
-The rows below come from the CI run of commit 6743f44 (`bash .ci/run` on a clean clone), whose
+The rows below come from the CI run of commit c7f0c12 (`bash .ci/run` on a clean clone), whose
 `signoff run signoff/fouref_core.toml` ended SIGNOFF PASS. The core's size is also printed by `make layout`.
 
 | check | result |
@@ -122,9 +122,9 @@ The rows below come from the CI run of commit 6743f44 (`bash .ci/run` on a clean
 | DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, no violation |
 | LVS | passed: 829 devices and 15 ports match spice/fouref_core.spice |
 | planted fault (tests/faults/npn_dummy_untied.patch) | caught by LVS |
-| extraction (capacitance only; wire resistance is not extracted) | 8475 fF of wiring capacitance |
+| extraction (capacitance only; wire resistance is not extracted) | 8438 fF of wiring capacitance |
 | LU.b and wide-metal spacing (`make rules`, scripts/check_rules.py) | 0 violations |
-| area | 672.8 x 398.7 um (268,214 um2) |
+| area | 657.6 x 400.1 um (263,075 um2), the top cell's outline, with room left above the mirror row for the bias generator and the switches |
 
 VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics) in the same run, at
 trim code 000:
@@ -218,8 +218,8 @@ channel. Only l5 crosses the PMOS grid through the channel.
 
 ### Results
 
-The rows below come from `signoff run signoff/fouref_bias.toml -j 2` on the working tree, which ended
-SIGNOFF PASS.
+The rows below come from the CI run of commit c7f0c12, whose `signoff run signoff/fouref_bias.toml`
+ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -228,6 +228,7 @@ SIGNOFF PASS.
 | planted fault (tests/faults/bias_via_missing.patch) | caught by LVS |
 | extraction (capacitance only) | 717 fF of wiring capacitance |
 | LU.b and wide-metal spacing (scripts/check_rules.py) | 0 violations |
+| area | 117.5 x 140.3 um (16,481 um2) |
 
 ibias of the extracted generator (benches/bias_op.sp, operating point, pd and dis held low through
 1 kohm, rail through 10 ohm, bleed into 0.5 V through 10 kohm, pbias loaded like the op-amp's copies):
@@ -236,4 +237,8 @@ ibias of the extracted generator (benches/bias_op.sp, operating point, pd and di
 |---|---|---|---|
 | ibias_block: ibias into an NMOS diode | 202.53 nA | 158.50 nA | 285.01 nA |
 
-Because only capacitance is extracted, these operating-point figures equal the schematic's.
+Because only capacitance is extracted, these operating-point figures equal the schematic's. The
+wiring's capacitance does show in the start-up: in the same CI run the row bias_startup (bias_start
+in signoff/fouref.toml, extracted fouref_bias) reads 5.3, 16.3 and 7.4 us at tt, ss and ff, against
+2.4 us at ss on the schematic, because about 125 fF on pbias lands the kick higher (doc/design_review.rst,
+finding 37).

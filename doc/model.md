@@ -94,8 +94,8 @@ last known code (000 until the pins are first read).
 
 The trim switches are left out of the model. In the circuit each closed switch of R3's segments leaves
 its on-resistance across its segment (12 um in 1.2 um fingers, about 55 ohm at tt), and code 000 closes
-two of them, so the circuit's steps differ from the model's by about that much (trim, code table, CI run
-of commit 6743f44). This is most of model.trim_err_mv ("Agreement over the trim range").
+two of them, so the circuit's steps differ from the model's by about that much (trim, code table, CI runs
+of commits 6743f44 and c7f0c12). This is most of model.trim_err_mv ("Agreement over the trim range").
 
 ## Where the parameters come from
 
@@ -199,15 +199,15 @@ the model's runs add about 16 s to the 80 s of a run at tt on the schematic. The
 codes with the bench's own fit, and model.trim_err_mv is the largest difference over both codes and the
 five temperatures.
 
-These figures come from the CI run of commit 6743f44 (`bash .ci/run` on a clean clone, bench model,
-extracted core), which judges model.trim_err_mv in the row model_trim (at most 1 mV, every corner).
+These figures come from the CI run of commit c7f0c12 (`bash .ci/run` on a clean clone, bench model,
+the three blocks extracted), which judges model.trim_err_mv in the row model_trim (at most 1 mV, every corner).
 
 | figure (model against extracted core) | tt | ss | ff |
 |---|---|---|---|
 | RT at 27 C (ohm) | 2998.9 | 3291.7 | 2706.0 |
 | RT / R3 | 0.6555% | 0.6546% | 0.6567% |
-| model.err_mv, code 000, 0 to 100 C in 5 C steps | 0.120 | 0.087 | 0.433 |
-| largest difference at code -4 (mV) | 0.091 at 0 C | 0.162 at 100 C | 0.241 at 100 C |
+| model.err_mv, code 000, 0 to 100 C in 5 C steps | 0.120 | 0.086 | 0.433 |
+| largest difference at code -4 (mV) | 0.091 at 0 C | 0.162 at 100 C | 0.240 at 100 C |
 | largest difference at code +3 (mV) | 0.330 at 100 C | 0.293 at 75 C | 0.644 at 100 C |
 | model.trim_err_mv | 0.330 | 0.293 | 0.644 |
 
