@@ -59,76 +59,103 @@ below comes from the extracted blocks.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 6743f44, 79 minutes on
-8 cores, exit 0), which ran `signoff run` on signoff/fouref.toml (verdict SIGNOFF PASS, with
-signoff/pending empty), signoff/fouref_core.toml (verdict SIGNOFF PASS) and signoff/fouref_cross.toml
-(verdict SIGNOFF PASS). The run took longer than the 30 to 35 minutes aimed at: signoff/fouref.toml's
-rows alone took 59 minutes, most of it in the op bench (34 runs, about 155 CPU-minutes) and the startup
-bench (32 runs, about 146 CPU-minutes), and the trim benches added about 52 CPU-minutes.
-Every whole-circuit bench simulates the extracted fouref_core with fouref_bias and fouref_switches as
-schematics, because only the core is drawn. signoff's tables say "on the schematic" for these runs; its
-notes name fouref_bias, fouref_switches and the kit's buffers as simulated from their SPICE netlists
-with no layout extracted. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V,
-100 C, bcs), and in signoff/fouref_cross.toml ss_bcs (ss MOS, 1.08 V, 0 C, bcs passives) and ff_wcs (ff
-MOS, 1.32 V, 100 C, wcs passives). "Worst" is the corner named. The datasheet (doc/datasheet.md) gives
-each row at every corner.
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit c7f0c12, 101 minutes on
+8 cores, from 11:51 to 13:32, exit 0), which ran `signoff run` on every configuration in signoff/ and
+ended each with SIGNOFF PASS, with signoff/pending empty: signoff/fouref.toml (85 minutes),
+signoff/fouref_bias.toml, signoff/fouref_core.toml, signoff/fouref_cross.toml (8 minutes),
+signoff/fouref_switches.toml and signoff/fouref_top.toml (4 minutes). CI does not end within the
+40 minutes that were aimed at; doc/records/ci_time.md gives where its time goes and why no change was
+made that would shorten it.
+
+Every whole-circuit bench of signoff/fouref.toml simulates the three drawn blocks, fouref_core,
+fouref_bias and fouref_switches, each extracted alone (wiring capacitance, no wire resistance), joined
+as spice/fouref.spice joins them, with the sequencer's buffers from the kit's netlist. The top cell's
+own wiring between the blocks is extracted only in signoff/fouref_top.toml, whose rows vref_top and
+startup_top simulate the whole top cell flat. In that run signoff/fouref_cross.toml still simulated
+fouref_bias and fouref_switches as schematics. It lists their layouts from commit b12d6b3 on, and the
+CI run of b12d6b3 (clean clone, 107 minutes, exit 0, every configuration SIGNOFF PASS) gives the rows startup_cross,
+ready_early_cross and pm_cross below; in that run every run folder of signoff/fouref.toml printed the
+same figures as in the run of c7f0c12.
+Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V, 100 C, bcs), and in
+signoff/fouref_cross.toml ss_bcs (ss MOS, 1.08 V, 0 C, bcs passives) and ff_wcs (ff MOS, 1.32 V, 100 C,
+wcs passives). "Worst" is the corner named. The datasheet (doc/datasheet.md) gives each row at every
+corner.
 
 | row | limit | worst | where | range over the corners | state |
 |---|---|---|---|---|---|
-| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.62 mV | tt | - | met |
-| vref: VREF with rail ripple (op) | 485..515 mV | 501.77 mV | ff | 500.62..501.77 | met |
+| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.63 mV | tt | - | met |
+| vref: VREF with rail ripple (op) | 485..515 mV | 501.79 mV | ss | 500.63..501.79 | met |
 | ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..284.9 | met |
 | idd: supply current (op, tt only) | <= 8 uA | 6.28 uA | tt | - | met |
-| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 3.82 mV | tt | - | met |
-| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 64.9 us | ss, 10 us | 0..64.9 | met |
-| bias_startup: PTAT generator within 5% | <= 50 us | 8.1 us | ff | 2.2..8.1 | met |
-| tc: box TC 0..100 C | <= 60 ppm/C | 14.8 ppm/C | ff | 4.3..14.8 | met |
+| sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 3.40 mV | tt | - | met |
+| startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 64.6 us | ss, 10 us | 0..64.6 | met |
+| bias_startup: PTAT generator within 5% (extracted fouref_bias) | <= 50 us | 16.3 us | ss | 5.3..16.3 | met |
+| tc: box TC 0..100 C | <= 60 ppm/C | 14.8 ppm/C | ff | 4.2..14.8 | met |
 | tc_stretch | <= 35 ppm/C | 14.8 ppm/C | ff | | met (stretch) |
-| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 39.22 dB | ff | 39.22..44.56 | met |
-| psrr_stretch | >= 40 dB | 39.22 dB | ff | | missed (stretch, gates nothing) |
+| psrr: least rejection 10 Hz..10 MHz | >= 30 dB | 39.08 dB | ff | 39.08..44.40 | met |
+| psrr_stretch | >= 40 dB | 39.08 dB | ff | | missed (stretch, gates nothing) |
 | noise: 1 Hz..100 kHz rms (.noise, tt only) | <= 400 uV | 50.4 uV | tt | - | met |
-| pm: phase margin at `gate` | >= 45 deg | 56.8 deg | ff | 56.8..62.0 | met |
-| model: the model's VREF against the extracted core, 0 to 100 C | <= 1 mV | 0.433 mV | ff | 0.087..0.433 | met |
+| pm: phase margin at `gate` | >= 45 deg | 56.7 deg | ff | 56.7..61.9 | met |
+| model: the model's VREF against the extracted circuit, 0 to 100 C | <= 1 mV | 0.433 mV | ff | 0.086..0.433 | met |
 | seq_bench: failed checks of the sequencer's bench around the model | = 0 | 0 | - | - | met |
 | seq_reset: outputs unknown after reset (Icarus) | = 0 | 0 | - | - | met |
 | flow_drc, flow_setup, flow_hold: the sequencer through the stock flow | 0, >= 0, >= 0 | 0, 78.84 ns, 0.139 ns | slow and fast | - | met |
 | startup_ends (project): startup at 0.8 and 1.2 MHz, both ramps, 50 pF on vref | <= 200 us | 107.9 us | ss, 0.8 MHz, 10 us | 0..107.9 | met |
 | ready_early, ready_early_ends (project): ready only once VREF is within 1% | = 0 | 0 | all | - | met |
 | ready_early_mismatch (project): 8 samples at ff, 1.2 MHz, 1 ms ramp | = 0 | 0 | ff | - | met |
-| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 38.97 dB | ff, 100 C, 1.08 V | 38.97..45.37 | met |
-| pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.4 deg | ff, 0 C | 56.4..62.0 | met |
-| pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 54.9 deg | ff, 0 C | 54.9..60.9 | met |
-| idd_pd (project): supply current in power-down | <= 250 nA | 203.4 nA | ff | 9.5..203.4 | met |
-| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.30 mV | ff | 0.40..3.30 | met |
-| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 64.5 us | ss | 62.0..64.5 | met |
+| psrr_ends (project): psrr at 0 and 100 C, 1.08 and 1.32 V | >= 36 dB | 38.83 dB | ff, 100 C, 1.08 V | 38.83..45.19 | met |
+| pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.2 deg | ff, 0 C | 56.2..61.9 | met |
+| pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 54.7 deg | ff, 0 C | 54.7..60.8 | met |
+| idd_pd (project): supply current in power-down | <= 250 nA | 203.3 nA | ff | 9.5..203.3 | met |
+| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.43 mV | ff | 0.40..3.43 | met |
+| reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 64.2 us | ss | 61.9..64.2 | met |
 | reenable_ready_early (project) | = 0 | 0 | all | - | met |
 | start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
 | start_nopor_corners, start_nopor_ends (project) | = 1 | 1 | all | - | met |
 | start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 0 | all | - | met |
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
 | start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.73 mV | ff, 1.08 V | - | met |
-| trim_err, trim_err_ends (project): abs(VREF - 500.35 mV) after the production trim at 27 C, 1.2 V | <= 2 mV | 1.75 mV | tt, 30 samples | 1.46 (ss), 1.63 (ff), 10 samples each | met |
-| trim_range, trim_range_ends (project): mean +- 3 sigma of the needed code | -4.5..3.5 steps | 2.68 steps | ff, 10 samples | -2.92..2.64 at tt, 30 samples | met |
+| trim_err, trim_err_ends (project): abs(VREF - 500.35 mV) after the production trim at 27 C, 1.2 V | <= 2 mV | 1.64 mV | tt, 30 samples | 1.60 (ss), 1.58 (ff), 10 samples each | met |
+| trim_range, trim_range_ends (project): mean +- 3 sigma of the needed code | -4.5..3.5 steps | -4.31 steps | ss, 10 samples | -3.48..2.47 at tt, 30 samples | met |
 | trim_linear (project): a code's distance from the straight line | <= 0.25 steps | 0.015 steps | ff | 0.0135..0.015 | met |
-| trim_span (project): abs(VREF - 500 mV) over 0..100 C, 1.08..1.32 V after the trim | <= 2.5 mV | 2.09 mV | tt, 10 samples | - | met |
-| model_trim (project): the model against the extracted core at codes -4 and +3 | <= 1 mV | 0.64 mV | ff | 0.29..0.64 | met |
-| startup_trim, ready_early_trim (project): startup at codes +3 and -4 | <= 200 us, = 0 | 65.2 us | ss, code +3 | 60.0..65.2 | met |
-| vref_core (signoff/fouref_core.toml): VREF at the operating point | 485..515 mV | 502.47 mV | ss | 501.11..502.47 | met |
-| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | 107.6 us | ff_wcs, 0.8 MHz, 10 us | 0..107.6 | met |
-| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | 56.1 deg | ss_bcs, fast high | 56.1..61.3 | met |
+| trim_span (project): abs(VREF - 500 mV) over 0..100 C, 1.08..1.32 V after the trim | <= 2.5 mV | 2.25 mV | tt, 10 samples | - | met |
+| model_trim (project): the model against the extracted circuit at codes -4 and +3 | <= 1 mV | 0.64 mV | ff | 0.29..0.64 | met |
+| startup_trim, ready_early_trim (project): startup at codes +3 and -4 | <= 200 us, = 0 | 64.9 us | ss, code +3 | 60.0..64.9 | met |
+| vref_top (signoff/fouref_top.toml): VREF of the whole extracted top cell | 485..515 mV | 502.47 mV | ss | 501.11..502.47 | met |
+| startup_top (signoff/fouref_top.toml): startup of the whole extracted top cell, 10 us ramp | <= 200 us | 64.2 us | ss | 60.0..64.2 | met |
+| vref_core (signoff/fouref_core.toml): VREF at the operating point, schematic bias and switches | 485..515 mV | 502.47 mV | ss | 501.11..502.47 | met |
+| ibias_block (signoff/fouref_bias.toml): ibias of the extracted generator alone | 140..320 nA | 158.5 nA | ss | 158.5..285.0 | met |
+| por_pull (signoff/fouref_switches.toml): current out of gate at 0.45 V with por high | >= 3.9 uA | 4.13 uA | ss | 4.13..4.95 | met |
+| startup_cross, ready_early_cross (signoff/fouref_cross.toml, CI of b12d6b3): both clocks and ramps, 50 pF | <= 200 us, = 0 | 107.6 us | ff_wcs, 0.8 MHz, 10 us | 0..107.6 | met |
+| pm_cross (signoff/fouref_cross.toml, CI of b12d6b3): fast low and high | >= 50 deg | 55.9 deg | ss_bcs, fast high | 55.9..61.2 | met |
+
+The drawn cells in the same run:
+
+| cell | size (um) | DRC | LVS | wiring capacitance | planted fault |
+|---|---|---|---|---|---|
+| fouref (top) | 657.6 x 400.1 (0.2631 mm2) | no violation | 923 devices, 11 ports | 9697 fF | - |
+| fouref_core | the top's outline | no violation | 829 devices, 15 ports | 8438 fF | npn_dummy_untied, caught by LVS |
+| fouref_bias | 117.5 x 140.3 | no violation | 61 devices, 7 ports | 717 fF | bias_via_missing, caught by LVS |
+| fouref_switches | 115.7 x 93.5 | no violation | 33 devices, 8 ports | 280 fF | - |
+
+signoff's lef check passed the top's abstract build/lef/fouref.lef (11 pins, 657.59 by 400.06 um, no
+metal outside a pin or an obstruction), and `make rules` (LU.b and wide-metal spacing) found no
+violation on the three blocks and the top. DRC ran the kit's deck without its density and antenna
+rules, as signoff notes.
 
 doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its agreement at each corner.
 
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
-doc/crossings.md (`make crossings` on commit 7b66318, the circuit of this CI run, extracted core); the one
-at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives crossings are also
-signoff/fouref_cross.toml, both in this CI run.
+doc/crossings.md (`make crossings` on commit 7b66318, extracted core with fouref_bias and fouref_switches
+as schematics). They were not rerun after the bias generator and the switches were drawn and the
+core's layout was rearranged around them. The one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives
+crossings are also signoff/fouref_cross.toml, both in this CI run.
 
-Plots of that run, extracted core: doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
+Plots of that run, extracted blocks (`python3 scripts/plots.py "CI of c7f0c12"`): doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
 against temperature at tt, ss and ff, with the model's), doc/loop_tt.png (loop gain at `gate`, tt),
 doc/psrr.png (supply rejection at tt, ss and ff) and doc/noise_tt.png (noise density at tt); doc/layout.png
-shows the drawn core. The datasheet is doc/datasheet.md, and the design review with the state of each
+shows the drawn top cell (scripts/layout_png.py on build/gds/fouref.gds of the same commit). The datasheet is doc/datasheet.md, and the design review with the state of each
 finding is doc/design_review.rst. To redraw the plots, run `python3 scripts/plots.py` (it needs
 matplotlib) after `signoff run signoff/fouref.toml`.
 
@@ -142,6 +169,8 @@ built yet (today it is empty); while a row is on that list the verdict is at bes
 
 On a fresh machine you can run these targets:
 - `make op` runs the main job, the op bench at tt (VREF, ibias and supply current).
+- `make layout` draws the three blocks and the top cell into build/gds and writes the top's abstract
+  build/lef/fouref.lef; `make rules` measures LU.b and the wide-metal spacing on each of them.
 - `make flow` runs the sequencer through the kit's stock OpenROAD flow and prints its three figures.
 - `make seq` runs the sequencer's testbench around the model and its reset test in Icarus.
 - `make model-records` runs the model bench at tt, ss and ff and then the model's long records (doc/model.md).

@@ -72,6 +72,14 @@ these (the bleed at ff was 14.34 nA, and the off S11 now takes 0.19 nA of it as 
 - The own current at tt is 215 nA, within the 0.25 uA budget: two branches of about 101 nA, about
   11 nA of standing start-up, and leakage.
 
+These runs had the estimated wire loads that stood in for the layout in spice/fouref_bias.spice; the
+drawn block replaced them. With the block drawn and extracted (bias_start in the CI run of commit
+c7f0c12) the row reads 5.32, 16.27 and 7.43 us at tt, ss and ff, and the schematic without the
+estimated loads reads 2.42 us at ss (`signoff sim signoff/fouref.toml bias_start --corner ss
+--schematic` on the same commit). At ss the extracted pbias carries about 125 fF more, the kick lands
+it at 0.612 V instead of 0.596 V, ibias starts 12% low and reaches the 5% band only on the loop's slow
+approach (doc/design_review.rst, finding 37).
+
 Kick length, from plain ngspice runs of the same bench (schematic). Measured is the time after pd
 falls until the current through RS last falls below 1% of its peak: 0.56 us (tt), 2.06 us (ss),
 0.29 us (ff). pbias dips to 0.72 V (tt), 0.60 V (ss) and 0.88 V (ff).

@@ -141,11 +141,13 @@ text as signoff prints it.
 | vref_core: VREF of the core alone (mV) | 485 to 515 | 501.11 | 502.47 | 501.85 | core_op, extracted core with schematic bias and switches (signoff/fouref_core.toml) |
 | ibias_block: ibias of the bias generator alone into an NMOS diode (nA) | 140 to 320 | 202.5 | 158.5 | 285.0 | bias_op, extracted fouref_bias (signoff/fouref_bias.toml) |
 | por_pull: current out of gate at 0.45 V with por high (uA) | at least 3.9 | 4.52 | 4.13 | 4.95 | switches_op, extracted fouref_switches (signoff/fouref_switches.toml) |
-| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 90.8 / 24.8 at 0.8 MHz, 69.4 / 0 at 1.2 MHz; ready_early 0 | 107.6 / 0 at 0.8 MHz, 87.7 / 0 at 1.2 MHz; ready_early 0 | startup, extracted core, schematic bias and switches (signoff/fouref_cross.toml) |
-| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.5 / 56.2 | 61.4 / 60.1 | stab, extracted core, schematic bias and switches (signoff/fouref_cross.toml) |
+| startup_cross, ready_early_cross: ss MOS with bcs passives at 1.08 V, 0 C, and ff MOS with wcs passives at 1.32 V, 100 C, both clocks and ramps, 50 pF (us) | at most 200, 0 | | 90.5 / 24.5 at 0.8 MHz, 64.9 / 0 at 1.2 MHz; ready_early 0 | 107.6 / 0 at 0.8 MHz, 87.7 / 0 at 1.2 MHz; ready_early 0 | startup, extracted blocks, CI run of commit b12d6b3 (signoff/fouref_cross.toml) |
+| pm_cross: the same two corners, fast low and high (deg) | at least 50 | | 57.3 / 55.9 | 61.2 / 60.0 | stab, extracted blocks, CI run of commit b12d6b3 (signoff/fouref_cross.toml) |
 
 The start_nopor rows ran 30 mismatch samples at tt and 10 at each of ss and ff. In the rows
-startup_cross and pm_cross the ss column holds ss_bcs and the ff column ff_wcs. trim_range_ends at ss,
+startup_cross and pm_cross the ss column holds ss_bcs and the ff column ff_wcs; these two rows come
+from the CI run of commit b12d6b3, the first whose passives crossings simulate the extracted bias
+generator and switches, and which gave every other figure of this table unchanged. trim_range_ends at ss,
 -4.31 steps from 10 samples, lies 0.19 step inside the limit; a sigma from 10 samples carries about
 25% of its own uncertainty (read "Accuracy after the trim"). The psrr_ends,
 pm_ends and pm_fast figures at each corner are the least of their runs. Each startup cell gives the
@@ -485,4 +487,11 @@ whose whole-circuit benches simulate the three extracted blocks.
 
 signoff/pending is empty: every row of the specification and every part that it names is built and
 judged in CI. The stretch row psrr_stretch (40 dB) is missed at ff, and the sigma from 90 samples
-(doc/records/sigma.md) was not finished.
+(doc/records/sigma.md) was not finished. These design review findings stay open
+(doc/design_review.rst): the trim bits' inverters leak 12.1 nA each at ff in power-down (33), the
+bias generator's MB3 and MB4 are single units one row apart and its NMOS grid has no end dummies (36),
+and the bias generator starts in 16.3 us at ss on the extracted block against 2.4 us on the schematic
+(37). The loop's phase margin is simulated on the extracted blocks but not on the whole top cell, whose
+wiring joins the loop that the stab bench opens (34). The crossings in doc/crossings.md were recorded
+before the bias generator and switches were drawn. CI takes 100 to 110 minutes on 8 cores
+(doc/records/ci_time.md).

@@ -46,6 +46,29 @@ tried.
 
 ### Results
 
+The rows below come from the CI run of commit c7f0c12 (`bash .ci/run` on a clean clone), whose
+`signoff run signoff/fouref_top.toml` ended SIGNOFF PASS. The top cell is extracted flat, so its
+wiring capacitance holds the three blocks' own wiring and the bus and straps between them.
+
+| check | result |
+|---|---|
+| DRC (kit deck; density and antenna rules not run, as signoff notes) | passed, no violation |
+| LVS | passed: 923 devices and 11 ports match spice/fouref.spice |
+| extraction (capacitance only; wire resistance is not extracted) | 9697 fF of wiring capacitance, against 9435 fF in the three blocks alone |
+| LEF (signoff's lef check on build/lef/fouref.lef) | passed: 11 pins, 657.59 by 400.06 um, every piece of metal under a pin or an obstruction |
+| LU.b and wide-metal spacing (`make rules`, scripts/check_rules.py) | 0 violations |
+| area | 657.6 x 400.1 um (263,075 um2) |
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| vref_top: VREF at the operating point of the extracted top (top_op) | 501.11 mV | 502.47 mV | 501.85 mV |
+| startup_top: VREF within 1% after a 10 us ramp, 1 MHz (startup) | 61.5 us | 64.2 us | 60.0 us |
+
+The same run's whole-circuit benches, with the three blocks extracted alone, read 61.5, 64.6 and
+59.9 us for the same start-up, so the top's wiring moves it by at most 0.4 us. vref_top equals VREF
+of the blocks extracted alone (idd bench, 501.11, 502.47 and 501.85 mV), because only capacitance is
+extracted.
+
 ## Core layout (fouref_core)
 
 The core is drawn by scripts/layout_core.py on the kit's PCells. The script reads every size and
@@ -126,8 +149,8 @@ The rows below come from the CI run of commit c7f0c12 (`bash .ci/run` on a clean
 | LU.b and wide-metal spacing (`make rules`, scripts/check_rules.py) | 0 violations |
 | area | 657.6 x 400.1 um (263,075 um2), the top cell's outline, with room left above the mirror row for the bias generator and the switches |
 
-VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics) in the same run, at
-trim code 000:
+VREF of the extracted core (core_op, fouref_bias and fouref_switches as schematics in
+signoff/fouref_core.toml) in the same run, at trim code 000:
 
 | row | tt | ss | ff |
 |---|---|---|---|
@@ -162,8 +185,8 @@ vias (M1.d, V1.c1, M2.c1). The bias generator's MS3 to MS7 get the same.
 
 ### Results
 
-The figures below come from `signoff run signoff/fouref_switches.toml` on the working tree, which
-ended SIGNOFF PASS. They are not yet from a CI run.
+The figures below come from the CI run of commit c7f0c12, whose `signoff run
+signoff/fouref_switches.toml` ended SIGNOFF PASS.
 
 | check | result |
 |---|---|

@@ -50,3 +50,35 @@ have little room for a shift of the solution, so a change would need every bench
 corner first. The dummies are drawn and extracted, so they stay in the netlist. No trial brings CI near
 40 minutes: that would take about half of the CPU time, which only fewer mismatch samples or shorter
 records would give, and both would weaken rows.
+
+## The CI run of commit c7f0c12
+
+With fouref_bias and fouref_switches drawn and extracted, the CI run of commit c7f0c12 took 101
+minutes on 8 cores: 2.5 minutes of build and unit tests, 85 minutes for signoff/fouref.toml (its rows
+74 minutes, its four planted faults 11 minutes, with at most two simulations running at a time), 8
+minutes for signoff/fouref_cross.toml, 4 minutes for signoff/fouref_top.toml and under a minute for
+each block's own configuration. The run folders of signoff/fouref.toml's rows held these CPU times,
+summed in the same way as above:
+
+| bench | runs | CPU minutes | longest run (min) |
+|---|---|---|---|
+| startup | 32 | 196.2 | 9.6 |
+| op | 34 | 190.9 | 6.4 |
+| trim | 53 | 49.0 | 9.7 |
+| coldstart | 53 | 30.4 | 0.8 |
+| reenable | 3 | 28.8 | 10.2 |
+| droop | 3 | 24.1 | 8.2 |
+| trim_span | 10 | 23.3 | 2.9 |
+| model | 3 | 11.0 | 4.3 |
+| psrr | 15 | 10.3 | 4.5 |
+| stab | 15 | 10.1 | 1.2 |
+| others (tc, idd, flow, noise, bias_start, seq) | 12 | 6.1 | 1.2 |
+
+That is about 580 CPU minutes against about 460 in the run of 6743f44: the two blocks' extracted
+wiring (717 and 280 fF, about 300 capacitors in each netlist) slows every whole-circuit transient by about a
+quarter. 580 CPU minutes on 8 cores cannot take less than about 73 minutes, so the aim of about 40
+minutes for the whole of CI is not met, and no change was made for it, for the reasons above.
+
+The next CI run, of commit b12d6b3, whose passives crossings also simulate the extracted bias generator
+and switches, took 107 minutes: 91 minutes for signoff/fouref.toml and 9 minutes for
+signoff/fouref_cross.toml, with the same figures in every run folder of signoff/fouref.toml.
