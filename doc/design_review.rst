@@ -514,6 +514,9 @@ The drawn bias generator, switches and top cell were reviewed from their layouts
        settled ibias. A CS sized against the extracted pbias would land the kick lower at ss, but
        moves the landing at tt and ff too, where the extracted block starts faster than the schematic
        with its estimated wire loads did (7.35 and 8.13 us in the CI run of 6743f44); no size was
-       tried.
+       tried. At the crossings (bias_start with benches/crossings.toml on commit d33bd47,
+       doc/crossings.md) the extracted block reads 13.6 us at ss, 100 C, 7.6 us at ff, 0 C, 12.1 us
+       at ff, 1.08 V, 22.9 us at ss_bcs and 14.6 us at ff_wcs: ss_bcs leaves 3.8 us of the BIAS phase
+       at 1.2 MHz, though the whole circuit's start-up at ss_bcs and 1.2 MHz is met (startup_cross).
      - bias_startup, and the whole-circuit start-up rows
      - open

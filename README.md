@@ -148,8 +148,11 @@ doc/flow.md gives the flow's figures, and doc/model.md the model's fit and its a
 The crossings of the ranges that the three corners leave out (ss at 1.08 V and 100 C, ff at 1.32 V and
 0 C, ff at 1.08 V and 100 C, and the passives crossed with the MOS corner) are recorded in
 doc/crossings.md (`make crossings` on commit 7b66318, extracted core with fouref_bias and fouref_switches
-as schematics). They were not rerun after the bias generator and the switches were drawn and the
-core's layout was rearranged around them. The one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives
+as schematics). After the bias generator and the switches were drawn, bias_start, coldstart and the start-up at
+1.2 MHz with 50 pF and the 10 us ramp were run again at every crossing with the three blocks extracted
+(signoff sim on commit d33bd47, doc/crossings.md, "With the bias generator and switches extracted"); every
+row is met, and the bias generator's start-up reads 22.9 us at worst (ss_bcs). The op, tc, psrr, stab,
+noise and idd benches were not run again at the crossings. The one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives
 crossings are also signoff/fouref_cross.toml, both in this CI run.
 
 Plots of that run, extracted blocks (`python3 scripts/plots.py "CI of c7f0c12"`): doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF

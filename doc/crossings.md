@@ -47,6 +47,37 @@ op-amp's systematic offset drift. The vref_typ row (495 to 505 mV) is judged at 
 gives 507.54 mV at vraw in the op bench, inside the vref row. The trim corrects such an offset at test;
 its own rows run at tt, ss and ff only.
 
+## With the bias generator and switches extracted
+
+The table above was recorded before fouref_bias and fouref_switches were drawn. After they were, the
+benches that exercise these two blocks were run again at every crossing on commit d33bd47 (the circuit
+of the CI run of b12d6b3), with all three blocks extracted, one bench at one crossing at a time:
+
+    signoff sim benches/crossings.toml bias_start --samples 0 --corner C [--at ...]
+    signoff sim benches/crossings.toml coldstart --samples 0 --corner C [--at ...]
+    signoff sim benches/crossings.toml startup --samples 0 --corner C [--at ...] --at fclk=1.2meg --at cload=50p --at tramp=10u
+
+The start-up ran at 1.2 MHz with 50 pF and the 10 us ramp only; the 1 ms ramp and the other benches
+of the table above (op, tc, psrr, stab, noise, idd) were not run again. At ss_bcs and ff_wcs the
+start-up at both clocks and ramps is in the CI run of b12d6b3 (signoff/fouref_cross.toml), which
+already simulates the extracted blocks.
+
+| row | limit | ss 1.08 V 100 C | ff 1.32 V 0 C | ff 1.08 V 100 C | ss_bcs 1.08 V 0 C | ff_wcs 1.32 V 100 C |
+|---|---|---|---|---|---|---|
+| bias_startup (bias_start, extracted fouref_bias) | at most 50 us | 13.55 | 7.55 | 12.05 | 22.90 | 14.63 |
+| the same before the block was drawn (table above) | | 2.31 | 8.74 | 1.83 | 19.83 | 14.89 |
+| start_nopor_corners (coldstart) | alive | 1 | 1 | 1 | 1 | 1 |
+| start_nopor_clean (coldstart) | 0 dips | 0 | 0 | 0 | 0 | 0 |
+| startup, 1.2 MHz, 50 pF, 10 us ramp | at most 200 us | 88.2 | 69.3 | 72.1 | 64.9 (CI of b12d6b3) | 87.7 (CI of b12d6b3) |
+| startup at trim codes +3 / -4, the same | at most 200 us | 90.2 / 86.1 | 70.0 / 68.6 | 73.1 / 71.1 | not run | not run |
+| ready_early, every start-up run above | 0 | 0 | 0 | 0 | 0 | 0 |
+
+signoff prints "met on the schematic" for bias_start and startup, because the kit's inverters and
+buffers in those decks have no layout. Every row is met. The bias generator's start-up is slower on the
+extracted block at the slow and low-supply crossings (doc/design_review.rst, finding 37): at ss_bcs it
+takes 22.9 us of the 26.7 us that the BIAS phase lasts at 1.2 MHz, and the whole circuit's start-up
+there is still met.
+
 The passives crossings also have their own configuration in CI, signoff/fouref_cross.toml, which holds
 the start-up at both clock ends and both ramps with 50 pF on vref, and the phase margin with fast low
 and high, at ss_bcs and ff_wcs.

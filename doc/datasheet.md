@@ -490,8 +490,8 @@ judged in CI. The stretch row psrr_stretch (40 dB) is missed at ff, and the sigm
 (doc/records/sigma.md) was not finished. These design review findings stay open
 (doc/design_review.rst): the trim bits' inverters leak 12.1 nA each at ff in power-down (33), the
 bias generator's MB3 and MB4 are single units one row apart and its NMOS grid has no end dummies (36),
-and the bias generator starts in 16.3 us at ss on the extracted block against 2.4 us on the schematic
-(37). The loop's phase margin is simulated on the extracted blocks but not on the whole top cell, whose
-wiring joins the loop that the stab bench opens (34). The crossings in doc/crossings.md were recorded
-before the bias generator and switches were drawn. CI takes 100 to 110 minutes on 8 cores
+and the bias generator starts in 16.3 us at ss (22.9 us at ss_bcs, doc/crossings.md) on the
+extracted block against 2.4 us on the schematic (37). The loop's phase margin is simulated on the extracted blocks but not on the whole top cell, whose
+wiring joins the loop that the stab bench opens (34). At the crossings only bias_start, coldstart and
+the start-up were run again with the bias generator and switches extracted (doc/crossings.md). CI takes 100 to 110 minutes on 8 cores
 (doc/records/ci_time.md).

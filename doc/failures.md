@@ -594,3 +594,13 @@
   rounding did not put the two just far enough apart. A gap between rppd units must also leave 0.42 um
   between their SalBlocks, which reach 0.2 um beyond the poly.
 - Fix: the units stand at w + 0.82 um. The build, DRC and LVS then passed.
+
+## fouref_bias: the start-up kick lands high on the extracted block
+- Seen: bias_start at ss in the CI run of commit c7f0c12, the first with fouref_bias extracted: 16.3 us
+  to within 5%, against 2.4 us on the schematic; 22.9 us at ss_bcs (crossings, commit d33bd47). The row
+  (at most 50 us) is met.
+- Cause: the extracted wiring adds about 125 fF to pbias. CS shares its charge with more capacitance,
+  pbias lands at 0.612 V instead of 0.596 V, ibias starts 12% low, and the loop's slow approach then
+  sets the time. CS (30 x 30 um) was sized on the schematic with estimated loads.
+- Fix: none yet. A larger CS would land lower at ss but moves the landing at tt and ff as well; it is
+  open as design review finding 37.
