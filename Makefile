@@ -155,8 +155,25 @@ test-unit: all
 	$(PYTHON) -m pytest -v tests
 
 # Each configuration whole; the make fails if any verdict is FAIL or ERROR (signoff's exit code).
+# Run the other configurations one after another beside the main one, on a quarter of the cores. Their
+# DRC, LVS and extraction are single-threaded, and the main one's planted faults leave most cores idle,
+# so side by side they fill the gaps. Their output is printed once they end.
+MAIN_CONFIG  := signoff/fouref.toml
+# longest first: the crossings and the top
+SIDE_CONFIGS := $(filter %_cross.toml %_top.toml,$(CONFIGS)) \
+	$(filter-out $(MAIN_CONFIG) %_cross.toml %_top.toml,$(CONFIGS))
+SIDE_CORES   := $(shell n=$$(nproc); echo $$(( n / 4 > 1 ? n / 4 : 1 )))
+SIDE_LOG     := build/signoff_side.log
+
 signoff: all
-	@for c in $(CONFIGS); do echo "== signoff run $$c ($$(date +%T))"; signoff run $$c || exit 1; done
+	@mkdir -p build
+	@( for c in $(SIDE_CONFIGS); do echo "== signoff run $$c -j $(SIDE_CORES) ($$(date +%T))"; \
+		signoff run -j $(SIDE_CORES) $$c || exit 1; done ) > $(SIDE_LOG) 2>&1 & side=$$!; \
+	echo "== signoff run $(MAIN_CONFIG) ($$(date +%T)), $(SIDE_CONFIGS) beside it"; \
+	signoff run $(MAIN_CONFIG); main=$$?; \
+	wait $$side; rest=$$?; \
+	echo "== the other configurations ($$(date +%T))"; cat $(SIDE_LOG); \
+	[ $$main = 0 ] && [ $$rest = 0 ]
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 test: test-unit rules signoff

@@ -17,9 +17,17 @@
 .csparam tdroop_v={tdroop} tend_v={tend} tlast_v={tend - 0.1u} offset_v={offset}
 
 .include ../benches/startup.inc
-.tran 20n {tend} 0 0.5u uic
+* take steps of up to 2 us
+* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the ramp, the
+* power-down and the record after the clock stops take the longer steps (doc/records/ci_time.md).
+.tran 20n {tend} 0 2u uic
 .control
 set num_threads=1
+
+* keep trtol at 7
+* ngspice lowers it to 1 for the whole circuit when XSPICE devices are present. Here they are
+* the sequencer's bridges, whose edges are breakpoints anyway (doc/measurements.md).
+set xtrtol=7
 
 * shift the inp-side input device
 if offset_v ne 0

@@ -21,9 +21,18 @@
 * at ff; gear, gmin = 1e-11 and trtol = 1 did not help (doc/failures.md). xmu = 0.3 mixes backward Euler
 * into trap and damps its ringing.
 .option xmu=0.3
-.tran 20n {enon + 250u} 0 0.5u uic
+
+* take steps of up to 2 us
+* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the ramp, the
+* power-down and the record after the clock stops take the longer steps (doc/records/ci_time.md).
+.tran 20n {enon + 250u} 0 2u uic
 .control
 set num_threads=1
+
+* keep trtol at 7
+* ngspice lowers it to 1 for the whole circuit when XSPICE devices are present. Here they are
+* the sequencer's bridges, whose edges are breakpoints anyway (doc/measurements.md).
+set xtrtol=7
 run
 
 * print the supply current in power-down, over the last half of en low

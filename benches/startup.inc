@@ -20,7 +20,13 @@ ren en_s en 1k
 * Start it at least 20 us before en rises, a whole number of periods late, so that a 1 ms ramp does not
 * pay for the cycles that the sequencer spends in reset. en's phase against the clock stays the same.
 .param tclk0 = {floor(max(0, 1u + tramp * 1.0 / vdd - 20u) * fclk) / fclk}
-vclk clk_s 0 pulse(0 {vdd} {tclk0 + 0.5 / fclk} 5n 5n {0.5 / fclk - 5n} {1 / fclk})
+
+* stop the clock 8 periods after the last ready
+* ready rises on the 143rd edge after en (2 sync, 1 reset, then 4 + 32 + 8 + 96), and nothing that the
+* clock drives changes after it. The count runs from tclk0 to en's last rise (enon in reenable.sp).
+.param tenlast = {enon < 1 ? enon : 1u + tramp * 1.0 / vdd}
+.param nclk = {ceil((tenlast - tclk0) * fclk) + 143 + 8}
+vclk clk_s 0 pulse(0 {vdd} {tclk0 + 0.5 / fclk} 5n 5n {0.5 / fclk - 5n} {1 / fclk} {nclk})
 rclk clk_s clk 1k
 
 * place the sequencer, the circuit and the loads

@@ -20,9 +20,18 @@
 * control to the larger charges there and gave the same VREF to 1 uV in the runs that passed both ways;
 * xmu, gear, Sparse and 0.1 us steps did not help (doc/failures.md).
 .option chgtol=1e-13
-.tran 20n {1u + tramp + tsettle} 0 0.5u uic
+
+* take steps of up to 2 us
+* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the ramp, the
+* power-down and the record after the clock stops take the longer steps (doc/records/ci_time.md).
+.tran 20n {1u + tramp + tsettle} 0 2u uic
 .control
 set num_threads=1
+
+* keep trtol at 7
+* ngspice lowers it to 1 for the whole circuit when XSPICE devices are present. Here they are
+* the sequencer's bridges, whose edges are breakpoints anyway (doc/measurements.md).
+set xtrtol=7
 run
 
 * read VREF 0.2 us before fast falls

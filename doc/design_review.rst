@@ -520,3 +520,34 @@ The drawn bias generator, switches and top cell were reviewed from their layouts
        at 1.2 MHz, though the whole circuit's start-up at ss_bcs and 1.2 MHz is met (startup_cross).
      - bias_startup, and the whole-circuit start-up rows
      - open
+
+Review of CI's cost
+-------------------
+
+CI's run time was reviewed from a clean-clone run of commit 422d42a and from trials on the op and
+startup decks at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 38
+     - CI runs past the time that lets a run land. On a clean clone of commit 422d42a it took 129.5
+       minutes on 8 cores, about 755 CPU minutes of simulation. ngspice lowered trtol to 1 for the
+       whole circuit in every deck with the sequencer's XSPICE devices, the clock ran to the end of every
+       record although nothing changes after ready, the 1 ms ramp and the records' tails took steps of
+       0.5 us with nothing moving, and the trim bench solved with Sparse.
+     - high
+     - The four benches with the sequencer set xtrtol = 7, the clock stops 8 periods after the last
+       ready, the startup, droop and reenable benches take steps of up to 2 us, the op bench runs with
+       reltol = 1e-3 and averages over 180 to 200 us, the trim bench solves with KLU, and the
+       configurations other than the main one run beside it (doc/measurements.md, "The clock and the
+       solver in the whole-circuit benches").
+     - doc/records/ci_time.md, with every row's figures before and after
+     - fixed

@@ -366,7 +366,7 @@ def test_stab_not_alive(tmp_path, name, change):
 
 
 # ---------------------------------------------------------------------------------------------------------
-# op: means over 180..240 us of a transient (benches/op.sp through benches/startup.inc)
+# op: means over 180..200 us of a transient (benches/op.sp through benches/startup.inc)
 
 OP_BASE = dict(op_i0=4e-6, op_tready=100e-6)
 
@@ -377,9 +377,9 @@ def test_op_means(tmp_path):
     ibias 100 to 300 nA). vref_mv is VREF's DC value, read at vraw; vref_pin_mv is the pin's mean."""
     fig, text = run_bench(tmp_path, "op", "fake_op.spice", OP_BASE)
     assert "vref_mv" in fig, text[-2000:]
-    assert fig["vref_mv"] == pytest.approx(500.0, abs=0.1)
-    assert fig["vref_pin_mv"] == pytest.approx(510.0, abs=0.1)
-    assert fig["ibias_na"] == pytest.approx(200.0, rel=1e-3)
+    assert fig["vref_mv"] == pytest.approx(500.0, abs=0.01)
+    assert fig["vref_pin_mv"] == pytest.approx(510.0, abs=0.01)
+    assert fig["ibias_na"] == pytest.approx(200.0, rel=1e-4)
     # the supply also charges the loads' gates through the rail's ripple: a mean of ~0 over whole periods
     assert fig["idd_ua"] == pytest.approx(1.5 * OP_BASE["op_i0"] * 1e6 + 0.2, rel=2e-3)
     assert fig["ready_ok"] == 1

@@ -1,19 +1,21 @@
 * fake_op.spice: stand-ins for fouref and the sequencer whose averages are known, for the tests of
 * benches/op.sp (tests/test_bench_measures.py). Not circuits of the product. Ramps that are linear over the
-* bench's window 180..240 us and different before it, so the window's mean is the midpoint value:
-*   VREF:    0 V at 0, 300 mV at 100 us, 480 mV at 180 us, 540 mV at 240 us  (mean 510 mV in the window)
-*   vraw:    0 V at 0, 520 mV at 100 us, 490 mV at 180 us, 510 mV at 240 us  (mean 500 mV in the window)
-*   supply:  op_i0 at 180 us to 2 op_i0 at 240 us from vdd                    (mean 1.5 op_i0)
-*   ibias:   100 nA at 180 us to 300 nA at 240 us from vdd into ibias        (mean 200 nA)
+* bench's window 180..200 us, different before it and far off after it, so the window's mean is the
+* midpoint value and a window that runs past 200 us reads high:
+*   VREF:    0 V at 0, 300 mV at 100 us, 480 mV at 180 us, 540 mV at 200 us  (mean 510 mV in the window)
+*   vraw:    0 V at 0, 520 mV at 100 us, 490 mV at 180 us, 510 mV at 200 us  (mean 500 mV in the window)
+*   supply:  op_i0 at 180 us to 2 op_i0 at 200 us from vdd                    (mean 1.5 op_i0)
+*   ibias:   100 nA at 180 us to 300 nA at 200 us from vdd into ibias        (mean 200 nA)
+*   after 200 us each jumps to twice its value at 200 us within 0.5 us
 *   ready:   follows vdd from op_tready on (the test defines op_i0 and op_tready)
 .subckt fouref vdd vss vref ibias pd dis por fast trim0 trim1 trim2
 XO vdd vss vref ibias pd dis por fast trim0 trim1 trim2 fake_op_open
 .ends fouref
 .subckt fake_op_open vdd vss vref ibias pd dis por fast trim0 trim1 trim2
-Vref vref vss pwl(0 0 100u 0.3 180u 0.48 240u 0.54)
-Vraw vraw vss pwl(0 0 100u 0.52 180u 0.49 240u 0.51)
-Idd vdd vss pwl(0 0 100u 0 180u {op_i0} 240u {2*op_i0})
-Iib vdd ibias pwl(0 0 100u 0 180u 100n 240u 300n)
+Vref vref vss pwl(0 0 100u 0.3 180u 0.48 200u 0.54 200.5u 1.08 201u 1.08)
+Vraw vraw vss pwl(0 0 100u 0.52 180u 0.49 200u 0.51 200.5u 1.02 201u 1.02)
+Idd vdd vss pwl(0 0 100u 0 180u {op_i0} 200u {2*op_i0} 200.5u {4*op_i0} 201u {4*op_i0})
+Iib vdd ibias pwl(0 0 100u 0 180u 100n 200u 300n 200.5u 600n 201u 600n)
 * the start-up capacitor's node that startup.inc's .ic names (xf.xo.xb.k)
 XB vss fake_op_cs
 * the controls: a DC path only

@@ -13,7 +13,7 @@ op_idd_ua, the operating point that the guard judged.
 
 | figure | bench | definition |
 |---|---|---|
-| `vref_mv` | op | VREF's DC value: the mean of vraw, the output filter's input, over 180 to 240 us |
+| `vref_mv` | op | VREF's DC value: the mean of vraw, the output filter's input, over 180 to 200 us |
 | `vref_pin_mv` | op | the mean of v(vref), the pin, over the same window |
 | `ibias_na` | op | mean current into the ibias load over the same window |
 | `idd_ua` | op | mean supply current of everything on the rail (the IP, the sequencer's buffers and the loads' gates) |
@@ -55,7 +55,7 @@ op_idd_ua, the operating point that the guard judged.
 
 Note these points when you read the figures:
 - The op bench ends long before the output filter (Rf Cf, 0.55 to 1.3 ms, measured on the startup
-  records' tails) has settled: at 240 us the pin still holds up to about 1 mV of the pre-charge's error.
+  records' tails) has settled: at 200 us the pin still holds up to about 1 mV of the pre-charge's error.
   `vref_mv` therefore reads vraw, the filter's input, which equals VREF at DC but for the leakage into
   vref times Rf. An .op of the noise bench's fixture on the schematic put vraw 0.06 / 0.02 / 0.22 mV
   above vref at tt / ss / ff, so `vref_mv` reads high by that much. `vref_pin_mv` is the pin's mean.
@@ -71,6 +71,13 @@ Note these points when you read the figures:
   end. Its parameter `offset` shifts the threshold of the op-amp's inp-side input device, and `make droop`
   takes +1 mV and -1 mV.
 - coldstart judges vraw rather than vref, because without the pre-charge vref follows the output filter.
+- The op bench takes its means as differences of ngspice's running integral (`integ`) at 180 and
+  200 us, divided by 20 us. On the op deck at tt, `meas avg` over the same window read vraw 0.07 mV
+  above the trapezoidal mean of the written record, which the integral matches. The window holds 20
+  whole periods of the ripple and starts 60 us after the ripple does. In a record run on to 241 us at
+  tt, the means of vraw over 160 to 180, 180 to 200, 200 to 220 and 220 to 240 us agreed within
+  4 uV, so the ripple's shift of the DC value has settled before the window opens
+  (doc/records/ci_time.md).
 - The noise bench writes ngspice's itemised integrated noise (`print all` of the noise2 plot) to
   noise_items.txt for scripts/noise_share.py (below).
 - The psrr source sits behind the 10 ohm source impedance, so the rejection is taken against v(vdd), the
@@ -88,6 +95,33 @@ second, the return ratio is
 
 which equals (y12 + y21) / (y11 + y22) of the break and is positive at low frequency for negative
 feedback.
+
+## The clock and the solver in the whole-circuit benches
+
+The op, startup, droop and reenable benches share benches/startup.inc, which drives clk through 1 kohm
+with 5 ns edges. The clock stops 8 periods after ready rises for the last time. ready rises on the
+143rd rising edge after en (2 edges to synchronise en, 1 to leave reset, then the 4, 32, 8 and 96
+periods of the phases), so the source gives the pulses up to en's last rise, plus 151. In reenable the
+count runs to en's second rise, so the clock runs through the second start.
+
+Nothing analog sees the stop. clk drives only the sequencer's input bridge and 5 fF of wire load. In
+its READY state the sequencer holds its outputs while en is high, and a low en resets it without a
+clock, so no control and no buffer behind it moves. The clock keeps running in seq_cosim, in the
+sequencer's testbench and in the model bench's start-up deck, which drives the controls without it.
+
+The solver settings differ by bench, because their time steps are set by different events:
+
+| bench | reltol | largest step | trtol |
+|---|---|---|---|
+| op | 1e-3 | 0.5 us | 7 |
+| startup, droop, reenable | 1e-4 | 2 us | 7 |
+| coldstart | 1e-4 | 0.1 us | 7 (no XSPICE devices) |
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, unless
+`set xtrtol` is given, so the four benches with the sequencer set it back to 7. The clock's and the
+rail's edges are breakpoints, which cut the step whatever its limit, so the 2 us limit acts only where
+nothing is clocked: the 1 ms ramp, the power-down of reenable and the records after the clock stops.
+doc/records/ci_time.md gives each change's effect on the figures.
 
 ## The trim bench (trim, trim_span)
 
