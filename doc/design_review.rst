@@ -542,12 +542,11 @@ startup decks at tt.
        minutes on 8 cores, about 755 CPU minutes of simulation. ngspice lowered trtol to 1 for the
        whole circuit in every deck with the sequencer's XSPICE devices, the clock ran to the end of every
        record although nothing changes after ready, the 1 ms ramp and the records' tails took steps of
-       0.5 us with nothing moving, and the trim bench solved with Sparse.
+       0.5 us with nothing moving.
      - high
      - The four benches with the sequencer set xtrtol = 7, the clock stops 8 periods after the last
        ready, the startup, droop and reenable benches take steps of up to 2 us, the op bench runs with
-       reltol = 1e-3 and averages over 180 to 200 us, the trim bench solves with KLU, and the
-       configurations other than the main one run beside it (doc/measurements.md, "The clock and the
-       solver in the whole-circuit benches").
+       reltol = 1e-3 and averages over 180 to 200 us, and the configurations other than the main one
+       run beside it (doc/measurements.md, "The clock and the solver in the whole-circuit benches").
      - doc/records/ci_time.md, with every row's figures before and after
      - fixed

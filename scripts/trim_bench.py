@@ -64,8 +64,6 @@ def deck(env, steps):
     lines = [f"* trim bench at {env['SIGNOFF_CORNER']}", header(env).rstrip(),
              f".include {env['SIGNOFF_NETLIST']}", f".include {env['work']}/top.spice",
              f".include {ROOT}/benches/fixture.inc",
-             "* solve with KLU, twice as fast as Sparse on the extracted blocks",
-             ".option klu",
              "xf vdd 0 vref ibias pd dis por fast trim0 trim1 trim2 fouref",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, vdd, value, sweep in steps:

@@ -604,3 +604,14 @@
   sets the time. CS (30 x 30 um) was sized on the schematic with estimated loads.
 - Fix: none yet. A larger CS would land lower at ss but moves the landing at tt and ff as well; it is
   open as design review finding 37.
+
+## Trim bench: KLU lost the operating point at one code
+- Seen: the trim bench with `.option klu` in its deck, `signoff sim signoff/fouref.toml trim --corner tt
+  --samples 0` on the extracted blocks. Code -3's operating point, the third of the table, reported a
+  singular matrix at an npn13G2 unit's thermal node, failed gmin and source stepping, and fell back to
+  ngspice's transient operating point, which was still running after 8 minutes. With Sparse the whole
+  table takes 83 s. One operating point at code 0 had taken 6.6 s with KLU and 13.6 s with Sparse, with
+  VREF 0.08 uV apart.
+- Cause: KLU's pivoting meets the thermal node, which reaches ground only through the self-heating
+  network, as singular where Sparse's does not. Not followed further.
+- Fix: the trim bench keeps Sparse. The whole-circuit transients keep KLU (benches/transient.inc).
