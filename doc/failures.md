@@ -612,6 +612,6 @@
   ngspice's transient operating point, which was still running after 8 minutes. With Sparse the whole
   table takes 83 s. One operating point at code 0 had taken 6.6 s with KLU and 13.6 s with Sparse, with
   VREF 0.08 uV apart.
-- Cause: KLU's pivoting meets the thermal node, which reaches ground only through the self-heating
-  network, as singular where Sparse's does not. Not followed further.
+- Cause: not found. The warning names an npn13G2 unit's thermal node (t), and Sparse solved the same
+  deck.
 - Fix: the trim bench keeps Sparse. The whole-circuit transients keep KLU (benches/transient.inc).
