@@ -12,7 +12,8 @@
 #   make test-unit  the project's own tests (measurement scripts, layout rule script, sequencer cosimulation bench,
 #                   sequencer testbench script, flow figures)
 #   make signoff    signoff run, whole, on each configuration in signoff/, then the pending list
-#   make test       all of it: build, unit tests, signoff (the README's test command)
+#   make test       all of it: build, then signoff with the unit tests and the rules behind it (the README's
+#                   test command)
 #   make droop      outside CI: design review finding 5, the droop bench with the op-amp's offset forced
 #                   to +1 mV and -1 mV, tt ss ff, on the schematic (the offset is forced on a device by name)
 #   make crossings  outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
@@ -96,8 +97,9 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 op: all
 	signoff sim signoff/fouref.toml op --corner tt --samples 0
 
+RULES = for cell in $(BLOCKS) fouref; do $(1) $(PYTHON) scripts/check_rules.py build/gds/$$cell.gds $$cell || exit 1; done
 rules: layout
-	@for cell in $(BLOCKS) fouref; do $(PYTHON) scripts/check_rules.py build/gds/$$cell.gds $$cell || exit 1; done
+	@$(call RULES)
 
 seq:
 	$(PYTHON) scripts/seq_bench.py
@@ -151,32 +153,43 @@ model-records: all
 		$(PYTHON) scripts/model_records.py --params $(RUNS)/model/spec/model/$$c/model_params.txt \
 			--out $(RUNS)/records_$$c | tee $(RUNS)/records_$$c.log || exit 1; done
 
+UNIT_TESTS = $(1) $(PYTHON) -m pytest -v tests
 test-unit: all
-	$(PYTHON) -m pytest -v tests
+	$(call UNIT_TESTS)
 
 # Each configuration whole; the make fails if any verdict is FAIL or ERROR (signoff's exit code).
-# Run the other configurations one after another beside the main one, on a quarter of the cores. Their
-# DRC, LVS and extraction are single-threaded, and the main one's planted faults leave most cores idle,
-# so side by side they fill the gaps. Their output is printed once they end.
+# Run the main configuration in front, and the others one after another behind it at a lower priority on
+# a quarter of the cores. They take the cores that the main one leaves idle, above all while its planted
+# faults run, without slowing its rows much. Their output is printed once they end.
 MAIN_CONFIG  := signoff/fouref.toml
 # longest first: the crossings and the top
 SIDE_CONFIGS := $(filter %_cross.toml %_top.toml,$(CONFIGS)) \
 	$(filter-out $(MAIN_CONFIG) %_cross.toml %_top.toml,$(CONFIGS))
 SIDE_CORES   := $(shell n=$$(nproc); echo $$(( n / 4 > 1 ? n / 4 : 1 )))
-SIDE_LOG     := build/signoff_side.log
+SIDE_NICE    := nice -n 5
+SIDE_LOG     := build/behind.log
+SIDE_RUNS     = for c in $(SIDE_CONFIGS); do echo "== signoff run $$c -j $(SIDE_CORES) ($$(date +%T))"; \
+	$(SIDE_NICE) signoff run -j $(SIDE_CORES) $$c || exit 1; done
 
-signoff: all
-	@mkdir -p build
-	@( for c in $(SIDE_CONFIGS); do echo "== signoff run $$c -j $(SIDE_CORES) ($$(date +%T))"; \
-		signoff run -j $(SIDE_CORES) $$c || exit 1; done ) > $(SIDE_LOG) 2>&1 & side=$$!; \
-	echo "== signoff run $(MAIN_CONFIG) ($$(date +%T)), $(SIDE_CONFIGS) beside it"; \
+# $(call behind,COMMANDS) runs the main configuration with COMMANDS behind it
+behind = @mkdir -p build; ( $(1) ) > $(SIDE_LOG) 2>&1 & side=$$!; \
+	echo "== signoff run $(MAIN_CONFIG) ($$(date +%T)), the rest behind it"; \
 	signoff run $(MAIN_CONFIG); main=$$?; \
 	wait $$side; rest=$$?; \
-	echo "== the other configurations ($$(date +%T))"; cat $(SIDE_LOG); \
+	echo "== behind it ($$(date +%T))"; cat $(SIDE_LOG); \
 	[ $$main = 0 ] && [ $$rest = 0 ]
-	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+PENDING = @echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-test: test-unit rules signoff
+signoff: all
+	$(call behind,$(SIDE_RUNS))
+	$(PENDING)
+
+# run the project's own tests and the rule script behind the main configuration too
+# They are called here and not through their targets, because a second make would run netlists again,
+# which rewrites the generated netlists and rebuilds the core's layout under the running sign-off.
+test: all
+	$(call behind,$(call UNIT_TESTS,$(SIDE_NICE)) && $(call RULES,$(SIDE_NICE)) && $(SIDE_RUNS))
+	$(PENDING)
 
 clean:
 	rm -rf build

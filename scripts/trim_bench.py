@@ -132,7 +132,10 @@ def main():
         start = float(os.environ.get("SIGNOFF_TEMP", ""))
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ.get('SIGNOFF_TEMP')!r}")
-    to_test = sweep_to(start, TEST_TEMP, SPAN_STEP_C)
+    # solve the test temperature directly
+    # A sweep from the corner's own temperature spent 4.7 minutes in gmin stepping at 100 C for code +1
+    # at ff, which alone at 27 C converged in 13 s, 5 uV apart.
+    to_test = sweep_to(TEST_TEMP, TEST_TEMP, SPAN_STEP_C)
 
     # measure at code 0 at the test's supply and temperature, and the nominal circuit at every code
     table_run = not args.span and not os.environ.get("SIGNOFF_SEED")

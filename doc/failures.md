@@ -615,3 +615,15 @@
 - Cause: not found. The warning names an npn13G2 unit's thermal node (t), and Sparse solved the same
   deck.
 - Fix: the trim bench keeps Sparse. The whole-circuit transients keep KLU (benches/transient.inc).
+
+## Trim bench: one operating point at 100 C took minutes
+- Seen: the CI run of commit c80b006 on a clean clone. The trim bench's code table at ff took 7 minutes,
+  the last run of the rows, and again under the planted fault trim_bits_swapped. In each, one code's
+  sweep from the corner's 100 C to 27 C (code +1, and code +2 under the fault) spent over 3 minutes in
+  dynamic gmin stepping at its first point, 100 C, where the other codes took 11 to 22 s.
+- Cause: the first point of every sweep is solved from scratch at the corner's temperature, and at 100 C
+  the ff devices' operating point is hard to find from there. Code +1 alone at 27 C converged in 13 s,
+  with VREF 5 uV from the swept value.
+- Fix: the bench solves the test point at 27 C directly. `signoff sim signoff/fouref.toml trim
+  --corner ss,ff --samples 3` then took 81 and 91 s for the ss and ff tables, with every code within
+  0.01 mV of the datasheet's table and each sample's VREF after the trim within 5 uV of the CI run's.

@@ -126,10 +126,10 @@ doc/records/ci_time.md gives each change's effect on the figures.
 ## The trim bench (trim, trim_span)
 
 scripts/trim_bench.py runs the whole circuit on the linear benches' fixture (benches/fixture.inc) with
-the trim pins driven by its own sources. Every point is a `.dc temp` sweep that starts at the corner's
-own temperature, because the extracted core's operating point at ff is found at 100 C and not at 27 C.
-The test point is 27 C and 1.2 V on every corner's process. Each sweep must stay alive (VREF within 450
-to 550 mV, supply current at least 3 uA), or the bench fails and prints no figure.
+the trim pins driven by its own sources. The test point is 27 C and 1.2 V on every corner's process, and
+it is solved directly, as a `.dc temp` sweep of the one point 27 C. trim_span's sweeps over temperature
+start at the corner's own temperature. Each sweep must stay alive (VREF within 450 to 550 mV, supply
+current at least 3 uA), or the bench fails and prints no figure.
 
 | figure | bench | definition |
 |---|---|---|
