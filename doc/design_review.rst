@@ -524,8 +524,8 @@ The drawn bias generator, switches and top cell were reviewed from their layouts
 Review of CI's cost
 -------------------
 
-CI's run time was reviewed from a clean-clone run of commit 422d42a and from trials on the op and
-startup decks at tt.
+CI's run time was reviewed from a clean-clone run of commit 422d42a ("Design review of the plan",
+section "Review of the whole reference drawn") and from trials on the op and startup decks at tt.
 
 .. list-table::
    :header-rows: 1
@@ -546,7 +546,11 @@ startup decks at tt.
      - high
      - The four benches with the sequencer set xtrtol = 7, the clock stops 8 periods after the last
        ready, the startup, droop and reenable benches take steps of up to 2 us, the op bench runs with
-       reltol = 1e-3 and averages over 180 to 200 us, and the configurations other than the main one
-       run beside it (doc/measurements.md, "The clock and the solver in the whole-circuit benches").
+       reltol = 1e-3 and averages over 180 to 200 us from the running integral, the trim bench solves
+       27 C directly, and the tests and the other configurations run behind the main one at a lower
+       priority (doc/measurements.md, "The clock and the solver in the whole-circuit benches"). CI on
+       a clean clone of commit 226623e took 38.5 minutes, with every row's figure as before within a
+       tenth of its margin. The simulations took about 270 CPU minutes, above the 250 aimed at, and
+       the specification's aim of 30 minutes is not met.
      - doc/records/ci_time.md, with every row's figures before and after
      - fixed

@@ -59,23 +59,20 @@ below comes from the extracted blocks.
 
 ## Results
 
-All figures below come from one CI run on a clean clone (`bash .ci/run`, commit c7f0c12, 101 minutes on
-8 cores, from 11:51 to 13:32, exit 0), which ran `signoff run` on every configuration in signoff/ and
-ended each with SIGNOFF PASS, with signoff/pending empty: signoff/fouref.toml (85 minutes),
-signoff/fouref_bias.toml, signoff/fouref_core.toml, signoff/fouref_cross.toml (8 minutes),
-signoff/fouref_switches.toml and signoff/fouref_top.toml (4 minutes). CI does not end within the
-40 minutes that were aimed at; doc/records/ci_time.md gives where its time goes and why no change was
-made that would shorten it.
+All figures below come from one CI run on a clean clone (`bash .ci/run`, commit 226623e, 38.5 minutes
+on 8 cores, from 22:46 to 23:25, exit 0), which ran `signoff run` on every configuration in signoff/ and
+ended each with SIGNOFF PASS, with signoff/pending empty. signoff/fouref.toml ran in front (34.3
+minutes of rows, 3.9 minutes of planted faults), and the unit tests, signoff/fouref_cross.toml,
+signoff/fouref_top.toml and the three blocks' configurations ran behind it at a lower priority. The
+specification aims CI at 30 minutes, which this run does not meet. doc/records/ci_time.md gives where
+the time goes, what each change to the benches gained, and every row's figures before and after.
 
 Every whole-circuit bench of signoff/fouref.toml simulates the three drawn blocks, fouref_core,
 fouref_bias and fouref_switches, each extracted alone (wiring capacitance, no wire resistance), joined
 as spice/fouref.spice joins them, with the sequencer's buffers from the kit's netlist. The top cell's
 own wiring between the blocks is extracted only in signoff/fouref_top.toml, whose rows vref_top and
-startup_top simulate the whole top cell flat. In that run signoff/fouref_cross.toml still simulated
-fouref_bias and fouref_switches as schematics. It lists their layouts from commit b12d6b3 on, and the
-CI run of b12d6b3 (clean clone, 107 minutes, exit 0, every configuration SIGNOFF PASS) gives the rows startup_cross,
-ready_early_cross and pm_cross below; in that run every run folder of signoff/fouref.toml printed the
-same figures as in the run of c7f0c12.
+startup_top simulate the whole top cell flat. signoff/fouref_cross.toml simulates the three blocks
+extracted as well.
 Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, res/cap/hbt wcs), ff (1.32 V, 100 C, bcs), and in
 signoff/fouref_cross.toml ss_bcs (ss MOS, 1.08 V, 0 C, bcs passives) and ff_wcs (ff MOS, 1.32 V, 100 C,
 wcs passives). "Worst" is the corner named. The datasheet (doc/datasheet.md) gives each row at every
@@ -83,10 +80,10 @@ corner.
 
 | row | limit | worst | where | range over the corners | state |
 |---|---|---|---|---|---|
-| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.63 mV | tt | - | met |
-| vref: VREF with rail ripple (op) | 485..515 mV | 501.79 mV | ss | 500.63..501.79 | met |
+| vref_typ: VREF, typical (op, DC value read at vraw) | 495..505 mV | 500.58 mV | tt | - | met |
+| vref: VREF with rail ripple (op) | 485..515 mV | 501.74 mV | ss | 500.58..501.74 | met |
 | ibias into an LDO input diode (op) | 140..320 nA | 159.2 nA | ss | 159.2..284.9 | met |
-| idd: supply current (op, tt only) | <= 8 uA | 6.28 uA | tt | - | met |
+| idd: supply current (op, tt only) | <= 8 uA | 6.27 uA | tt | - | met |
 | sigma: untrimmed VREF sigma (op, 30 fixed-seed samples) | <= 6 mV | 3.40 mV | tt | - | met |
 | startup: VREF within 1% after the rail is final (10 us and 1 ms ramps, 1 MHz, no load) | <= 200 us | 64.6 us | ss, 10 us | 0..64.6 | met |
 | bias_startup: PTAT generator within 5% (extracted fouref_bias) | <= 50 us | 16.3 us | ss | 5.3..16.3 | met |
@@ -107,17 +104,17 @@ corner.
 | pm_ends (project): pm at 0 and 100 C | >= 50 deg | 56.2 deg | ff, 0 C | 56.2..61.9 | met |
 | pm_fast (project): pm at 0 and 100 C with fast held high | >= 50 deg | 54.7 deg | ff, 0 C | 54.7..60.8 | met |
 | idd_pd (project): supply current in power-down | <= 250 nA | 203.3 nA | ff | 9.5..203.3 | met |
-| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.43 mV | ff | 0.40..3.43 | met |
+| droop (project): VREF after a 100 mV, 20 us rail droop | <= 5 mV | 3.48 mV | ff | 0.40..3.48 | met |
 | reenable (project): VREF within 1% after en low for 100 us | <= 200 us | 64.2 us | ss | 61.9..64.2 | met |
 | reenable_ready_early (project) | = 0 | 0 | all | - | met |
 | start_nopor (project): core starts with por held at 0, 30 samples | = 1 | 1 | tt | - | met |
 | start_nopor_corners, start_nopor_ends (project) | = 1 | 1 | all | - | met |
 | start_nopor_clean (project): dips of vraw below 450 mV without POR | = 0 | 0 | all | - | met |
 | noise_res (project): the rppd and rhigh units' share of the noise (tt) | >= 1 uV | 18.1 uV | tt | - | met |
-| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.73 mV | ff, 1.08 V | - | met |
+| start_ff_low (project): VREF at ff, 1.08 V, 100 C (op) | 485..515 mV | 500.68 mV | ff, 1.08 V | - | met |
 | trim_err, trim_err_ends (project): abs(VREF - 500.35 mV) after the production trim at 27 C, 1.2 V | <= 2 mV | 1.64 mV | tt, 30 samples | 1.60 (ss), 1.58 (ff), 10 samples each | met |
 | trim_range, trim_range_ends (project): mean +- 3 sigma of the needed code | -4.5..3.5 steps | -4.31 steps | ss, 10 samples | -3.48..2.47 at tt, 30 samples | met |
-| trim_linear (project): a code's distance from the straight line | <= 0.25 steps | 0.015 steps | ff | 0.0135..0.015 | met |
+| trim_linear (project): a code's distance from the straight line | <= 0.25 steps | 0.015 steps | ff | 0.013..0.015 | met |
 | trim_span (project): abs(VREF - 500 mV) over 0..100 C, 1.08..1.32 V after the trim | <= 2.5 mV | 2.25 mV | tt, 10 samples | - | met |
 | model_trim (project): the model against the extracted circuit at codes -4 and +3 | <= 1 mV | 0.64 mV | ff | 0.29..0.64 | met |
 | startup_trim, ready_early_trim (project): startup at codes +3 and -4 | <= 200 us, = 0 | 64.9 us | ss, code +3 | 60.0..64.9 | met |
@@ -126,8 +123,8 @@ corner.
 | vref_core (signoff/fouref_core.toml): VREF at the operating point, schematic bias and switches | 485..515 mV | 502.47 mV | ss | 501.11..502.47 | met |
 | ibias_block (signoff/fouref_bias.toml): ibias of the extracted generator alone | 140..320 nA | 158.5 nA | ss | 158.5..285.0 | met |
 | por_pull (signoff/fouref_switches.toml): current out of gate at 0.45 V with por high | >= 3.9 uA | 4.13 uA | ss | 4.13..4.95 | met |
-| startup_cross, ready_early_cross (signoff/fouref_cross.toml, CI of b12d6b3): both clocks and ramps, 50 pF | <= 200 us, = 0 | 107.6 us | ff_wcs, 0.8 MHz, 10 us | 0..107.6 | met |
-| pm_cross (signoff/fouref_cross.toml, CI of b12d6b3): fast low and high | >= 50 deg | 55.9 deg | ss_bcs, fast high | 55.9..61.2 | met |
+| startup_cross, ready_early_cross (signoff/fouref_cross.toml): both clocks and ramps, 50 pF | <= 200 us, = 0 | 107.6 us | ff_wcs, 0.8 MHz, 10 us | 0..107.6 | met |
+| pm_cross (signoff/fouref_cross.toml): fast low and high | >= 50 deg | 55.9 deg | ss_bcs, fast high | 55.9..61.2 | met |
 
 The drawn cells in the same run:
 
@@ -155,7 +152,9 @@ row is met, and the bias generator's start-up reads 22.9 us at worst (ss_bcs). T
 noise and idd benches were not run again at the crossings. The one at ff, 1.08 V, 100 C is also the row start_ff_low, and the passives
 crossings are also signoff/fouref_cross.toml, both in this CI run.
 
-Plots of that run, extracted blocks (`python3 scripts/plots.py "CI of c7f0c12"`): doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
+The plots come from an earlier CI run, of commit c7f0c12, with the blocks extracted as here
+(`python3 scripts/plots.py "CI of c7f0c12"`). Its rows of the plotted benches read as in the table above,
+but for the op bench's -0.05 mV. They are doc/startup_tt.png (start-up at tt, 10 us ramp), doc/tc.png (VREF
 against temperature at tt, ss and ff, with the model's), doc/loop_tt.png (loop gain at `gate`, tt),
 doc/psrr.png (supply rejection at tt, ss and ff) and doc/noise_tt.png (noise density at tt); doc/layout.png
 shows the drawn top cell (scripts/layout_png.py on build/gds/fouref.gds of the same commit). The datasheet is doc/datasheet.md, and the design review with the state of each

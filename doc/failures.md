@@ -627,3 +627,17 @@
 - Fix: the bench solves the test point at 27 C directly. `signoff sim signoff/fouref.toml trim
   --corner ss,ff --samples 3` then took 81 and 91 s for the ss and ff tables, with every code within
   0.01 mV of the datasheet's table and each sample's VREF after the trim within 5 uV of the CI run's.
+
+## op bench: meas avg read the rippled vraw high
+- Seen: trials on the op deck at tt (extracted blocks, plain ngspice on signoff's deck, the clock stopped
+  after ready). `meas avg` of vraw over 180 to 200, 200 to 220 and 220 to 240 us read 500.678,
+  500.678 and 500.612 mV, and over 180 to 240 us 500.611 mV, which is not their mean. The trapezoidal
+  means of the written record over the same windows were 500.611, 500.611 and 500.612 mV. On a 1 MHz
+  square wave alone, `meas avg` over 180 to 200 us reported its window's end as 200.17 us and read 1%
+  of the square's height high.
+- Cause: not found inside ngspice. The error depends on where the window's ends fall among the time
+  points that the ripple's edges set.
+- Fix: the op bench takes each mean as the difference of ngspice's running integral (`integ`) at the
+  window's ends, which matched the written record's trapezoidal mean, and its record runs 1 us past the
+  window. The op test's fake doubles every signal within 0.5 us after the window, so a window that runs
+  past its end fails.

@@ -411,8 +411,9 @@ sequencer, so no cosimulation library is needed.
   (y12 + y21) / (y11 + y22) of the fake's two-port at the break. The cases are two poles (no gain-margin
   figure), three poles, and a bilateral case with 50 kohm across the break and 500 pF on gate, which moves
   the DC loop gain from 60 to 46 dB and pm from 51.9 to 57.6 deg.
-- op (`fake_op.spice`, ramps that are linear over 180..240 us): the mean VREF, supply current and ibias, and
-  ready_ok = 0 when ready rises only at 200 us.
+- op (`fake_op.spice`, ramps that are linear over 180..200 us and double within 0.5 us after it): the mean
+  VREF, supply current and ibias within 0.01 mV, 0.2% and 0.01%, so a window that runs past 200 us
+  fails, and ready_ok = 0 when ready rises only at 200 us.
 - droop (`fake_droop.spice`, VREF = 0.5 V + g1 (vdd - 1.2 V) + g2 (vdd - 1.2 V) delayed by 50 us):
   droop_mv, droop_up_mv and droop_down_mv within 0.01 mV. The four cases put the worst side up and down, and
   first and second in time (3 mV against 2 mV). A 20 mV bump before the droop must not count. ready rising
