@@ -113,6 +113,13 @@ trim bench, which left its operating point in gmin stepping (12.3 s against 13.6
 clock stopped between the first ready and en's second rise in reenable, about 100 of its 430 clock
 periods in 3 runs, for which the clock would have to be two sources.
 
+The start-up record at tt with the 10 us ramp was read against the one of commit 422d42a, both written
+by the startup bench (signoff sim on 422d42a and on 74a70e5's working tree with the 2 us steps, the
+committed deck), on a common grid of 40,000 points. From 170 us on, after the clock has stopped, vraw
+agrees within 2 uV and vref within 21 uV. The larger differences lie where the two records place their
+points differently across fast edges: vraw 6.7 mV apart at 55.8 us as POR's pull meets the pre-charge,
+and 2.4 mV at 151.5 us, the release. The committed deck writes 5,023 points against 10,928.
+
 Every "timestep too small" recorded in doc/failures.md was met again in the run of commit 226623e or
 in a run of its own: the start-up at ff with the 1 ms ramp and the clock at 1.2 MHz is the row
 ready_early_mismatch (8 samples, extracted blocks, passed), and the failing case's own command on the
