@@ -114,7 +114,7 @@ clock stopped between the first ready and en's second rise in reenable, about 10
 periods in 3 runs, for which the clock would have to be two sources.
 
 The start-up record at tt with the 10 us ramp was read against the one of commit 422d42a, both written
-by the startup bench (signoff sim on 422d42a and on 74a70e5's working tree with the 2 us steps, the
+by the startup bench (signoff sim on 422d42a and on the working tree that became 74a70e5, whose deck is the
 committed deck), on a common grid of 40,000 points. From 170 us on, after the clock has stopped, vraw
 agrees within 2 uV and vref within 21 uV. The larger differences lie where the two records place their
 points differently across fast edges: vraw 6.7 mV apart at 55.8 us as POR's pull meets the pre-charge,
