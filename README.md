@@ -180,8 +180,9 @@ On a fresh machine you can run these targets:
   (doc/crossings.md), and `make droop` the droop bench with the op-amp's offset forced to +1 and -1 mV
   (doc/records/droop_offset.md).
 - `make test-unit` runs the project's own tests and prints one line a case.
-- `make test` is the README's test command, which CI runs. It builds everything from source, runs the
-  project's own tests, then runs `signoff run` whole on each configuration in signoff/ and prints
-  signoff/pending.
+- `make test` is the README's test command, which CI runs. It builds everything from source, then runs
+  `signoff run` whole on signoff/fouref.toml, with the project's own tests, the rule script and the
+  other configurations one after another behind it at a lower priority, and prints signoff/pending.
+  `make signoff` does the same without the tests.
 
 `bash .ci/run` installs what the project uses and then runs `make test`.
