@@ -106,8 +106,9 @@ count runs to en's second rise, so the clock runs through the second start.
 
 Nothing analog sees the stop. clk drives only the sequencer's input bridge and 5 fF of wire load. In
 its READY state the sequencer holds its outputs while en is high, and a low en resets it without a
-clock, so no control and no buffer behind it moves. The clock keeps running in seq_cosim, in the
-sequencer's testbench and in the model bench's start-up deck, which drives the controls without it.
+clock, so no control and no buffer behind it moves. The clock keeps running in seq_cosim and in the
+sequencer's testbench. The model bench's start-up deck has no clock, because it drives the controls
+from sources.
 
 The solver settings differ by bench, because their time steps are set by different events:
 
