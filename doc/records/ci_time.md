@@ -22,7 +22,13 @@ minutes) and exited 0. Every configuration ended with SIGNOFF PASS, and signoff/
 | behind it: signoff/fouref_top.toml | 23:19:39 | 3.4 |
 | behind it: fouref_bias, fouref_core, fouref_switches | 23:23:04 | 1.8 |
 
-The run folders of signoff/fouref.toml's rows held these times, each from the first to the last file
+The same command on a clean clone of commit 51a89b8, which changed only doc/ after 226623e, ran from
+23:32:04 to 00:10:28 (2303 s, 38.4 minutes) and exited 0, every configuration SIGNOFF PASS: 34.5
+minutes of rows and 3.7 minutes of faults, the unit tests (329 passed) and signoff/fouref_cross.toml
+behind it from 23:32:17 and 23:35:47. Every row's figure at every corner and sample was the same as in
+the run of 226623e (spec/values.csv of both runs, 255 values).
+
+The run folders of signoff/fouref.toml's rows in the run of 226623e held these times, each from the first to the last file
 time of its folder. They count the time a run waited for a core as well as its CPU time, so they are
 an upper bound on the CPU time.
 
