@@ -18,8 +18,8 @@
 
 .include ../benches/startup.inc
 * take steps of up to 2 us
-* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the ramp, the
-* power-down and the record after the clock stops take the longer steps (doc/records/ci_time.md).
+* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the record after
+* the clock stops takes the longer steps (doc/records/ci_time.md).
 .tran 20n {tend} 0 2u uic
 .control
 set num_threads=1

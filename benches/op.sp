@@ -14,7 +14,7 @@
 .include ../benches/startup.inc
 
 * loosen reltol to 1e-3
-* The 1 MHz ripple's edges set the steps here. VREF moved by 0.05 mV against 1e-4 at tt, and the run
+* The 1 MHz ripple's edges set the steps here. VREF moved by -0.03 mV against 1e-4 at tt, and the run
 * took a fifth less time (doc/records/ci_time.md).
 .option reltol=1e-3
 

@@ -22,8 +22,8 @@
 .option chgtol=1e-13
 
 * take steps of up to 2 us
-* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the ramp, the
-* power-down and the record after the clock stops take the longer steps (doc/records/ci_time.md).
+* The clock's and the rail's edges are breakpoints that cut the step anyway, so only the 1 ms ramp
+* and the record after the clock stops take the longer steps (doc/records/ci_time.md).
 .tran 20n {1u + tramp + tsettle} 0 2u uic
 .control
 set num_threads=1
