@@ -81,3 +81,29 @@ there is still met.
 The passives crossings also have their own configuration in CI, signoff/fouref_cross.toml, which holds
 the start-up at both clock ends and both ramps with 50 pF on vref, and the phase margin with fast low
 and high, at ss_bcs and ff_wcs.
+
+## With the faster benches
+
+The benches whose decks changed to shorten CI (op, droop, reenable, startup and trim; doc/records/ci_time.md)
+were run again at the three supply and temperature crossings on commit 57746a5, all blocks extracted:
+
+```
+signoff sim benches/crossings.toml op droop reenable trim --samples 0 -j 8 --corner C --at X
+signoff sim benches/crossings.toml startup --samples 0 -j 8 --corner C --at X --at fclk=1.2meg --at cload=50p
+```
+
+| row | limit | ss 1.08 V 100 C | ff 1.32 V 0 C | ff 1.08 V 100 C |
+|---|---|---|---|---|
+| vref (op), mV | 485 to 515 | 502.11 | 501.07 | 500.68 |
+| ibias (op), nA | 140 to 320 | 217.0 | 217.5 | 271.3 |
+| droop, mV | at most 5 | 0.78 | 0.59 | 4.01 |
+| reenable, us | at most 200 | 66.3 | 60.2 | 62.2 |
+| startup, 1.2 MHz, 50 pF, 10 us / 1 ms ramp, us | at most 200 | 88.2 / 28.0 | 69.3 / 0 | 72.1 / 0.8 |
+| startup at trim codes +3 / -4, 10 us ramp, us | at most 200 | 90.2 / 86.1 | 70.0 / 68.6 | 73.1 / 71.1 |
+| ready_early, every start-up and re-enable run above | 0 | 0 | 0 | 0 |
+| trim_linear, steps | at most 0.25 | 0.0134 | 0.0151 | 0.0151 |
+
+Every row is met, and the 10 us start-ups read as in the table above. The trim bench now solves the
+test point at 27 C whatever the corner's temperature, so its figures at a crossing equal those of its
+process corner. droop at ff, 1.08 V, 100 C (4.01 mV) is the nearest to its limit. tc, psrr, stab,
+noise, idd, coldstart and bias_start did not change and were not run again.
