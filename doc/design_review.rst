@@ -52,8 +52,8 @@ Review of the plan
      - The filter pole sits above its own target. Rf of 5 Mohm with 30 pF gives 1.06 kHz at tt and
        1.9 kHz at ff, about 25 dB of rejection at a 200 kHz loop crossover.
      - high
-     - Rf is 64 rhigh units (about 43.6 Mohm) and Cf about 25 pF, a (Rf + R3)·Cf of about 1.1 ms at
-       tt. The degenerated mirror lowers the ripple on vraw above the crossover by about 8 dB.
+     - Rf is 64 rhigh units (about 51.8 Mohm at tt and 27 C) and Cf about 25 pF, a (Rf + R3)·Cf of
+       about 1.3 ms at tt. The degenerated mirror lowers the ripple on vraw above the crossover by about 8 dB.
      - psrr at every corner, stab prints fu_khz
      - fixed (stretch row in finding 10)
    * - 3
@@ -434,12 +434,13 @@ extracted runs of the trim bench at tt.
      - trim_linear, the planted fault tests/faults/trim_bits_swapped.patch
      - fixed
    * - 32
-     - The production test can read VREF wrong. vref sits behind Rf (about 44 Mohm at DC), so a meter of
-       10 Gohm input resistance reads it 0.44% low, and the filter's time constant (about 1.3 ms) leaves
-       the pre-charge's last 0.5% for several milliseconds after ready.
+     - The production test can read VREF wrong. vref sits behind Rf and R3 (about 52 Mohm at DC, tt and
+       27 C; 65 Mohm at wcs), so a meter of 10 Gohm input resistance reads it 0.52% low (0.65% at wcs),
+       and the filter's time constant (about 1.3 ms) leaves the pre-charge's last 0.5% for several
+       milliseconds after ready.
      - medium
-     - The datasheet's procedure asks for an input resistance of at least 100 Gohm (0.04%) and a wait of
-       10 ms after ready. No bench models the tester.
+     - The datasheet's procedure asks for an input resistance of at least 100 Gohm (0.05% at tt, 0.07%
+       at wcs) and a wait of 10 ms after ready. No bench models the tester.
      - the datasheet's "Trim" section
      - documented
    * - 33
@@ -553,4 +554,25 @@ section "Review of the whole reference drawn") and from trials on the op and sta
        tenth of its margin. The simulations took about 270 CPU minutes, above the 250 aimed at, and
        the specification's aim of 30 minutes is not met.
      - doc/records/ci_time.md, with every row's figures before and after
+     - fixed
+
+Review of Rf's value
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 39
+     - Rf was worked out as 500 squares of the drawn 0.5 um; the kit's card narrows rhigh to 0.42 um,
+       595 squares (about 52 Mohm at tt).
+     - low
+     - Figures worked out again from the card.
+     - the datasheet's "Loading vref"
      - fixed

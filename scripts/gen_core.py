@@ -91,8 +91,10 @@ TF_W, TF_NG = 20.0, 20
 TF_RON_UNITS = 2 * 35.0 / 9.9e3   # two of them are on at code 000; R3/N is shortened by their ~70 ohm
 N_COPY = 4           # pre-charge copies of M10 into R3 / N_COPY: (R3 / 4)(Cf + 50 pF) ~ 9 us at tt, so the
                      # largest load settles inside FAST; each copy adds ~1.3 pF to `gate` while fast is high
-RF_W, RF_L, N_RF = 0.5, 250.0, 64   # rhigh units, ~0.68 Mohm each: Rf ~ 43.6 Mohm at 1360 ohm/sq
-CF_W = CF_L = 64.5   # 4 cap_cmim units of ~6.2 pF: Cf ~ 25 pF; (Rf + R3) Cf ~ 1.1 ms at tt (pole ~ 145 Hz)
+RF_W, RF_L, N_RF = 0.5, 250.0, 64   # rhigh units: the kit's card narrows 0.5 um to 0.42 um, 595 squares,
+                                    # ~0.81 Mohm at 1360 ohm/sq and 27 C: Rf ~ 51.8 Mohm at tt, 27 C
+                                    # (32.8 at bcs, 100 C to 68.9 at wcs, 0 C; -2300 ppm/K)
+CF_W = CF_L = 64.5   # 4 cap_cmim units of ~6.2 pF: Cf ~ 25 pF; (Rf + R3) Cf ~ 1.3 ms at tt (pole ~ 122 Hz)
 N_CF = 4
 
 # M8, M9, M10 and the copies: W/L = 5u/7.5u, long L for output resistance (supply rejection of M10's

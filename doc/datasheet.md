@@ -249,8 +249,18 @@ A stopped clock holds the phase it stopped in:
 ## Loading vref
 
 vref is the top plate of the filter capacitor Cf (about 25 pF) behind Rf, which is 64 rhigh units of
-about 0.68 Mohm (scripts/gen_core.py). Any DC current that vref delivers drops across Rf, about 1 mV for
-each 23 pA.
+0.5 by 250 um (scripts/gen_core.py). The kit's rhigh card narrows each unit to 0.42 um, so a unit is
+about 595 squares. With the card's sheet resistance and temperature coefficient (-2300 ppm/K), Rf is:
+
+| Rf (Mohm) | 0 C | 27 C | 100 C |
+|---|---|---|---|
+| bcs, 1020 ohm/sq (ff) | 41.4 | 38.9 | 32.8 |
+| typical, 1360 ohm/sq (tt) | 55.1 | 51.8 | 43.7 |
+| wcs, 1700 ohm/sq (ss) | 68.9 | 64.8 | 54.6 |
+
+Any DC current that vref delivers drops across Rf, and across R3 (about 0.46 Mohm, 1% more). The
+allowed 25 pA drops about 1.3 mV at tt and 27 C, and up to 1.7 mV at wcs and 0 C. These figures are
+worked out from the card, not simulated: no bench draws DC current from vref.
 
 - The DC load must be at most 25 pA over 0 to 100 C. A thin-oxide lv gate at 0.5 V leaks about 5 pA/um²
   in the kit's card, and a 20 um² NMOS gate moved vref by 2.3 mV at tt with the earlier 20 Mohm Rf (tc,
@@ -357,8 +367,9 @@ changes the pins during a run, and every run holds them from the start.
    value (doc/records/trim.md), and 10 ms is five time constants of the output filter at ss (82 Hz, model
    bench), so it is then well within 0.01%. This is worked out, not simulated to 10 ms.
 3. Measure VREF at the vref pin with an input resistance of at least 100 Gohm. The pin's DC source
-   resistance is Rf, about 44 Mohm (64 rhigh units, scripts/gen_core.py), so a 10 Gohm meter would read
-   0.44% low and a 100 Gohm meter 0.04% low (worked out from Rf, no bench models the meter).
+   resistance at 27 C is Rf and R3 in series, 52 Mohm at tt and 39 to 65 Mohm from bcs to wcs ("Loading
+   vref"). A 10 Gohm meter would read 0.52% low at tt (0.39 to 0.65%), and a 100 Gohm meter 0.05% low
+   (0.04 to 0.07%, up to 0.33 mV). These are worked out from the kit's card; no bench models the meter.
 4. Compute the code: v = round((500.35 mV / VREF - 1) / 0.00645), rounding halves up and limiting v to
    -4 .. +3. Blow the fuses with v in two's complement (trim0 is its least significant bit).
 5. Optionally measure again: VREF should then lie within about 2 mV of 500.35 mV.
@@ -369,6 +380,10 @@ nominal circuit runs 0.89 mV below its 27 C, 1.2 V value at 100 C and 1.08 V, an
 (scripts/trim_bench.py), except that it measures the pin in an ideal .dc analysis.
 
 ### Accuracy after the trim
+
+These figures are with no DC load on vref: the bench loads it with a thick-oxide gate, which draws no
+DC current in the kit's card, and reads the pin in an ideal .dc analysis. Neither a DC load ("Loading
+vref") nor the meter of step 3 is in them.
 
 | row | what | limit | figure | samples, corner |
 |---|---|---|---|---|
