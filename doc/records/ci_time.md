@@ -28,6 +28,27 @@ minutes of rows and 3.7 minutes of faults, the unit tests (329 passed) and signo
 behind it from 23:32:17 and 23:35:47. Every row's figure at every corner and sample was the same as in
 the run of 226623e (spec/values.csv of both runs, 255 values).
 
+The same command on a clean clone of commit 7d26989, which changed only doc/ and comment lines of
+scripts/gen_core.py after 2532529 (the typed-out netlists are the same), ran from 08:46:09 to 09:27:50
+(2501 s, 41.7 minutes) and exited 0, every configuration SIGNOFF PASS, signoff/pending empty. This is
+past the 40 minutes that CI must keep to. The rows took 33.6 minutes, as before; the planted faults took
+7.8 minutes where they had taken 3.9 and 3.7. In trim_bits_swapped the trim bench ran its ff corner
+after tt and ss had ended, and each of its eight codes took 20 to 40 s of gmin stepping; the same deck
+alone on the idle machine took 164 s for the eight codes, about 20 s each. The lane behind ran
+signoff/fouref_cross.toml in 29.4 minutes and the three blocks in 4.9 minutes (1.8 in the run of
+226623e), and ended with the main one. Every configuration's spec/values.csv gave the figures of the README's
+results table (each row's worst and range read against it).
+
+| stage | start | minutes |
+|---|---|---|
+| packages, tool checks, build | 08:46:09 | 0.3 |
+| signoff/fouref.toml: rows (spec) | 08:46:27 | 33.6 |
+| signoff/fouref.toml: the four planted faults | 09:20:05 | 7.8 |
+| behind it: unit tests (329 passed), then `make rules`'s script | 08:46:27 | 3.1 |
+| behind it: signoff/fouref_cross.toml | 08:49:32 | 29.4 |
+| behind it: signoff/fouref_top.toml | 09:18:56 | 4.0 |
+| behind it: fouref_bias, fouref_core, fouref_switches | 09:22:54 | 4.9 |
+
 The run folders of signoff/fouref.toml's rows in the run of 226623e held these times, each from the first to the last file
 time of its folder. They count the time a run waited for a core as well as its CPU time, so they are
 an upper bound on the CPU time.
