@@ -53,7 +53,8 @@ Review of the plan
        1.9 kHz at ff, about 25 dB of rejection at a 200 kHz loop crossover.
      - high
      - Rf is 64 rhigh units (about 51.8 Mohm at tt and 27 C) and Cf about 25 pF, a (Rf + R3)·Cf of
-       about 1.3 ms at tt. The degenerated mirror lowers the ripple on vraw above the crossover by about 8 dB.
+       about 1.3 ms at tt. The degenerated mirror lowers the ripple on vraw above the crossover by
+       about 8 dB.
      - psrr at every corner, stab prints fu_khz
      - fixed (stretch row in finding 10)
    * - 3
