@@ -36,8 +36,8 @@ past the 40 minutes that CI must keep to. The rows took 33.6 minutes, as before;
 after tt and ss had ended, and each of its eight codes took 20 to 40 s of gmin stepping; the same deck
 alone on the idle machine took 164 s for the eight codes, about 20 s each. The lane behind ran
 signoff/fouref_cross.toml in 29.4 minutes and the three blocks in 4.9 minutes (1.8 in the run of
-226623e), and ended with the main one. Every configuration's spec/values.csv gave the figures of the README's
-results table (each row's worst and range read against it).
+226623e), and ended with the main one. Every configuration's spec/values.csv gave the figures of the
+README's results table (each row's worst and range read against it).
 
 | stage | start | minutes |
 |---|---|---|
